@@ -1,0 +1,92 @@
+* ----------------------------------------------------------------------------
+* channel.sp  Whole channel gain in both ranges, reset level
+* ----------------------------------------------------------------------------
+
+.include fixture.inc
+.include column.inc
+.include ../netlist/channel.spice
+
+* Channel
+vprobe bus in 0
+xchan in vref iref rst bin shr shs vr vs vdd 0 channel
+
+* Clocks
+* Rows of 5 us: a clearing read of every row inside the first reset, then
+* dark and half-scale rows in high gain (row 0), in binning (rows 0 to 3),
+* and in high gain again. bin changes inside the resets at 15 and 25 us.
+vrst rst_src 0 pulse(0 {vdd} 0 10n 10n 0.99u 5u)
+vshr  shr_row  0 pulse(0 {vdd} 1.2u 10n 10n 0.49u 5u)
+vshr0 shr_src shr_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
+vshs  shs_row  0 pulse(0 {vdd} 1.8u 10n 10n 1.99u 5u)
+vshs0 shs_src shs_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
+vbin bin_src 0 pwl(0 0 15.2u 0 15.21u {vdd} 25.2u {vdd} 25.21u 0)
+vrow0 row0_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
++     6.8u {vrowl} 6.81u {vrowh} 9u {vrowh}
++     9.01u {vrowl} 11.8u {vrowl} 11.81u {vrowh} 14u {vrowh}
++     14.01u {vrowl} 16.8u {vrowl} 16.81u {vrowh} 19u {vrowh}
++     19.01u {vrowl} 21.8u {vrowl} 21.81u {vrowh} 24u {vrowh}
++     24.01u {vrowl} 26.8u {vrowl} 26.81u {vrowh} 29u {vrowh}
++     29.01u {vrowl} 31.8u {vrowl} 31.81u {vrowh} 34u {vrowh}
++     34.01u {vrowl})
+vrow1 row1_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
++     16.8u {vrowl} 16.81u {vrowh} 19u {vrowh}
++     19.01u {vrowl} 21.8u {vrowl} 21.81u {vrowh} 24u {vrowh}
++     24.01u {vrowl})
+vrow2 row2_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
++     16.8u {vrowl} 16.81u {vrowh} 19u {vrowh}
++     19.01u {vrowl} 21.8u {vrowl} 21.81u {vrowh} 24u {vrowh}
++     24.01u {vrowl})
+vrow3 row3_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
++     16.8u {vrowl} 16.81u {vrowh} 19u {vrowh}
++     19.01u {vrowl} 21.8u {vrowl} 21.81u {vrowh} 24u {vrowh}
++     24.01u {vrowl})
+rrst  rst_src  rst  1k
+rshr  shr_src  shr  1k
+rshs  shs_src  shs  1k
+rbin  bin_src  bin  1k
+rrow0 row0_src row0 1k
+rrow1 row1_src row1 1k
+rrow2 row2_src row2 1k
+rrow3 row3_src row3 1k
+
+* Photocurrent
+* Half scale: 0.12 pC into pixel 0 in high gain, 0.12 pC into each of the
+* four pixels in binning, while the rows are off.
+iph0 vdet pd0 pwl(0 0 9.2u 0 9.21u 0.4u 9.5u 0.4u
++     9.51u 0 19.2u 0 19.21u 0.4u 19.5u 0.4u
++     19.51u 0 29.2u 0 29.21u 0.4u 29.5u 0.4u
++     29.51u 0)
+iph1 vdet pd1 pwl(0 0 19.2u 0 19.21u 0.4u 19.5u 0.4u 19.51u 0)
+iph2 vdet pd2 pwl(0 0 19.2u 0 19.21u 0.4u 19.5u 0.4u 19.51u 0)
+iph3 vdet pd3 pwl(0 0 19.2u 0 19.21u 0.4u 19.5u 0.4u 19.51u 0)
+
+.save v(xchan.out) v(vr) v(vs) v(vref)
+
+.control
+tran 5n 35u 0 20n
+let cds_out = v(vr) - v(vs)
+
+* CDS output at the end of each row
+meas tran dark_hg1 find cds_out at=9.9u
+meas tran half_hg1 find cds_out at=14.9u
+meas tran dark_bin find cds_out at=19.9u
+meas tran half_bin find cds_out at=24.9u
+meas tran dark_hg2 find cds_out at=29.9u
+meas tran half_hg2 find cds_out at=34.9u
+
+* Gain over Q/Cf, 0.6 V in both ranges
+let gain_ratio = (half_hg1 - dark_hg1) / 0.6
+print gain_ratio
+let gain_ratio = (half_bin - dark_bin) / 0.6
+print gain_ratio
+let gain_ratio = (half_hg2 - dark_hg2) / 0.6
+print gain_ratio
+
+* Reset level after the switch opens
+meas tran reset_v find v(xchan.out) at=6.15u
+meas tran vref_v find v(vref) at=6.15u
+let reset_pedestal_mv = (reset_v - vref_v) * 1000
+print reset_pedestal_mv
+.endc
+
+.end

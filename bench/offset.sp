@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* offset.sp  CDS output offset of a dark row
+* ----------------------------------------------------------------------------
+
+.include fixture.inc
+.include column.inc
+.include ../netlist/channel.spice
+
+* Channel
+vprobe bus in 0
+xchan in vref iref rst bin shr shs vr vs vdd 0 channel
+
+* Clocks
+* A clearing read of row 0 inside the first reset, then one dark row.
+vrow0 row0_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
++     6.8u {vrowl} 6.81u {vrowh} 9u {vrowh} 9.01u {vrowl})
+vrst rst_src 0 pulse(0 {vdd} 0 10n 10n 0.99u 5u)
+vshr  shr_row  0 pulse(0 {vdd} 1.2u 10n 10n 0.49u 5u)
+vshr0 shr_src shr_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
+vshs  shs_row  0 pulse(0 {vdd} 1.8u 10n 10n 1.99u 5u)
+vshs0 shs_src shs_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
+vbin bin_src 0 0
+vrowclr rowclr_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl})
+rrst  rst_src  rst  1k
+rshr  shr_src  shr  1k
+rshs  shs_src  shs  1k
+rbin  bin_src  bin  1k
+rrow0 row0_src row0 1k
+rrow1 rowclr_src row1 1k
+rrow2 rowclr_src row2 1k
+rrow3 rowclr_src row3 1k
+
+* Photocurrent
+iph0 vdet pd0 0
+iph1 vdet pd1 0
+iph2 vdet pd2 0
+iph3 vdet pd3 0
+
+.save v(vr) v(vs)
+
+.control
+tran 5n 10u 0 20n
+let cds_out = v(vr) - v(vs)
+meas tran vos find cds_out at=9.9u
+let vos_mv = vos * 1000
+print vos_mv
+.endc
+
+.end

@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------------
+# noise.py  Input-referred noise estimate, high gain
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+from scipy import constants
+
+from measure.rows import InputError, quantity, read_wrdata, report, resolve, run
+
+MINIMUM_POINTS = 10
+ZERO_CELSIUS   = 273.15
+
+
+# ============================================================================
+# CDS-weighted output noise
+# ============================================================================
+
+def cds_variance(frequency, density, interval):
+    """Integral of S_out(f) * 4 sin^2(pi f T) over the simulated band, in V^2.
+
+    S_out is taken as linear between the given points, as the trapezoid rule
+    does, but the weighting is integrated exactly over each segment. Its period
+    in f is 1/T (476 kHz for 2.1 us), far finer than a log-spaced .noise grid
+    at MHz, so sampling it at the grid points would alias.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    omega = 2.0 * math.pi * interval
+
+    start, stop = frequency[:-1], frequency[1:]
+    low, high = power[:-1], power[1:]
+    slope = (high - low) / (stop - start)
+
+    flat = 0.5 * (low + high) * (stop - start)
+    cosine = ((high * np.sin(omega * stop) - low * np.sin(omega * start)) / omega
+              + slope * (np.cos(omega * stop) - np.cos(omega * start)) / omega**2)
+    return float(np.sum(2.0 * flat - 2.0 * cosine))
+
+
+def check_spectrum(frequency, density):
+    if frequency.size < MINIMUM_POINTS:
+        raise InputError(f"{frequency.size} points, at least {MINIMUM_POINTS} needed")
+    if np.any(frequency < 0):
+        raise InputError(f"negative frequency {frequency[frequency < 0][0]:.4g} Hz")
+    stalled = np.nonzero(np.diff(frequency) <= 0)[0]
+    if stalled.size:
+        row = stalled[0] + 1
+        raise InputError(
+            f"frequency must rise strictly: point {row + 1} ({frequency[row]:.4g} Hz) "
+            f"follows {frequency[row - 1]:.4g} Hz")
+    if np.any(density < 0):
+        raise InputError(
+            f"negative noise density {density[density < 0][0]:.4g} V/sqrt(Hz)")
+
+
+# ============================================================================
+# Budget
+# ============================================================================
+
+def estimate(frequency, density, temp_c=27.0, interval=2.1e-6, c_feedback=0.2e-12,
+             c_hold=1e-12, c_adc=2e-12, c_photodiode=0.15e-12, c_sample=None,
+             gain=1.0):
+    """Noise terms in electrons rms, output terms referred through Cf.
+
+    The ADC capacitors sit behind the source followers, so only their term
+    is divided by the follower gain.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    check_spectrum(frequency, density)
+
+    if c_sample is None:
+        c_sample = c_photodiode
+    for name, value in [("interval", interval), ("Cf", c_feedback), ("C_hold", c_hold),
+                        ("C_adc", c_adc), ("C_pd", c_photodiode),
+                        ("C_pd at the sample", c_sample), ("gain", gain)]:
+        if not (np.isfinite(value) and value > 0):
+            raise InputError(f"{name} {value:g} must be positive")
+    kelvin = temp_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise InputError(f"temperature {temp_c:g} C is below absolute zero")
+
+    kt = constants.k * kelvin
+    q = constants.e
+    electrons = c_feedback / q
+
+    ota = math.sqrt(cds_variance(frequency, density, interval)) * electrons
+    hold = math.sqrt(2.0 * kt / c_hold) * electrons
+    adc = math.sqrt(2.0 * kt / c_adc) * electrons / gain
+    reset = math.sqrt(kt * c_photodiode) / q
+    sample = math.sqrt(kt * c_sample) / q
+    total = math.sqrt(ota**2 + hold**2 + adc**2 + reset**2 + sample**2)
+
+    return {
+        "qn_e":           total,
+        "qn_ota_e":       ota,
+        "qn_hold_e":      hold,
+        "qn_adc_e":       adc,
+        "qn_pd_reset_e":  reset,
+        "qn_pd_sample_e": sample,
+    }
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def default_temp():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None or not text.strip():
+        return 27.0
+    try:
+        return quantity(text)
+    except InputError:
+        raise InputError(f"SIGNOFF_TEMP='{text}' is not a temperature") from None
+
+
+def body(argv):
+    parser = argparse.ArgumentParser(
+        prog="measure.noise",
+        description="Input-referred noise estimate from a .noise output density "
+                    "with CDS weighting and the kT/C sampling terms.")
+    parser.add_argument("file", help="wrdata file: frequency, output density in V/sqrt(Hz)")
+    parser.add_argument("--temp", type=quantity,
+                        help="temperature in C (default SIGNOFF_TEMP, else 27)")
+    parser.add_argument("--cds-time", type=quantity, default=2.1e-6,
+                        help="reset sample end to signal sample end in s (2.1u)")
+    parser.add_argument("--cf", type=quantity, default=0.2e-12, help="feedback capacitor (0.2p)")
+    parser.add_argument("--c-hold", type=quantity, default=1e-12, help="each hold capacitor (1p)")
+    parser.add_argument("--c-adc", type=quantity, default=2e-12,
+                        help="each ADC model capacitor (2p)")
+    parser.add_argument("--c-pd", type=quantity, default=0.15e-12,
+                        help="photodiode capacitance at reset (0.15p)")
+    parser.add_argument("--c-pd-sample", type=quantity,
+                        help="photodiode capacitance at the signal sample (default --c-pd)")
+    parser.add_argument("--gain", type=quantity, default=1.0,
+                        help="source-follower gain, refers the ADC term back (1)")
+    args = parser.parse_args(argv)
+
+    temp_c = args.temp if args.temp is not None else default_temp()
+    frequency, (density,) = read_wrdata(resolve(args.file), 1)
+    figures = estimate(frequency, density, temp_c=temp_c, interval=args.cds_time,
+                       c_feedback=args.cf, c_hold=args.c_hold, c_adc=args.c_adc,
+                       c_photodiode=args.c_pd, c_sample=args.c_pd_sample, gain=args.gain)
+
+    print(f"# estimate at {temp_c:g} C from .noise with CDS weighting plus kT/C "
+          "sampling terms, not a periodic noise analysis")
+    report(figures)
+
+
+def main(argv=None):
+    return run("measure.noise", body, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

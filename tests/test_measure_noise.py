@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# test_measure_noise.py  Known-answer cases for measure.noise
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import noise
+from measure.rows import InputError, read_wrdata
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+ELECTRON = 1.602176634e-19
+CDS_TIME = 2.1e-6
+CF       = 0.2e-12
+
+# kT/C terms in e- rms, typed from sqrt(2kT/C) Cf/q and sqrt(kT C_pd)/q
+KTC = {
+    27:  {"qn_hold_e": 113.644, "qn_adc_e": 80.358, "qn_pd_reset_e": 155.613},
+    105: {"qn_hold_e": 127.558, "qn_adc_e": 90.197, "qn_pd_reset_e": 174.666},
+}
+
+# 20 nV/sqrt(Hz) from 1 Hz to 10 MHz: 4 S0 sin^2 integrates to 2 (F - f1) less
+# (sin 2 pi F T - sin 2 pi f1 T) / (pi T), which is 2e7 Hz here, so 89.44 uV.
+WHITE_OTA_E = 111.65
+
+
+def run_cli(*args, folder=CASES, temp=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_TEMP", None)
+    if temp is not None:
+        environment["SIGNOFF_TEMP"] = temp
+    result = subprocess.run([sys.executable, "-m", "measure.noise", *args], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return result, figures
+
+
+def white_weighted(density, low, high, interval=CDS_TIME):
+    band = 2 * (high - low) - (math.sin(2 * math.pi * high * interval)
+                               - math.sin(2 * math.pi * low * interval)) / (math.pi * interval)
+    return density**2 * band
+
+
+# ============================================================================
+# CDS weighting
+# ============================================================================
+
+def test_white_noise_on_log_grid():
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    variance = noise.cds_variance(frequency, density, CDS_TIME)
+    assert variance == pytest.approx(white_weighted(20e-9, 1.0, 1e7), rel=1e-6)
+    assert variance == pytest.approx(8e-9, rel=1e-5)
+
+
+@pytest.mark.parametrize("high", [10.3e6, 3.37e6])
+def test_white_noise_band_edge_off_period(high):
+    frequency = np.geomspace(10.0, high, 40)
+    variance = noise.cds_variance(frequency, np.full(40, 15e-9), CDS_TIME)
+    assert variance == pytest.approx(white_weighted(15e-9, 10.0, high), rel=1e-9)
+
+
+@pytest.mark.parametrize("interval", [1.0e-6, 2.1e-6, 4.2e-6])
+def test_weighting_follows_interval(interval):
+    frequency = np.geomspace(1.0, 20e6, 50)
+    variance = noise.cds_variance(frequency, np.full(50, 10e-9), interval)
+    assert variance == pytest.approx(white_weighted(10e-9, 1.0, 20e6, interval), rel=1e-9)
+
+
+def test_shaped_noise_matches_fine_trapezoid():
+    # A roll-off with flicker on 12 points a decade; reference is a fine
+    # trapezoid of the same piecewise-linear S_out times the exact weighting.
+    frequency = np.geomspace(1.0, 1e9, 109)
+    density = 50e-9 * np.sqrt(1 + 1e4 / frequency) / np.sqrt(1 + (frequency / 2e6) ** 2)
+    fine = np.unique(np.concatenate([np.linspace(1.0, 1e8, 4_000_001),
+                                     np.geomspace(1.0, 1e9, 100_001)]))
+    power = np.interp(fine, frequency, density**2)
+    reference = np.trapezoid(power * 4 * np.sin(np.pi * fine * CDS_TIME) ** 2, fine)
+    assert noise.cds_variance(frequency, density, CDS_TIME) == pytest.approx(reference, rel=1e-4)
+
+
+def test_rc_from_ngspice():
+    # ngspice .noise of 100 kohm and 10 pF at 27 C, 40 points a decade to
+    # 100 GHz. Two samples T apart of an RC's kT/C noise differ by a variance of
+    # 2 kT/C (1 - exp(-T/RC)), 7.273e-10 V^2 for RC = 1 us.
+    frequency, (density,) = read_wrdata(CASES / "noise_rc.txt", 1)
+    variance = noise.cds_variance(frequency, density, CDS_TIME)
+    assert variance == pytest.approx(7.273e-10, rel=2e-3)
+
+
+def test_low_frequency_noise_is_cancelled():
+    # Below 1/(pi T) the weighting is (2 pi f T)^2, so 1 Hz to 100 Hz of
+    # 1 uV/sqrt(Hz) gives (2 pi T)^2 (100^3 - 1) / 3 uV^2.
+    frequency = np.linspace(1.0, 100.0, 200)
+    variance = noise.cds_variance(frequency, np.full(200, 1e-6), CDS_TIME)
+    expected = 1e-12 * (2 * math.pi * CDS_TIME) ** 2 * (100**3 - 1) / 3
+    assert variance == pytest.approx(expected, rel=1e-6)
+
+
+# ============================================================================
+# kT/C terms and the total
+# ============================================================================
+
+@pytest.mark.parametrize("temp_c", [27, 105])
+def test_ktc_terms(temp_c):
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    figures = noise.estimate(frequency, density, temp_c=temp_c)
+    for name, value in KTC[temp_c].items():
+        assert figures[name] == pytest.approx(value, rel=1e-4)
+    assert figures["qn_pd_sample_e"] == pytest.approx(KTC[temp_c]["qn_pd_reset_e"], rel=1e-4)
+    assert figures["qn_ota_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
+
+    terms = [figures[name] for name in
+             ("qn_ota_e", "qn_hold_e", "qn_adc_e", "qn_pd_reset_e", "qn_pd_sample_e")]
+    assert figures["qn_e"] == pytest.approx(math.sqrt(sum(term**2 for term in terms)), rel=1e-9)
+
+
+def test_options_scale_their_own_terms():
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    base = noise.estimate(frequency, density, temp_c=105)
+    changed = noise.estimate(frequency, density, temp_c=105, gain=0.8, c_sample=0.6e-12,
+                             c_feedback=0.4e-12)
+    assert changed["qn_adc_e"] == pytest.approx(base["qn_adc_e"] * 2 / 0.8, rel=1e-9)
+    assert changed["qn_hold_e"] == pytest.approx(base["qn_hold_e"] * 2, rel=1e-9)
+    assert changed["qn_ota_e"] == pytest.approx(base["qn_ota_e"] * 2, rel=1e-9)
+    assert changed["qn_pd_reset_e"] == pytest.approx(base["qn_pd_reset_e"], rel=1e-9)
+    assert changed["qn_pd_sample_e"] == pytest.approx(base["qn_pd_reset_e"] * 2, rel=1e-9)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def test_command_line_takes_signoff_temp():
+    result, figures = run_cli("noise_white.txt", temp="105")
+    assert result.returncode == 0, result.stderr
+    assert figures["qn_hold_e"] == pytest.approx(KTC[105]["qn_hold_e"], rel=1e-4)
+    assert figures["qn_ota_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
+    assert set(figures) == {"qn_e", "qn_ota_e", "qn_hold_e", "qn_adc_e",
+                            "qn_pd_reset_e", "qn_pd_sample_e"}
+    comments = [line for line in result.stdout.splitlines() if line.startswith("#")]
+    assert len(comments) == 1 and "estimate" in comments[0]
+
+
+def test_command_line_temp_option_wins():
+    result, figures = run_cli("noise_white.txt", "--temp", "27", temp="105")
+    assert result.returncode == 0, result.stderr
+    assert figures["qn_pd_reset_e"] == pytest.approx(KTC[27]["qn_pd_reset_e"], rel=1e-4)
+
+
+def test_command_line_default_is_27_c():
+    result, figures = run_cli("noise_white.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures["qn_adc_e"] == pytest.approx(KTC[27]["qn_adc_e"], rel=1e-4)
+
+
+def test_garbled_signoff_temp_fails():
+    result, _ = run_cli("noise_white.txt", temp="hot")
+    assert result.returncode == 1
+    assert "SIGNOFF_TEMP" in result.stderr
+
+
+def spectrum_text(frequency, density):
+    return "".join(f" {f:.6e}  {d:.6e}\n" for f, d in zip(frequency, density))
+
+
+GOOD_FREQUENCY = list(np.geomspace(1.0, 1e7, 12))
+GOOD_DENSITY   = [20e-9] * 12
+
+
+def altered(index, frequency=None, density=None):
+    frequencies, densities = list(GOOD_FREQUENCY), list(GOOD_DENSITY)
+    if frequency is not None:
+        frequencies[index] = frequency
+    if density is not None:
+        densities[index] = density
+    return spectrum_text(frequencies, densities)
+
+
+@pytest.mark.parametrize("content, message", [
+    (None,                                     "no such file"),
+    ("",                                       "no data rows"),
+    (altered(4, density=float("nan")),         "NaN"),
+    (altered(4, density=-1e-9),                "negative noise density"),
+    (altered(0, frequency=-1.0),               "negative frequency"),
+    (altered(5, frequency=GOOD_FREQUENCY[4]),  "rise strictly"),
+    (altered(5, frequency=GOOD_FREQUENCY[3]),  "rise strictly"),
+    (spectrum_text(GOOD_FREQUENCY[:9], GOOD_DENSITY[:9]), "at least 10"),
+    (altered(3).replace("e-08", "e-O8", 1),   "not a number"),
+])
+def test_bad_spectrum_fails(tmp_path, content, message):
+    path = tmp_path / "onoise.txt"
+    if content is not None:
+        path.write_text(content)
+    result, figures = run_cli("onoise.txt", folder=tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert figures == {}
+
+    if content is not None and message not in ("no data rows", "NaN", "not a number"):
+        frequency, (density,) = read_wrdata(path, 1)
+        with pytest.raises(InputError, match=message):
+            noise.estimate(frequency, density)
+
+
+def test_wrong_column_count_fails():
+    with pytest.raises(InputError, match="3 columns"):
+        read_wrdata(CASES / "noise_columns.txt", 1)
+    result, _ = run_cli("noise_columns.txt")
+    assert result.returncode == 1
+    assert "3 columns, expected 2" in result.stderr

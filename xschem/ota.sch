@@ -1,0 +1,102 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota  folded-cascode OTA with NMOS input pair} -600 -400 0 0 0.4 0.4 {}
+C {ipin.sym} -600 -280 0 0 {name=p1 lab=inp}
+C {ipin.sym} -600 -260 0 0 {name=p2 lab=inm}
+C {opin.sym} -600 -240 0 0 {name=p3 lab=out}
+C {ipin.sym} -600 -220 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -600 -200 0 0 {name=p5 lab=vbnc}
+C {ipin.sym} -600 -180 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=vbpc}
+C {iopin.sym} -600 -140 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -600 -120 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=fold1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {W 100 um, L 1 um: gm 0.95 mS at 70 uA in moderate
+inversion with the source near 0.9 V. L 1 um keeps the
+drain conductance low on the fold nodes.} 50 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=1u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=fold2}
+C {lab_pin.sym} 400 0 0 0 {name=l6 lab=inm}
+C {lab_pin.sym} 440 30 0 0 {name=l7 lab=tail}
+C {lab_pin.sym} 440 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M3 l=1u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 820 0 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 860 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vss}
+T {W 32 um: 16 times the 2 um vbn diode, 140 uA.
+One device keeps 0.5 V of tail headroom at 3.0 V.} 890 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=M4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=fold1}
+C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbp}
+C {lab_pin.sym} 1280 -30 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=vdd}
+T {L 1 um on vbp: 10 uA per 4 um, so 100 uA.
+30 uA is left for each output branch.} 1310 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M5 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 0 {name=l17 lab=fold2}
+C {lab_pin.sym} -20 260 0 0 {name=l18 lab=vbp}
+C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 20 260 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M6 l=0.8u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 290 0 0 {name=l21 lab=mirror}
+C {lab_pin.sym} 400 260 0 0 {name=l22 lab=vbpc}
+C {lab_pin.sym} 440 230 0 0 {name=l23 lab=fold1}
+C {lab_pin.sym} 440 260 0 0 {name=l24 lab=vdd}
+T {L 0.8 um: gm/gds near 400. Vdsat near 0.2 V
+leaves the output 1.85 V at vdd 3.0 V.} 470 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M7 l=0.8u w=30u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 290 0 0 {name=l25 lab=out}
+C {lab_pin.sym} 820 260 0 0 {name=l26 lab=vbpc}
+C {lab_pin.sym} 860 230 0 0 {name=l27 lab=fold2}
+C {lab_pin.sym} 860 260 0 0 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M8 l=1u w=120u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 0 {name=l29 lab=mirror}
+C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=vbnc}
+C {lab_pin.sym} 1280 290 0 0 {name=l31 lab=sink1}
+C {lab_pin.sym} 1280 260 0 0 {name=l32 lab=vss}
+T {W 120 um: Vdsat 0.15 V at ss 105 C and 30 uA,
+so the stack stays saturated at 0.40 V out.} 1310 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M9 l=1u w=120u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l33 lab=out}
+C {lab_pin.sym} -20 520 0 0 {name=l34 lab=vbnc}
+C {lab_pin.sym} 20 550 0 0 {name=l35 lab=sink2}
+C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=M10 l=1.25u w=120u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 490 0 0 {name=l37 lab=sink1}
+C {lab_pin.sym} 400 520 0 0 {name=l38 lab=mirror}
+C {lab_pin.sym} 440 550 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 440 520 0 0 {name=l40 lab=vss}
+T {W 120 um, L 1.25 um: Vdsat 0.15 V at ss 105 C.
+A longer sink adds gain but its gate load lowers
+the mirror pole, which costs reset phase margin.} 470 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=M11 l=1.25u w=120u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 490 0 0 {name=l41 lab=sink2}
+C {lab_pin.sym} 820 520 0 0 {name=l42 lab=mirror}
+C {lab_pin.sym} 860 550 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 860 520 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1260 520 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 490 0 0 {name=l45 lab=out}
+C {lab_pin.sym} 1260 550 0 0 {name=l46 lab=vss}
+T {2.4 pF: high-gain crossover near 1.7 MHz with the
+1 pF hold load and a feedback factor near 0.04.} 1310 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 750 0 0 {name=l47 lab=fold1}
+C {lab_pin.sym} 0 810 0 0 {name=l48 lab=vss}
+T {Wire estimates: 5 fF for each fold node (about 50 um
+between pair, source and cascode), 10 fF on out
+(about 100 um to the bank, reset switch and CDS).} 50 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 780 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 420 750 0 0 {name=l49 lab=fold2}
+C {lab_pin.sym} 420 810 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 780 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 840 750 0 0 {name=l51 lab=out}
+C {lab_pin.sym} 840 810 0 0 {name=l52 lab=vss}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rstsw  reset switch with charge dummies} -600 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -280 0 0 {name=p1 lab=in}
+C {iopin.sym} -600 -260 0 0 {name=p2 lab=fb}
+C {ipin.sym} -600 -240 0 0 {name=p3 lab=clk}
+C {ipin.sym} -600 -220 0 0 {name=p4 lab=clkb}
+C {iopin.sym} -600 -200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -180 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fb}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clkb}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=in}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {PMOS 20 um: Ron 0.9 kohm at ss -40 C and 1.1 kohm
+at ss 105 C, with the NMOS half. L 0.5 um because
+the gate swings the full supply.} 50 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=fb}
+C {lab_pin.sym} 400 0 0 0 {name=l6 lab=clk}
+C {lab_pin.sym} 440 30 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 440 0 0 0 {name=l8 lab=vss}
+T {Small NMOS half. At 1.8 V it has no overdrive
+at ss -40 C, so the PMOS sets Ron.} 470 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 30 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 820 0 0 0 {name=l10 lab=clk}
+C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=in}
+C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vdd}
+T {Half-size dummies on in, clocked opposite and one
+inverter later. They take back the summing node share
+of the channel charge, so the reset pedestal stays
+within 1 mV of vref at every corner.} 890 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=in}
+C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=clkb}
+C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=in}
+C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=vss}
