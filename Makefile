@@ -52,7 +52,7 @@ venv: .venv/done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-pytest: venv
+pytest: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # ============================================================================

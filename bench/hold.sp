@@ -136,6 +136,15 @@ let t_vr_ns          = 1e9*t_vr
 print gain_top gain_bot vos_track_mv vos_track_top_mv vos_track_bot_mv vos_cds_mv
 print ped_r_dark_mv ped_s_dark_mv ped_diff_mv ped_r_hi_mv ped_s_lo_mv ped_r_lo_mv ped_s_hi_mv
 print droop_r_hi_mv droop_s_lo_mv droop_r_lo_mv droop_s_hi_mv i_supply_ua t_vr_ns
+
+* Worst droop of the four held levels
+let droops = vector(4)
+let droops[0] = abs(droop_r_hi_mv)
+let droops[1] = abs(droop_s_lo_mv)
+let droops[2] = abs(droop_r_lo_mv)
+let droops[3] = abs(droop_s_hi_mv)
+let droop_max_mv = vecmax(droops)
+print droop_max_mv
 .endc
 
 .end
