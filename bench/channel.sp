@@ -2,23 +2,12 @@
 * channel.sp  Whole channel gain in both ranges, reset level
 * ----------------------------------------------------------------------------
 
-.include fixture.inc
-.include column.inc
-.include ../netlist/channel.spice
+.include rows.inc
 
-* Channel
-vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
-
-* Clocks
+* Rows and range
 * Rows of 5 us: a clearing read of every row inside the first reset, then
 * dark and half-scale rows in high gain (row 0), in binning (rows 0 to 3),
 * and in high gain again. bin changes inside the resets at 15 and 25 us.
-vrst rst_src 0 pulse(0 {vdd} 0 10n 10n 0.99u 5u)
-vshr  shr_row  0 pulse(0 {vdd} 1.2u 10n 10n 0.49u 5u)
-vshr0 shr_src shr_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
-vshs  shs_row  0 pulse(0 {vdd} 1.8u 10n 10n 1.99u 5u)
-vshs0 shs_src shs_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
 vbin bin_src 0 pwl(0 0 15.2u 0 15.21u {vdd} 25.2u {vdd} 25.21u 0)
 vrow0 row0_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
 +     6.8u {vrowl} 6.81u {vrowh} 9u {vrowh}
@@ -40,9 +29,6 @@ vrow3 row3_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
 +     16.8u {vrowl} 16.81u {vrowh} 19u {vrowh}
 +     19.01u {vrowl} 21.8u {vrowl} 21.81u {vrowh} 24u {vrowh}
 +     24.01u {vrowl})
-rrst  rst_src  rst  1k
-rshr  shr_src  shr  1k
-rshs  shs_src  shs  1k
 rbin  bin_src  bin  1k
 rrow0 row0_src row0 1k
 rrow1 row1_src row1 1k

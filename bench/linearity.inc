@@ -2,27 +2,12 @@
 * linearity.inc  Nine-level linearity record shared by both ranges
 * ----------------------------------------------------------------------------
 
-.include fixture.inc
-.include column.inc
-.include ../netlist/channel.spice
+.include rows.inc
 
-* Channel
-vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
-
-* Clocks
+* Rows and range
 * Rows of 5 us: a clearing read inside the first reset, a dark row, then
 * nine rows from 10 to 90% of full scale. The deck joins each row line to
 * rowon_src or rowclr_src through 1 kohm.
-vrst rst_src 0 pulse(0 {vdd} 0 10n 10n 0.99u 5u)
-vshr  shr_row  0 pulse(0 {vdd} 1.2u 10n 10n 0.49u 5u)
-vshr0 shr_src shr_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
-vshs  shs_row  0 pulse(0 {vdd} 1.8u 10n 10n 1.99u 5u)
-vshs0 shs_src shs_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
-rrst rst_src rst 1k
-rshr shr_src shr 1k
-rshs shs_src shs 1k
-vrowclr rowclr_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl})
 vrowon rowon_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
 +     6.8u {vrowl} 6.81u {vrowh} 9u {vrowh}
 +     9.01u {vrowl} 11.8u {vrowl} 11.81u {vrowh} 14u {vrowh}

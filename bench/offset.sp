@@ -2,28 +2,13 @@
 * offset.sp  CDS output offset of a dark row
 * ----------------------------------------------------------------------------
 
-.include fixture.inc
-.include column.inc
-.include ../netlist/channel.spice
+.include rows.inc
 
-* Channel
-vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
-
-* Clocks
+* Rows and range
 * A clearing read of row 0 inside the first reset, then one dark row.
 vrow0 row0_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
 +     6.8u {vrowl} 6.81u {vrowh} 9u {vrowh} 9.01u {vrowl})
-vrst rst_src 0 pulse(0 {vdd} 0 10n 10n 0.99u 5u)
-vshr  shr_row  0 pulse(0 {vdd} 1.2u 10n 10n 0.49u 5u)
-vshr0 shr_src shr_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
-vshs  shs_row  0 pulse(0 {vdd} 1.8u 10n 10n 1.99u 5u)
-vshs0 shs_src shs_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
 vbin bin_src 0 0
-vrowclr rowclr_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl})
-rrst  rst_src  rst  1k
-rshr  shr_src  shr  1k
-rshs  shs_src  shs  1k
 rbin  bin_src  bin  1k
 rrow0 row0_src row0 1k
 rrow1 rowclr_src row1 1k

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure.rows import InputError, quantity, read_table, report, resolve, run
+from measure.rows import InputError, quantity, read_table, report, resolve, run, strictly_rising
 
 MINIMUM_POINTS = 3
 
@@ -25,12 +25,7 @@ def measure(charge, step, full_scale):
         raise InputError(f"full scale {full_scale} V must be positive")
     if np.any(charge < 0):
         raise InputError(f"negative charge {charge[charge < 0][0]:.4g} C")
-    falling = np.nonzero(np.diff(charge) <= 0)[0]
-    if falling.size:
-        row = falling[0] + 1
-        raise InputError(
-            f"charge must rise strictly from row to row: row {row + 1} "
-            f"({charge[row]:.4g} C) follows {charge[row - 1]:.4g} C")
+    strictly_rising(charge, "charge", "C", "row")
     wrong = np.nonzero((charge > 0) & (step <= 0))[0]
     if wrong.size:
         row = wrong[0]

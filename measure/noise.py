@@ -10,7 +10,7 @@ import sys
 import numpy as np
 from scipy import constants
 
-from measure.rows import InputError, quantity, read_wrdata, report, resolve, run
+from measure.rows import InputError, quantity, read_wrdata, report, resolve, run, strictly_rising
 
 MINIMUM_POINTS = 10
 ZERO_CELSIUS   = 273.15
@@ -47,12 +47,7 @@ def check_spectrum(frequency, density):
         raise InputError(f"{frequency.size} points, at least {MINIMUM_POINTS} needed")
     if np.any(frequency < 0):
         raise InputError(f"negative frequency {frequency[frequency < 0][0]:.4g} Hz")
-    stalled = np.nonzero(np.diff(frequency) <= 0)[0]
-    if stalled.size:
-        row = stalled[0] + 1
-        raise InputError(
-            f"frequency must rise strictly: point {row + 1} ({frequency[row]:.4g} Hz) "
-            f"follows {frequency[row - 1]:.4g} Hz")
+    strictly_rising(frequency, "frequency", "Hz")
     if np.any(density < 0):
         raise InputError(
             f"negative noise density {density[density < 0][0]:.4g} V/sqrt(Hz)")

@@ -92,6 +92,16 @@ def read_table(path, columns):
     return np.array(rows, dtype=float)
 
 
+def strictly_rising(values, what, unit, place="point"):
+    """Fail at the first value that does not exceed the one before it."""
+    stalled = np.nonzero(np.diff(values) <= 0)[0]
+    if stalled.size:
+        row = stalled[0] + 1
+        raise InputError(
+            f"{what} must rise strictly: {place} {row + 1} ({values[row]:.4g} {unit}) "
+            f"follows {values[row - 1]:.4g} {unit}")
+
+
 def read_wrdata(path, vectors):
     """Scale and vectors from ngspice wrdata, with or without wr_singlescale.
 

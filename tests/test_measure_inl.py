@@ -2,9 +2,6 @@
 # test_measure_inl.py  Known-answer cases for measure.inl
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +10,8 @@ import pytest
 from measure import inl
 from measure.rows import InputError, read_table
 
-ROOT  = Path(__file__).resolve().parents[1]
+from helpers import run_module
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 # Nine points with a bow of 10 mV at the ends and centre: the best line is
@@ -22,15 +20,7 @@ BOW_INL_PCT = 100 * 0.010 * 7 / 12 / 1.2
 
 
 def run_cli(*args, folder=CASES):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "measure.inl", *args], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = line.split("=")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return run_module("inl", *args, folder=folder)
 
 
 def measure_file(name, full_scale=1.2):

@@ -3,9 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +11,8 @@ import pytest
 from measure import noise
 from measure.rows import InputError, read_wrdata
 
-ROOT  = Path(__file__).resolve().parents[1]
+from helpers import run_module
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 ELECTRON = 1.602176634e-19
@@ -33,18 +31,7 @@ WHITE_OTA_E = 111.65
 
 
 def run_cli(*args, folder=CASES, temp=None):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_TEMP", None)
-    if temp is not None:
-        environment["SIGNOFF_TEMP"] = temp
-    result = subprocess.run([sys.executable, "-m", "measure.noise", *args], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = line.split("=")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return run_module("noise", *args, folder=folder, temp=temp)
 
 
 def white_weighted(density, low, high, interval=CDS_TIME):

@@ -3,9 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +11,8 @@ import pytest
 from measure import transfer
 from measure.rows import InputError
 
-ROOT  = Path(__file__).resolve().parents[1]
+from helpers import run_module
+
 CASES = Path(__file__).resolve().parent / "cases"
 
 # Bench-like row timing in s
@@ -32,15 +30,7 @@ METER       = 1e-12
 
 
 def run_cli(*args, folder=CASES):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "measure.transfer", *args], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = line.split("=")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return run_module("transfer", *args, folder=folder)
 
 
 def time_grid(stop, edges):
