@@ -16,7 +16,7 @@ xchan in vref iref rst bin shr shs vr vs vdd 0 channel
 * inside the first reset, and rowclr_src reads its rows only there, so that
 * no hold or pixel node starts without a DC path. The deck adds bin and the
 * rows that it reads.
-vrst    rst_src  0 pulse(0 {vdd} 0 10n 10n 0.99u 5u)
+vrst    rst_src  0 pulse({vdd} 0 1.0u 10n 10n 3.99u 5u)
 vshr    shr_row  0 pulse(0 {vdd} 1.2u 10n 10n 0.49u 5u)
 vshr0   shr_src  shr_row pwl(0 {vdd} 0.9u {vdd} 0.91u 0)
 vshs    shs_row  0 pulse(0 {vdd} 1.8u 10n 10n 1.99u 5u)

@@ -41,7 +41,8 @@ iph3 vdet pd3 0
 .save i(vvdd) v(vdd) v(vref) v(xchan.out) v(xchan.vbn) v(xchan.vbnc) v(xchan.vbp) v(xchan.vbpc)
 
 .control
-tran 10n 60u 0 50n
+* Power-up from every node at 0 V, with no operating point
+tran 10n 60u 0 50n uic
 let drive_vbp = v(vdd) - v(xchan.vbp)
 let drive_vbpc = v(vdd) - v(xchan.vbpc)
 

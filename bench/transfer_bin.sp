@@ -11,10 +11,13 @@ vprobe bus in 0
 
 * Probe charge meter
 * The probe current is copied onto 1 pF, so that ngspice integrates it with
-* its own method and the charge in a window is 1 pF times the change.
+* its own method and the charge in a window is 1 pF times the change. The
+* meter starts from 0 V: left to the operating point, leakage through the
+* 1e15 ohm would start it near 20 kV, where reltol alone is 2 pC.
 fmeter 0 qmeter vprobe 1
 cmeter qmeter 0 1p
 rmeter qmeter 0 1e15
+.ic v(qmeter)=0
 xchan in vref iref rst bin shr shs vr vs vdd 0 channel
 
 * Clocks

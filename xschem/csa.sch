@@ -32,14 +32,14 @@ C {lab_pin.sym} 320 -100 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 320 -80 0 0 {name=l11 lab=fb}
 C {lab_pin.sym} 320 -60 0 0 {name=l12 lab=rstd}
 C {lab_pin.sym} 320 -40 0 0 {name=l13 lab=rstb}
-C {lab_pin.sym} 320 -20 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 320 -20 0 0 {name=l14 lab=vref}
 C {lab_pin.sym} 320 0 0 0 {name=l15 lab=vss}
 C {fbbank.sym} 840 0 0 0 {name=x3}
 C {lab_pin.sym} 740 -100 0 0 {name=l16 lab=in}
 C {lab_pin.sym} 740 -80 0 0 {name=l17 lab=fb}
 C {lab_pin.sym} 740 -60 0 0 {name=l18 lab=sel}
 C {lab_pin.sym} 740 -40 0 0 {name=l19 lab=selb}
-C {lab_pin.sym} 740 -20 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 740 -20 0 0 {name=l20 lab=vref}
 C {lab_pin.sym} 740 0 0 0 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MN1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l22 lab=rstb}

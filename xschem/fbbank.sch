@@ -9,11 +9,13 @@ C {iopin.sym} -600 -280 0 0 {name=p1 lab=in}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=fb}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=sel}
 C {ipin.sym} -600 -220 0 0 {name=p4 lab=selb}
-C {iopin.sym} -600 -200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -200 0 0 {name=p5 lab=nwell}
 C {iopin.sym} -600 -180 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fb}
+T {PMOS n-wells on vref, as in the reset switch, so that
+no well junction leaks into the summing node.} 890 -200 0 0 0.2 0.2 {}
 T {Unit 11.49 um square, 0.2 pF at cap typ.
 This one is the fixed high-gain capacitor, with
 its bottom plate on fb.} 50 -70 0 0 0.2 0.2 {}
@@ -33,8 +35,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M1 l=0.5u w=6u ng=1 m=1 model=sg1
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=in}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=selb}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=inner}
-C {lab_pin.sym} 20 260 0 0 {name=l12 lab=vdd}
-T {Closed in binning. Ron 2.3 kohm at ss -40 C, so
+C {lab_pin.sym} 20 260 0 0 {name=l12 lab=nwell}
+T {Closed in binning. Ron 1.4 kohm at ss -40 C, so
 its pole with the 0.6 pF stays above 100 MHz.} 50 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 260 0 0 {name=M2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 0 {name=l13 lab=in}
@@ -45,7 +47,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=s
 C {lab_pin.sym} 860 290 0 0 {name=l17 lab=fb}
 C {lab_pin.sym} 820 260 0 0 {name=l18 lab=sel}
 C {lab_pin.sym} 860 230 0 0 {name=l19 lab=inner}
-C {lab_pin.sym} 860 260 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 860 260 0 0 {name=l20 lab=nwell}
 T {Closed in high gain. Shorts the inner plates
 to fb, so the bank holds no charge and adds no
 input capacitance. Full gate as fb spans 0.4 to 1.85 V.} 890 190 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ B 5 -102.5 -62.5 -97.5 -57.5 {name=clk dir=in}
 T {clk} -90 -66 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=clkb dir=in}
 T {clkb} -90 -46 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=vdd dir=inout}
-T {vdd} -90 -26 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=nwell dir=inout}
+T {nwell} -90 -26 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vss dir=inout}
 T {vss} -90 -6 0 0 0.15 0.15 {}
