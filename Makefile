@@ -15,7 +15,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all netlists venv pytest sim signoff check test clean
+.PHONY: all netlists venv pytest sim signoff check table test clean
 
 # ============================================================================
 # Main job: netlists, then the whole channel at typical
@@ -68,6 +68,10 @@ signoff: netlists venv
 # The test command: unit tests, then the whole sign-off. Only a last line of
 # SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with items still pending.
 check: pytest signoff
+
+# Results by corner from the last whole run, for the README
+table: venv
+	$(PYTHON) doc/table.py
 
 test:
 	bash .ci/run

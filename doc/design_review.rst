@@ -9,30 +9,147 @@ Invicol design review
 1 Scope
 =======
 
-The plan was reviewed against the specification before design work by
-reviewers with no part in it, who worked concrete cases through it at the
-worst corners. A second reading of the plan added R14. Each finding below
-gives the failing case, its severity, the fix taken into the design and the
-bench or test that covers it in CI. The results column is that of the CI run
-named in section 3.
+The plan was reviewed against the specification before design work, by
+reviewers who had no part in it and who worked concrete cases through it at
+the worst corners with real loads. Findings R1 to R13 came from that review.
+A second reading of the plan added R14. Each finding below gives its failing
+case, its severity, the fix now in the design, and the bench or test that
+covers it in CI with its result. The results are those of the CI run named
+in section 3. Every figure there comes from the schematic netlists, since no
+block is drawn yet.
 
 2 Findings
 ==========
 
-The table lists every finding with the run that covers it.
+The table lists each finding with the run that covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 5 30 7 28 30
 
    * - Finding
      - Failing case
      - Severity
      - Fix
-     - Covered by
-RESULTS_TABLE
+     - Covered by, and result
+   * - R1
+     - The settling band was centred on the output 10 us after the address
+       edge, but the row switch opened at 4.0 us and the next reset came at
+       5.0 us, so the settling time could never read under 2.2 us.
+     - Serious
+     - ``transfer_hg`` holds row, reset and signal sample unchanged from the
+       address edge for 12 us and centres the band on the value at 11.8 us.
+     - Row settle_hg in ``transfer_hg`` at every corner: {R1}
+   * - R2
+     - The signal sample closed 1.0 us after the address edge onto 1 pF still
+       holding the last row, so the output came back into the band 2.07 us
+       after the edge at ss 105 C and kept part of the last row.
+     - Serious
+     - The signal sample tracks from the address edge, so its capacitor is
+       part of the settling load and starts from the reset level.
+     - Rows settle_hg and channel at every corner: {R2}
+   * - R3
+     - The address switch had no overdrive at ss -40 C and 3.0 V with its
+       gate at vdd and 1.8 V of back-bias, so the pixel took microseconds to
+       empty.
+     - Serious
+     - Row lines swing from vrowl = 1.0 V to vrowh = 3.6 V. The switch is
+       1 um by 0.6 um.
+     - Rows transfer_hg and transfer_bin at ss_cold, and the project's row
+       pixel_transfer (pixel-to-bus voltage down to 1%, at most 100 ns):
+       {R3}
+   * - R4
+     - At cap bcs full scale is a 1.333 V step, so the output reaches about
+       0.40 V, below the swing budget, while the hot corner had been given
+       the high MIM corner.
+     - Serious
+     - Swing budget 1.85 V to 0.40 V, at least 70 dB there at ss 105 C and
+       ss -40 C, sink and cascode Vdsat at most 0.15 V, and the ss_hot corner
+       takes cap bcs.
+     - Rows transfer_hg, transfer_bin, inl_hg and inl_bin at ss_hot and
+       ss_cold, and the project's row swing_gain from the ``swing`` bench:
+       {R4}
+   * - R5
+     - The address switch's clock charge crossed the probe with the sign of
+       the signal, so a channel with 98.5% true transfer printed above 99%.
+     - Serious
+     - Every bench that measures charge or gain runs a dark row with
+       identical clocks first and subtracts it.
+     - Rows transfer_hg, transfer_bin and channel, and the pytest cases of
+       ``measure.transfer`` (dark pedestal of known size, swapped rows and
+       reversed probe): {R5}
+   * - R6
+     - A bench bus of kit cparasitic shrank with the MIM corner, so at cap
+       bcs the loss ratio did not move and a failing channel passed.
+     - Serious
+     - The bus capacitors are written as c = 2p/cap_cpara, so the bus is
+       4 pF at every corner.
+     - Rows transfer_hg and transfer_bin at ss_hot and ss_cold, with cap bcs:
+       {R6}
+   * - R7
+     - A photodiode sized at the wrong bias with a 5 V n-well put 3.56 V on
+       the address switch at full scale and about 5.5 V in overload.
+     - Serious
+     - The n-well is at vdet = 3.6 V, the junction is 0.15 pF at its 1.8 V
+       reset bias (16.6 um square) and the row low level is 1.0 V.
+     - The project's rows overload_gate_pixel and overload_gate_column (at
+       most 3.6 V) and the printed pixel peak, from the ``overload`` bench:
+       {R7}
+   * - R8
+     - The first read of a pixel dumped whatever charge the operating point
+       had left on it.
+     - Minor
+     - Every bench reads each of its rows inside the first reset.
+     - Every bench. The first reset also gives each node a DC path: {R8}
+   * - R9
+     - Parking the inner plate of the 0.6 pF on vref fed the output into
+       vref and cost about 12 degrees through 1 kohm.
+     - Minor
+     - In high gain the inner plate is shorted to the output (T-switched
+       bank).
+     - Rows pm_hg, pm_bin and pm_reset in ``loop``, which drives vref
+       through 1 kohm: {R9}
+   * - R10
+     - The reset switch's NMOS half has no overdrive at ss -40 C, so the
+       pedestal rests on the PMOS and its dummy.
+     - Minor
+     - The PMOS alone is sized for Ron, with a half-size dummy. Its n-well
+       is on vref, which also removes its body effect.
+     - The project's row reset_pedestal (within 30 mV) from ``channel``:
+       {R10}
+   * - R11
+     - Gates on the full supply exceed the kit's rating at 3.6 V below
+       L = 0.6 um (NMOS) or 0.5 um (PMOS).
+     - Minor
+     - Every sg13_hv device of the leaf cells is at least that long.
+     - The pytest case ``test_leaf_cell_gate_lengths`` on the built
+       netlists: {R11}
+   * - R12
+     - At twice full scale in high gain the bus and pixel end above vref, so
+       the pixel's next read is off by a few percent.
+     - Minor
+     - The vdet clamp limits the overload. The remaining lag is printed.
+     - The printed row overload_lag of the ``overload`` bench: {R12}
+   * - R13
+     - The noise budget left out the ADC model's capacitors and the pixel's
+       second sampling, and the CI time was counted low.
+     - Minor
+     - The noise estimate adds both, and CI time is measured.
+     - Row noise_hg of the ``noise`` bench, and the CI time in the README:
+       {R13}
+   * - R14
+     - In the drawn core the OTA output, the feedback bank and the reset
+       switch share the net out, so an injection source outside the csa
+       ports opens no loop, and the extracted core's phase margin cannot be
+       measured.
+     - Serious
+     - csa has a port fb for the output side of the bank and the reset
+       switch, apart from the OTA output out. The channel joins them, and
+       ``loop`` injects between them, which will work on an extracted csa
+       too.
+     - Rows pm_hg, pm_bin and pm_reset at every corner: {R14}
 
 3 Results
 =========
 
-RESULTS_TEXT
+{RESULTS}

@@ -48,7 +48,105 @@ current-source load fell into triode, and the follower gain at the top of the
 range was 0.80 at tt. The wider 200u/1u device works at a lower overdrive,
 leaving 0.29 V across the load at ss -40 C with 1.85 V in.
 
-1.5 Follower gain measured as a point derivative
+2 Charge amplifier and bias
+===========================
+
+2.1 Open-loop gain short at every level
+---------------------------------------
+
+The first OTA peaked at 70 dB on the ``swing`` bench at tt, with no margin
+left for the bottom of the swing. The input pair and sinks were short and
+each output branch carried 55 uA. The pair is now 1 um long, the sinks
+longer, and the branches carry 30 uA, for 82 dB at tt.
+
+2.2 PMOS cascode bias short of headroom
+---------------------------------------
+
+At ss 105 C the vbpc generator left the top PMOS sources 1.07 V, and the gain
+at a 1.85 V output fell by 30 dB on the ``swing`` bench. The triode device of
+the vbpc generator was resized to 1.5u/2u.
+
+2.3 Gain lost at the bottom of the swing
+----------------------------------------
+
+The gain at 0.40 V of output was 52 to 66 dB over the corners, because vbnc
+set the sink drains at 0.27 to 0.30 V and the cascodes left saturation. The
+triode device under the vbnc replica was widened to 5.5 um, which sets the
+sink drains at 0.19 V at tt and 0.23 V at ss 105 C. The least gain at 0.40 V
+is now 72 dB, at ss -40 C.
+
+2.4 Reset loop phase margin
+---------------------------
+
+The reset configuration had 57 degrees on the ``loop`` bench. The 160u/2u
+sinks put a low pole on the mirror node, and the reset switch resistance
+formed a second pole with the load. The sinks are now 120u/1.25u and the
+reset PMOS 20 um wide.
+
+2.5 Summing-node leakage at 105 C
+---------------------------------
+
+``transfer_hg`` at ss_hot gave a settling time of 4.85 us. The output was
+settled within 1 us but then drifted by 0.19 mV/us, so the value 11.8 us
+after the address edge lay outside the band around the early values. The
+PMOS junctions of the reset switch, its dummy and the binning switch put
+29 pA into the summing node, with their n-wells at vdd and their p+ at
+1.8 V. Their n-wells are now on vref, so that the junctions on the summing
+node sit at zero bias. The leakage fell to 0.1 pA, the settling time to
+0.78 us, and the reset switch resistance at ss -40 C from 0.90 to 0.50 kohm,
+since the PMOS has no body effect.
+
+3 Benches and measurement
+=========================
+
+3.1 Probe charge integrated from written points
+-----------------------------------------------
+
+The first ``transfer_hg`` took the probe charge as a trapezoid over the
+written time points of the probe current. Against the charge on the feedback
+capacitor it read 0.5% low, half the margin of the transfer row, because
+the current spikes at the address edge on a few points. The bench now copies
+the probe current onto a 1 pF meter capacitor, which ngspice integrates with
+its own method, and the post script takes charge from the meter's voltage.
+
+3.2 Charge meter far from zero
+------------------------------
+
+The meter's 1e15 ohm DC path let the operating point start it near 20 kV,
+from a few pA of leakage, where the relative tolerance alone is 2 pC. The
+meter now starts from 0 V with ``.ic``.
+
+3.3 Operating points that fell back to a transient one
+------------------------------------------------------
+
+Every bench built on 5 us row clocks converged only through ngspice's
+transient fallback. The reset clock was a pulse whose first value is low, so
+at the operating point the amplifier was an integrator with no DC path, and
+the open hold capacitors and unread pixels floated too. The reset clock now
+starts high, both samples are closed and every row is read inside the first
+reset. The power-up bench starts from every node at 0 V with no operating
+point.
+
+3.4 Loop and noise operating points at a rail
+---------------------------------------------
+
+The ``loop`` bench first converged with the output at a rail, since the open
+hold capacitors float and the integrator has no DC path. It now parks the
+hold capacitors through 1 Gohm, holds the output through 100 Mohm with a
+bench current that sets its level, and rejects any point whose output is
+more than 50 mV from its target. The ``noise`` bench first held the
+integrator through 100 Gohm, where pA of junction leakage put the output at
+3.3 V. It now uses a noiseless 100 Mohm and writes no spectrum when the
+output is more than 0.1 V from vref, so that its post script fails.
+
+3.5 A control variable named gmin
+---------------------------------
+
+A ``.control`` variable named ``gmin`` in an early ``loop`` bench set the
+simulator's own gmin to 1000 S and collapsed the operating point. It was
+renamed.
+
+3.6 Follower gain measured as a point derivative
 ------------------------------------------------
 
 A mismatch sample of the ``hold`` bench failed on a division by zero where
