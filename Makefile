@@ -15,7 +15,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all netlists venv pytest sim signoff check table test clean
+.PHONY: all netlists venv pytest sim signoff check table plots test clean
 
 # ============================================================================
 # Main job: netlists, then the whole channel at typical
@@ -72,6 +72,10 @@ check: pytest signoff
 # Results by corner from the last whole run, for the README
 table: venv
 	$(PYTHON) doc/table.py
+
+# Plots for the README from the last whole run; LABEL names that run
+plots: venv
+	$(PYTHON) doc/plots.py --label "$(LABEL)"
 
 test:
 	bash .ci/run

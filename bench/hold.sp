@@ -1,4 +1,3 @@
-* hold  CDS hold and output followers, block testbench
 * ----------------------------------------------------------------------------
 * hold.sp  cds and buf alone, pedestals, droop and settling
 * ----------------------------------------------------------------------------

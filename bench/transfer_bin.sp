@@ -14,6 +14,8 @@ vprobe bus in 0
 * its own method and the charge in a window is 1 pF times the change. The
 * meter starts from 0 V: left to the operating point, leakage through the
 * 1e15 ohm would start it near 20 kV, where reltol alone is 2 pC.
+* Charge left on the OTA input capacitance passes the probe too and counts as
+* transferred. With 75 dB of gain that overstates transfer by about 0.02%.
 fmeter 0 qmeter vprobe 1
 cmeter qmeter 0 1p
 rmeter qmeter 0 1e15
