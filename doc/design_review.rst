@@ -39,7 +39,7 @@ The table lists each finding with the run that covers it.
      - Serious
      - ``transfer_hg`` holds row, reset and signal sample unchanged from the
        address edge for 12 us and centres the band on the value at 11.8 us.
-     - Row settle_hg in ``transfer_hg`` at every corner: {R1}
+     - Row settle_hg in ``transfer_hg`` at every corner: met, 0.63 to 0.78 us against 2 us.
    * - R2
      - The signal sample closed 1.0 us after the address edge onto 1 pF still
        holding the last row, so the output came back into the band 2.07 us
@@ -47,7 +47,7 @@ The table lists each finding with the run that covers it.
      - Serious
      - The signal sample tracks from the address edge, so its capacitor is
        part of the settling load and starts from the reset level.
-     - Rows settle_hg and channel at every corner: {R2}
+     - Rows settle_hg and channel at every corner: settle_hg met as above, and the channel gain over Q/Cf is 0.9989 to 0.9991 at tt in both ranges.
    * - R3
      - The address switch had no overdrive at ss -40 C and 3.0 V with its
        gate at vdd and 1.8 V of back-bias, so the pixel took microseconds to
@@ -57,7 +57,7 @@ The table lists each finding with the run that covers it.
        1 um by 0.6 um.
      - Rows transfer_hg and transfer_bin at ss_cold, and the project's row
        pixel_transfer (pixel-to-bus voltage down to 1%, at most 100 ns):
-       {R3}
+       transfer_hg 99.73% and transfer_bin 99.90% at ss_cold, and the pixel empties in 12 to 18 ns over the corners.
    * - R4
      - At cap bcs full scale is a 1.333 V step, so the output reaches about
        0.40 V, below the swing budget, while the hot corner had been given
@@ -68,7 +68,7 @@ The table lists each finding with the run that covers it.
        takes cap bcs.
      - Rows transfer_hg, transfer_bin, inl_hg and inl_bin at ss_hot and
        ss_cold, and the project's row swing_gain from the ``swing`` bench:
-       {R4}
+       transfer and INL met at ss_hot and ss_cold (99.73% least, INL 0.023% FS most), and the least open-loop gain down to 0.40 V is 74.0 dB at ss_hot and 72.3 dB at ss_cold.
    * - R5
      - The address switch's clock charge crossed the probe with the sign of
        the signal, so a channel with 98.5% true transfer printed above 99%.
@@ -77,7 +77,7 @@ The table lists each finding with the run that covers it.
        identical clocks first and subtracts it.
      - Rows transfer_hg, transfer_bin and channel, and the pytest cases of
        ``measure.transfer`` (dark pedestal of known size, swapped rows and
-       reversed probe): {R5}
+       reversed probe): the dark rows carry 2.0 to 2.5 fC in high gain (about 1% of full scale) and 8 to 10 fC in binning, all subtracted, and transfer is 99.73% at least. The pytest cases pass.
    * - R6
      - A bench bus of kit cparasitic shrank with the MIM corner, so at cap
        bcs the loss ratio did not move and a failing channel passed.
@@ -85,7 +85,7 @@ The table lists each finding with the run that covers it.
      - The bus capacitors are written as c = 2p/cap_cpara, so the bus is
        4 pF at every corner.
      - Rows transfer_hg and transfer_bin at ss_hot and ss_cold, with cap bcs:
-       {R6}
+       met, 99.73% least at ss_cold with a 4 pF bus and 0.18 pF feedback.
    * - R7
      - A photodiode sized at the wrong bias with a 5 V n-well put 3.56 V on
        the address switch at full scale and about 5.5 V in overload.
@@ -94,13 +94,13 @@ The table lists each finding with the run that covers it.
        reset bias (16.6 um square) and the row low level is 1.0 V.
      - The project's rows overload_gate_pixel and overload_gate_column (at
        most 3.6 V) and the printed pixel peak, from the ``overload`` bench:
-       {R7}
+       met, the gate is at most 3.24 V from the pixel and 1.8 V from the column, and the pixel peaks at 4.24 V.
    * - R8
      - The first read of a pixel dumped whatever charge the operating point
        had left on it.
      - Minor
      - Every bench reads each of its rows inside the first reset.
-     - Every bench. The first reset also gives each node a DC path: {R8}
+     - Every bench. The first reset also gives each node a DC path: no bench falls back to a transient operating point.
    * - R9
      - Parking the inner plate of the 0.6 pF on vref fed the output into
        vref and cost about 12 degrees through 1 kohm.
@@ -108,7 +108,7 @@ The table lists each finding with the run that covers it.
      - In high gain the inner plate is shorted to the output (T-switched
        bank).
      - Rows pm_hg, pm_bin and pm_reset in ``loop``, which drives vref
-       through 1 kohm: {R9}
+       through 1 kohm: met, 89.7 to 90.4 degrees in both ranges and 74.3 to 78.5 degrees in reset.
    * - R10
      - The reset switch's NMOS half has no overdrive at ss -40 C, so the
        pedestal rests on the PMOS and its dummy.
@@ -116,27 +116,27 @@ The table lists each finding with the run that covers it.
      - The PMOS alone is sized for Ron, with a half-size dummy. Its n-well
        is on vref, which also removes its body effect.
      - The project's row reset_pedestal (within 30 mV) from ``channel``:
-       {R10}
+       met, -0.02 to 2.44 mV.
    * - R11
      - Gates on the full supply exceed the kit's rating at 3.6 V below
        L = 0.6 um (NMOS) or 0.5 um (PMOS).
      - Minor
      - Every sg13_hv device of the leaf cells is at least that long.
      - The pytest case ``test_leaf_cell_gate_lengths`` on the built
-       netlists: {R11}
+       netlists: passes for all five leaf cells.
    * - R12
      - At twice full scale in high gain the bus and pixel end above vref, so
        the pixel's next read is off by a few percent.
      - Minor
      - The vdet clamp limits the overload. The remaining lag is printed.
-     - The printed row overload_lag of the ``overload`` bench: {R12}
+     - The printed row overload_lag of the ``overload`` bench: the next half-scale row reads 3.1 to 4.3% high, printed and not judged.
    * - R13
      - The noise budget left out the ADC model's capacitors and the pixel's
        second sampling, and the CI time was counted low.
      - Minor
      - The noise estimate adds both, and CI time is measured.
      - Row noise_hg of the ``noise`` bench, and the CI time in the README:
-       {R13}
+       met, 875 e- rms at ss_hot (the .noise term 825 e-, above its 560 e- budget line), and the CI run took 62 s.
    * - R14
      - In the drawn core the OTA output, the feedback bank and the reset
        switch share the net out, so an injection source outside the csa
@@ -147,9 +147,15 @@ The table lists each finding with the run that covers it.
        switch, apart from the OTA output out. The channel joins them, and
        ``loop`` injects between them, which will work on an extracted csa
        too.
-     - Rows pm_hg, pm_bin and pm_reset at every corner: {R14}
+     - Rows pm_hg, pm_bin and pm_reset at every corner: met at every corner, as R9.
 
 3 Results
 =========
 
-{RESULTS}
+The results above are those of the CI run of commit 1aa1f89 (2026-12-23,
+``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model row open),
+read from its sign-off report and its bench logs. Every finding holds in the
+design as built, and every serious finding is covered by a row that runs in
+CI. The one budget line that the design misses is the amplifier and bus noise
+of R13, 825 e- against 560 e-, which still leaves the total under the
+specification's 1,000 e-.
