@@ -12,10 +12,7 @@ rvref vref_src vref 1k
 iref  vdd iref 10u
 
 * ADC model
-xradc_r vr adc_r 0 rppd w=1u l=0.5u
-xcadc_r adc_r 0 cap_cmim w=36.46u l=36.46u
-xradc_s vs adc_s 0 rppd w=1u l=0.5u
-xcadc_s adc_s 0 cap_cmim w=36.46u l=36.46u
+.include adc.inc
 
 * Channel
 vprobe bus in 0
