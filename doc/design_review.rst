@@ -68,7 +68,7 @@ The table lists each finding with the run that covers it.
        takes cap bcs.
      - Rows transfer_hg, transfer_bin, inl_hg and inl_bin at ss_hot and
        ss_cold, and the project's row swing_gain from the ``swing`` bench:
-       transfer and INL met at ss_hot and ss_cold (99.73% least, INL 0.023% FS most), and the least open-loop gain down to 0.40 V is 74.0 dB at ss_hot and 72.3 dB at ss_cold.
+       transfer and INL met at ss_hot and ss_cold (99.73% least, INL 0.011% FS most), and the least open-loop gain down to 0.40 V is 74.0 dB at ss_hot and 72.3 dB at ss_cold.
    * - R5
      - The address switch's clock charge crossed the probe with the sign of
        the signal, so a channel with 98.5% true transfer printed above 99%.
@@ -136,7 +136,7 @@ The table lists each finding with the run that covers it.
      - Minor
      - The noise estimate adds both, and CI time is measured.
      - Row noise_hg of the ``noise`` bench, and the CI time in the README:
-       met, 875 e- rms at ss_hot (the .noise term 825 e-, above its 560 e- budget line), and the CI run took 62 s.
+       met, 874 e- rms at ss_hot (the .noise term 824 e-, above its 560 e- budget line), and the CI run took 53 s.
    * - R14
      - In the drawn core the OTA output, the feedback bank and the reset
        switch share the net out, so an injection source outside the csa
@@ -152,10 +152,10 @@ The table lists each finding with the run that covers it.
 3 Results
 =========
 
-The results above are those of the CI run of commit 1aa1f89 (2026-12-23,
+The results above are those of the CI run of commit 03f6519 (2026-12-23,
 ``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model row open),
 read from its sign-off report and its bench logs. Every finding holds in the
 design as built, and every serious finding is covered by a row that runs in
 CI. The one budget line that the design misses is the amplifier and bus noise
-of R13, 825 e- against 560 e-, which still leaves the total under the
+of R13, 824 e- against 560 e-, which still leaves the total under the
 specification's 1,000 e-.
