@@ -9,10 +9,10 @@ Invicol design review
 1 Scope
 =======
 
-The plan was reviewed against the specification before design work, by
-reviewers who had no part in it and who worked concrete cases through it at
-the worst corners with real loads. Findings R1 to R13 came from that review.
-A second reading of the plan added R14. Each finding below gives its failing
+Before design work the plan was reviewed against the specification by
+working concrete cases through it at the worst corners with real loads.
+Findings R1 to R13 came from that review, and a second reading of the plan
+added R14. Each finding below gives its failing
 case, its severity, the fix now in the design, and the bench or test that
 covers it in CI with its result. The results are those of the CI run named
 in section 3. Every figure there comes from the schematic netlists, since no
