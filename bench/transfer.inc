@@ -43,7 +43,7 @@ rshs    shs_src  shs  1k
 
 * Photocurrent
 * 0.24 pC into pixel 0 through vsense0 while its row is off, before the
-* second reset. The deck feeds the other pixels.
+* second reset. In binning the deck copies it into the other pixels.
 iph0    vdet ph0 pwl(0 0 16.0u 0 16.01u 0.8u 16.3u 0.8u 16.31u 0)
 vsense0 ph0 pd0 0
 

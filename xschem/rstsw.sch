@@ -38,7 +38,7 @@ C {lab_pin.sym} 860 0 0 0 {name=l12 lab=nwell}
 T {Half-size dummies on in, clocked opposite and one
 inverter later. They take back the summing node share
 of the channel charge, so the reset pedestal stays
-within 1 mV of vref at every corner.} 890 -70 0 0 0.2 0.2 {}
+within 3 mV of vref at every corner.} 890 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M4 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=clkb}
