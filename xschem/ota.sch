@@ -83,11 +83,12 @@ C {lab_pin.sym} 860 490 0 0 {name=l41 lab=sink2}
 C {lab_pin.sym} 820 520 0 0 {name=l42 lab=mirror}
 C {lab_pin.sym} 860 550 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 860 520 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1260 520 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 520 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 490 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 1260 550 0 0 {name=l46 lab=vss}
-T {2.4 pF: high-gain crossover near 1.7 MHz with the
-1 pF hold load and a feedback factor near 0.04.} 1310 450 0 0 0.2 0.2 {}
+T {4 pF: sets the noise bandwidth. Amplifier noise
+scales as 1/sqrt(C); the high-gain crossover falls
+near 1.2 MHz, settling still under 1.2 us.} 1310 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l47 lab=fold1}
 C {lab_pin.sym} 0 810 0 0 {name=l48 lab=vss}
