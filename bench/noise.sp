@@ -60,6 +60,18 @@ else
   noise v(out) iph0 dec 20 10 1g
   setplot noise1
   wrdata onoise.txt onoise_spectrum
+
+  * Followers and their loads at the ADC inputs
+  * Taken across both inputs, where the bias line's noise on the two loads
+  * cancels. The summary argument keeps each device's spectrum.
+  noise v(adc_r, adc_s) iph0 dec 20 10 1g 1
+  setplot noise3
+  let follower_r = onoise_n.xbuf.xmfr.nsg13_hv_pmos
+  let load_r = onoise_n.xbuf.xmlr.nsg13_hv_pmos
+  let follower_s = onoise_n.xbuf.xmfs.nsg13_hv_pmos
+  let load_s = onoise_n.xbuf.xmls.nsg13_hv_pmos
+  let followers = sqrt(follower_r^2 + load_r^2 + follower_s^2 + load_s^2)
+  wrdata followers.txt followers
 end
 .endc
 

@@ -9,7 +9,16 @@
 vvdd  vdd 0 pwl(0 0 10u {vdd})
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
-iref  vdd iref 10u
+
+* Bench current
+* A poly resistor from the ramping supply, so that the mirror sees its
+* current only as the supply rises past the input level, as an on-chip
+* reference would give it. It is sized for 10 uA at the corner's supply with
+* the input at its typical 2.05 V, and its length follows the sheet corner.
+* The input sits 0.1 V higher at the slow corners and 0.12 V lower at the
+* fast one, so the current ends between 9.2 and 10.9 uA. The deck prints it.
+viref  vdd iref_top 0
+xriref iref_top iref 0 rppd w=1u l={({vdd} - 2.05) / 10u * 1.006u / rsh_rppd}
 
 * ADC model
 .include adc.inc
@@ -35,7 +44,7 @@ iph1 vdet pd1 0
 iph2 vdet pd2 0
 iph3 vdet pd3 0
 
-.save i(vvdd) v(vdd) v(vref) v(xchan.out) v(xchan.vbn) v(xchan.vbnc) v(xchan.vbp) v(xchan.vbpc)
+.save i(vvdd) i(viref) v(vdd) v(vref) v(xchan.out) v(xchan.vbn) v(xchan.vbnc) v(xchan.vbp) v(xchan.vbpc)
 
 .control
 * Power-up from every node at 0 V, with no operating point
@@ -68,13 +77,7 @@ let lates[3] = late_vbnc
 let lates[4] = late_vbp
 let lates[5] = late_vbpc
 let late = vecmax(lates)
-let t_us = (late - 10u) * 1e6
-let settled_at_us = late * 1e6
-
-* Settled before the ramp ended counts as the ramp's end
-if t_us lt 0
-  let t_us = 0
-end
+let t_us = late * 1e6
 
 * Started state
 * A bias loop stuck at zero current is as still as a settled one, so t_us is
@@ -95,13 +98,15 @@ if -supply_end lt 200u
   let started = 0
 end
 if started eq 1
-  print t_us settled_at_us
+  print t_us
 else
   echo "note: the channel did not start, so t_us is not printed"
 end
 print late_supply late_out late_vbn late_vbnc late_vbp late_vbpc
 let supply_ua = -supply_end * 1e6
-print supply_ua
+meas tran iref_end avg i(viref) from=59u to=60u
+let iref_ua = iref_end * 1e6
+print supply_ua iref_ua
 .endc
 
 .end

@@ -12,9 +12,10 @@ Invicol design review
 Before design work the plan was reviewed against the specification by
 working concrete cases through it at the worst corners with real loads.
 Findings R1 to R13 came from that review, and a second reading of the plan
-added R14. Each finding below gives its failing
+added R14. A review of the benches and measurement code after the corners
+were first run added R15 to R19. Each finding below gives its failing
 case, its severity, the fix now in the design, and the bench or test that
-covers it in CI with its result. The results are those of the CI run named
+covers it in CI with its result. The results are those of the runs named
 in section 3. Every figure there comes from the schematic netlists, since no
 block is drawn yet.
 
@@ -148,14 +149,94 @@ The table lists each finding with the run that covers it.
        ``loop`` injects between them, which will work on an extracted csa
        too.
      - Rows pm_hg, pm_bin and pm_reset at every corner: met at every corner, as R9.
+   * - R15
+     - ``transfer_hg`` timed only the CSA output, and the signal hold node
+       only moved down from the reset level, where the NMOS half of its
+       switch is strong. A signal-sample switch of NMOS 0.15u/12u and PMOS
+       0.3u/12u (W/L cut 133 and 24 times) passed settle_hg, transfer_hg,
+       inl_hg and channel_tt, while a dark row after a half-scale row read
+       10 to 12 mV high.
+     - Serious
+     - ``transfer_hg`` reads a dark row after the full-scale row. The
+       settling time is the worst of the CSA output, the held signal and
+       the signal ADC input over both rows, each in a band of 0.1% of that
+       node's full-scale step. The weak switch is kept as the planted fault
+       ``weak_signal_sample``, which must fail settle_hg.
+     - Row settle_hg at every corner: met, 0.92 to 1.14 us against 2 us
+       (worst at ss_hot, on the ADC input in the full-scale row). Under the
+       planted fault it reads 3.75 us at tt, 6.24 us at ss_hot, 5.75 us at
+       ss_cold and 1.95 us at ff_cold, each set by the return to dark. The
+       pytest cases of ``measure.transfer`` for the worst of three nodes
+       over both rows pass.
+   * - R16
+     - The ideal 10 uA bench current biased the mirror 23 ns into the
+       supply ramp, the channel settled inside the ramp, and the start-up
+       figure was clamped to 0 us at every corner, so a slow start could
+       not show.
+     - Minor
+     - The bench current comes through an rppd resistor from the ramping
+       supply, sized for 10 uA at the corner's supply, and ``startup``
+       prints the time from the start of the ramp to the channel settled
+       in reset. A channel that does not start still prints no figure.
+     - Row startup at every corner: met, 9.91 to 9.95 us against 20 us,
+       with the bench current settling at 9.2 to 10.9 uA. With the
+       resistor made a thousand times longer the channel does not start,
+       no figure is printed and the row is not measured.
+   * - R17
+     - The dark reference row followed only the four-row clearing read,
+       which leaves the pixel about 0.5 mV lower than a normal read, so
+       every later high-gain row read about 0.05% of full scale high
+       against it.
+     - Minor
+     - ``transfer_hg`` and ``transfer_bin`` read a dark row with identical
+       clocks before the dark reference row, so that the reference row and
+       the full-scale row both follow a normal dark read.
+     - Rows transfer_hg and transfer_bin at every corner: met,
+       transfer_hg 99.69 to 99.83% (0.035 to 0.056% below the figures
+       against the old reference) and transfer_bin 99.91 to 99.95%. At tt
+       the dark reference now carries 2.31 fC, against 2.19 fC after the
+       clearing read.
+   * - R18
+     - The noise estimate left out the source followers and their
+       current-source loads, about 95 e- rms for both sides in quadrature.
+     - Minor
+     - ``noise`` adds a .noise run across the two ADC inputs and integrates
+       the spectra of the four devices of ``buf``, with no CDS weighting,
+       since the ADC samples both inputs at once. The bias line's noise on
+       the two loads cancels across the inputs. The post script prints
+       every term of the estimate.
+     - Row noise_hg at every corner: met, 619 to 766 e- rms. The follower
+       term is 91 to 122 e-. At ss_hot the terms are 698 e- (amplifier),
+       122 e- (followers), 128 e- (hold), 90 e- (ADC) and 175 e- for each
+       photodiode sampling. The pytest cases of ``measure.noise`` for the
+       follower term pass.
+   * - R19
+     - ``measure.transfer`` accepted a transfer of up to 105%, so a bench
+       error of a few percent could hide a real loss as large.
+     - Minor
+     - The accepted range is 0 to 100.2%. Charge left on the amplifier's
+       input capacitance (under 0.6 pF, which moves by at most 0.42 mV
+       with 70 dB of gain) can overstate transfer by 0.11%, and the
+       meter's tolerance by 0.01%.
+     - The pytest cases of ``measure.transfer``: 100.2% is accepted, and
+       100.25%, 101%, 103% and 105% fail.
 
 3 Results
 =========
 
-The results above are those of the CI run of commit 03f6519 (2026-12-23,
+The results of R1 to R14 are those of the CI run of commit 03f6519 (2026-12-23,
 ``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model row open),
 read from its sign-off report and its bench logs. Every finding holds in the
 design as built, and every serious finding is covered by a row that runs in
 CI. The one budget line that the design misses is the amplifier and bus noise
 of R13, 824 e- against 560 e-, which still leaves the total under the
 specification's 1,000 e-.
+
+The results of R15 to R19 come from single-bench runs (``signoff sim``) of
+``transfer_hg``, ``transfer_bin``, ``startup`` and ``noise`` at the four
+locked corners, on the tree of commit 46ed2fe with these fixes applied, and
+from ``make pytest`` on the same tree. The planted fault was run by applying
+its patch to a copy of that tree, remaking the netlists and running
+``transfer_hg`` at each corner. No whole CI run has been made of these fixes
+yet. The follower term of R18, 91 to 122 e-, is above its 40 e- line in the
+noise budget, and the total stays under the specification's 1,000 e-.

@@ -151,3 +151,41 @@ renamed.
 
 A mismatch sample of the ``hold`` bench failed on a division by zero where
 the input sat flat. The gain is now a secant over 100 mV.
+
+3.7 Settling timed on the amplifier output alone
+------------------------------------------------
+
+A signal-sample switch of NMOS 0.15u/12u and PMOS 0.3u/12u (W/L cut 133
+and 24 times) passed every row, because ``transfer_hg`` timed only the CSA
+output and its signal hold node only moved down from the reset level, where
+the NMOS half of the switch is strong. With the bench now reading a dark row
+after the full-scale row and timing the held signal and the ADC input too,
+the same switch gives 3.75 us at tt, set by the held signal's return to
+dark. The weak switch is kept as a planted fault.
+
+3.8 Dark reference with another history
+---------------------------------------
+
+The dark reference row of ``transfer_hg`` followed only the clearing read of
+all four rows, which leaves the pixel lower than a normal read does. At tt
+the reference carried 2.19 fC of clock charge against 2.31 fC after a normal
+dark read, so the full-scale row read 0.05% high. Both benches of charge
+transfer now read a dark row before the reference row.
+
+3.9 Start-up figure clamped to zero
+-----------------------------------
+
+``startup`` printed 0 us at every corner. The ideal bench current biased the
+mirror 23 ns into the supply ramp, so the channel settled before the ramp
+ended and the negative time was clamped. The bench current now comes
+through a resistor from the ramping supply, and the figure is taken from the
+start of the ramp (9.91 to 9.95 us over the corners).
+
+3.10 Follower noise left out
+----------------------------
+
+The noise estimate had no term for the source followers and their loads.
+A .noise run across the two ADC inputs gives 99 e- rms at tt and 122 e- at
+ss_hot for those four devices, against 40 e- in the budget. The term is now
+part of the estimate.
+

@@ -12,8 +12,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-EDGE    = 18.3e-6
-CENTRE  = 30.1e-6
+EDGE    = 32.8e-6
+CENTRE  = 44.6e-6
 
 
 def transfer(spec, label, output):
@@ -21,7 +21,7 @@ def transfer(spec, label, output):
     figure, (whole, close) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         data = np.loadtxt(spec / "transfer_hg" / corner / "transfer.txt")
-        time, voltage = data[:, 0], data[:, 1]
+        time, voltage = data[:, 0], data[:, 2]
         shown = (time > EDGE - 0.2e-6) & (time < CENTRE)
         after = (time[shown] - EDGE) * 1e6
         whole.plot(after, voltage[shown], label=corner)

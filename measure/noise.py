@@ -42,6 +42,13 @@ def cds_variance(frequency, density, interval):
     return float(np.sum(2.0 * flat - 2.0 * cosine))
 
 
+def band_variance(frequency, density):
+    """Integral of S(f) over the simulated band, in V^2, S linear between points."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    return float(np.sum(0.5 * (power[:-1] + power[1:]) * np.diff(frequency)))
+
+
 def check_spectrum(frequency, density):
     if frequency.size < MINIMUM_POINTS:
         raise InputError(f"{frequency.size} points, at least {MINIMUM_POINTS} needed")
@@ -57,17 +64,26 @@ def check_spectrum(frequency, density):
 # Budget
 # ============================================================================
 
-def estimate(frequency, density, temp_c=27.0, interval=2.1e-6, c_feedback=0.2e-12,
-             c_hold=1e-12, c_adc=2e-12, c_photodiode=0.15e-12, c_sample=None,
-             gain=1.0):
+def estimate(frequency, density, followers, temp_c=27.0, interval=2.1e-6,
+             c_feedback=0.2e-12, c_hold=1e-12, c_adc=2e-12, c_photodiode=0.15e-12,
+             c_sample=None, gain=1.0):
     """Noise terms in electrons rms, output terms referred through Cf.
 
-    The ADC capacitors sit behind the source followers, so only their term
-    is divided by the follower gain.
+    `followers` is the frequency and density of the followers and their loads
+    across the two ADC inputs. The ADC samples both inputs at once after the
+    holds have opened, so that term takes no CDS weighting. It and the ADC
+    capacitors sit behind the followers, so only those two terms are divided
+    by the follower gain.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     check_spectrum(frequency, density)
+    follower_frequency, follower_density = (np.asarray(vector, dtype=float)
+                                            for vector in followers)
+    try:
+        check_spectrum(follower_frequency, follower_density)
+    except InputError as error:
+        raise InputError(f"follower spectrum: {error}") from None
 
     if c_sample is None:
         c_sample = c_photodiode
@@ -85,15 +101,17 @@ def estimate(frequency, density, temp_c=27.0, interval=2.1e-6, c_feedback=0.2e-1
     electrons = c_feedback / q
 
     ota = math.sqrt(cds_variance(frequency, density, interval)) * electrons
+    follower = math.sqrt(band_variance(follower_frequency, follower_density)) * electrons / gain
     hold = math.sqrt(2.0 * kt / c_hold) * electrons
     adc = math.sqrt(2.0 * kt / c_adc) * electrons / gain
     reset = math.sqrt(kt * c_photodiode) / q
     sample = math.sqrt(kt * c_sample) / q
-    total = math.sqrt(ota**2 + hold**2 + adc**2 + reset**2 + sample**2)
+    total = math.sqrt(ota**2 + follower**2 + hold**2 + adc**2 + reset**2 + sample**2)
 
     return {
         "qn_e":           total,
         "qn_ota_e":       ota,
+        "qn_follower_e":  follower,
         "qn_hold_e":      hold,
         "qn_adc_e":       adc,
         "qn_pd_reset_e":  reset,
@@ -119,8 +137,12 @@ def body(argv):
     parser = argparse.ArgumentParser(
         prog="measure.noise",
         description="Input-referred noise estimate from a .noise output density "
-                    "with CDS weighting and the kT/C sampling terms.")
+                    "with CDS weighting, the followers' density at the ADC inputs and "
+                    "the kT/C sampling terms.")
     parser.add_argument("file", help="wrdata file: frequency, output density in V/sqrt(Hz)")
+    parser.add_argument("--followers", required=True,
+                        help="wrdata file: frequency, density of the followers and their "
+                             "loads across the ADC inputs in V/sqrt(Hz)")
     parser.add_argument("--temp", type=quantity,
                         help="temperature in C (default SIGNOFF_TEMP, else 27)")
     parser.add_argument("--cds-time", type=quantity, default=2.1e-6,
@@ -139,12 +161,14 @@ def body(argv):
 
     temp_c = args.temp if args.temp is not None else default_temp()
     frequency, (density,) = read_wrdata(resolve(args.file), 1)
-    figures = estimate(frequency, density, temp_c=temp_c, interval=args.cds_time,
+    followers = read_wrdata(resolve(args.followers), 1)
+    followers = (followers[0], followers[1][0])
+    figures = estimate(frequency, density, followers, temp_c=temp_c, interval=args.cds_time,
                        c_feedback=args.cf, c_hold=args.c_hold, c_adc=args.c_adc,
                        c_photodiode=args.c_pd, c_sample=args.c_pd_sample, gain=args.gain)
 
-    print(f"# estimate at {temp_c:g} C from .noise with CDS weighting plus kT/C "
-          "sampling terms, not a periodic noise analysis")
+    print(f"# estimate at {temp_c:g} C from .noise with CDS weighting, the followers "
+          "at the ADC inputs and kT/C sampling terms, not a periodic noise analysis")
     report(figures)
 
 

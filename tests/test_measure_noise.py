@@ -29,9 +29,25 @@ KTC = {
 # (sin 2 pi F T - sin 2 pi f1 T) / (pi T), which is 2e7 Hz here, so 89.44 uV.
 WHITE_OTA_E = 111.65
 
+# Followers: 10 nV/sqrt(Hz) from 10 Hz to 100 MHz is 100 uV rms, with no CDS
+# weighting, so 1e-4 V times Cf/q.
+FOLLOWER_DENSITY = 10e-9
+FOLLOWER_E       = 124.830
 
-def run_cli(*args, folder=CASES, temp=None):
-    return run_module("noise", *args, folder=folder, temp=temp)
+
+def white_followers(points=71):
+    return np.geomspace(10.0, 1e8, points), np.full(points, FOLLOWER_DENSITY)
+
+
+@pytest.fixture
+def followers_file(tmp_path):
+    path = tmp_path / "followers.txt"
+    path.write_text(spectrum_text(*white_followers()))
+    return path
+
+
+def run_cli(*args, followers, folder=CASES, temp=None):
+    return run_module("noise", *args, "--followers", str(followers), folder=folder, temp=temp)
 
 
 def white_weighted(density, low, high, interval=CDS_TIME):
@@ -96,28 +112,78 @@ def test_low_frequency_noise_is_cancelled():
 
 
 # ============================================================================
+# Followers at the ADC inputs
+# ============================================================================
+
+def test_follower_white_band():
+    variance = noise.band_variance(*white_followers())
+    assert variance == pytest.approx(FOLLOWER_DENSITY**2 * (1e8 - 10.0), rel=1e-9)
+
+
+def test_follower_pole_matches_arctangent():
+    # S0 / (1 + (f/fc)^2) integrates to S0 fc (atan(F/fc) - atan(f1/fc)).
+    # Straight segments on the bench's 20 points a decade read about 0.2% high.
+    frequency = np.geomspace(10.0, 1e9, 161)
+    corner = 60e6
+    density = 10e-9 / np.sqrt(1 + (frequency / corner) ** 2)
+    expected = 1e-16 * corner * (math.atan(1e9 / corner) - math.atan(10.0 / corner))
+    assert noise.band_variance(frequency, density) == pytest.approx(expected, rel=4e-3)
+
+
+def test_follower_low_frequency_is_not_cancelled():
+    # 1 uV/sqrt(Hz) from 1 Hz to 100 Hz counts in full, 99 uV^2, where the
+    # CDS weighting would keep only about 1e-8 of it.
+    frequency = np.linspace(1.0, 100.0, 200)
+    density = np.full(200, 1e-6)
+    assert noise.band_variance(frequency, density) == pytest.approx(99e-12, rel=1e-9)
+    assert noise.cds_variance(frequency, density, CDS_TIME) < 1e-6 * 99e-12
+
+
+def test_follower_term_and_gain():
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    base = noise.estimate(frequency, density, white_followers(), temp_c=27)
+    assert base["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
+    halved = noise.estimate(frequency, density, white_followers(), temp_c=27, gain=0.5)
+    assert halved["qn_follower_e"] == pytest.approx(2 * FOLLOWER_E, rel=1e-4)
+    assert halved["qn_ota_e"] == pytest.approx(base["qn_ota_e"], rel=1e-9)
+
+
+def test_bad_follower_spectrum_fails():
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    follower_frequency, follower_density = white_followers()
+    follower_density[3] = -1e-9
+    with pytest.raises(InputError, match="follower spectrum: negative noise density"):
+        noise.estimate(frequency, density, (follower_frequency, follower_density))
+    with pytest.raises(InputError, match="follower spectrum: 5 points"):
+        noise.estimate(frequency, density, white_followers(5))
+
+
+# ============================================================================
 # kT/C terms and the total
 # ============================================================================
 
 @pytest.mark.parametrize("temp_c", [27, 105])
 def test_ktc_terms(temp_c):
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    figures = noise.estimate(frequency, density, temp_c=temp_c)
+    figures = noise.estimate(frequency, density, white_followers(), temp_c=temp_c)
     for name, value in KTC[temp_c].items():
         assert figures[name] == pytest.approx(value, rel=1e-4)
     assert figures["qn_pd_sample_e"] == pytest.approx(KTC[temp_c]["qn_pd_reset_e"], rel=1e-4)
     assert figures["qn_ota_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
+    assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
 
     terms = [figures[name] for name in
-             ("qn_ota_e", "qn_hold_e", "qn_adc_e", "qn_pd_reset_e", "qn_pd_sample_e")]
+             ("qn_ota_e", "qn_follower_e", "qn_hold_e", "qn_adc_e", "qn_pd_reset_e",
+              "qn_pd_sample_e")]
     assert figures["qn_e"] == pytest.approx(math.sqrt(sum(term**2 for term in terms)), rel=1e-9)
 
 
 def test_options_scale_their_own_terms():
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    base = noise.estimate(frequency, density, temp_c=105)
-    changed = noise.estimate(frequency, density, temp_c=105, gain=0.8, c_sample=0.6e-12,
-                             c_feedback=0.4e-12)
+    base = noise.estimate(frequency, density, white_followers(), temp_c=105)
+    changed = noise.estimate(frequency, density, white_followers(), temp_c=105, gain=0.8,
+                             c_sample=0.6e-12, c_feedback=0.4e-12)
+    assert changed["qn_follower_e"] == pytest.approx(base["qn_follower_e"] * 2 / 0.8, rel=1e-9)
     assert changed["qn_adc_e"] == pytest.approx(base["qn_adc_e"] * 2 / 0.8, rel=1e-9)
     assert changed["qn_hold_e"] == pytest.approx(base["qn_hold_e"] * 2, rel=1e-9)
     assert changed["qn_ota_e"] == pytest.approx(base["qn_ota_e"] * 2, rel=1e-9)
@@ -129,33 +195,56 @@ def test_options_scale_their_own_terms():
 # Command line
 # ============================================================================
 
-def test_command_line_takes_signoff_temp():
-    result, figures = run_cli("noise_white.txt", temp="105")
+def test_command_line_takes_signoff_temp(followers_file):
+    result, figures = run_cli("noise_white.txt", followers=followers_file, temp="105")
     assert result.returncode == 0, result.stderr
     assert figures["qn_hold_e"] == pytest.approx(KTC[105]["qn_hold_e"], rel=1e-4)
     assert figures["qn_ota_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
-    assert set(figures) == {"qn_e", "qn_ota_e", "qn_hold_e", "qn_adc_e",
+    assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
+    assert set(figures) == {"qn_e", "qn_ota_e", "qn_follower_e", "qn_hold_e", "qn_adc_e",
                             "qn_pd_reset_e", "qn_pd_sample_e"}
     comments = [line for line in result.stdout.splitlines() if line.startswith("#")]
     assert len(comments) == 1 and "estimate" in comments[0]
 
 
-def test_command_line_temp_option_wins():
-    result, figures = run_cli("noise_white.txt", "--temp", "27", temp="105")
+def test_command_line_temp_option_wins(followers_file):
+    result, figures = run_cli("noise_white.txt", "--temp", "27", followers=followers_file,
+                              temp="105")
     assert result.returncode == 0, result.stderr
     assert figures["qn_pd_reset_e"] == pytest.approx(KTC[27]["qn_pd_reset_e"], rel=1e-4)
 
 
-def test_command_line_default_is_27_c():
-    result, figures = run_cli("noise_white.txt")
+def test_command_line_default_is_27_c(followers_file):
+    result, figures = run_cli("noise_white.txt", followers=followers_file)
     assert result.returncode == 0, result.stderr
     assert figures["qn_adc_e"] == pytest.approx(KTC[27]["qn_adc_e"], rel=1e-4)
 
 
-def test_garbled_signoff_temp_fails():
-    result, _ = run_cli("noise_white.txt", temp="hot")
+def test_garbled_signoff_temp_fails(followers_file):
+    result, _ = run_cli("noise_white.txt", followers=followers_file, temp="hot")
     assert result.returncode == 1
     assert "SIGNOFF_TEMP" in result.stderr
+
+
+def test_command_line_without_followers_fails():
+    result = run_module("noise", "noise_white.txt", folder=CASES)[0]
+    assert result.returncode != 0
+    assert "--followers" in result.stderr
+
+
+@pytest.mark.parametrize("content, message", [
+    (None,                                    "no such file"),
+    ("",                                      "no data rows"),
+    (" 1.0e+01  1.0e-08  1.0e+01\n",          "3 columns, expected 2"),
+])
+def test_bad_follower_file_fails(tmp_path, content, message):
+    path = tmp_path / "followers.txt"
+    if content is not None:
+        path.write_text(content)
+    result, figures = run_cli("noise_white.txt", followers=path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert figures == {}
 
 
 def spectrum_text(frequency, density):
@@ -186,11 +275,11 @@ def altered(index, frequency=None, density=None):
     (spectrum_text(GOOD_FREQUENCY[:9], GOOD_DENSITY[:9]), "at least 10"),
     (altered(3).replace("e-08", "e-O8", 1),   "not a number"),
 ])
-def test_bad_spectrum_fails(tmp_path, content, message):
+def test_bad_spectrum_fails(tmp_path, followers_file, content, message):
     path = tmp_path / "onoise.txt"
     if content is not None:
         path.write_text(content)
-    result, figures = run_cli("onoise.txt", folder=tmp_path)
+    result, figures = run_cli("onoise.txt", followers=followers_file, folder=tmp_path)
     assert result.returncode == 1
     assert message in result.stderr
     assert figures == {}
@@ -198,12 +287,12 @@ def test_bad_spectrum_fails(tmp_path, content, message):
     if content is not None and message not in ("no data rows", "NaN", "not a number"):
         frequency, (density,) = read_wrdata(path, 1)
         with pytest.raises(InputError, match=message):
-            noise.estimate(frequency, density)
+            noise.estimate(frequency, density, white_followers())
 
 
-def test_wrong_column_count_fails():
+def test_wrong_column_count_fails(followers_file):
     with pytest.raises(InputError, match="3 columns"):
         read_wrdata(CASES / "noise_columns.txt", 1)
-    result, _ = run_cli("noise_columns.txt")
+    result, _ = run_cli("noise_columns.txt", followers=followers_file)
     assert result.returncode == 1
     assert "3 columns, expected 2" in result.stderr
