@@ -7,6 +7,8 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := pixsel csa bias cds buf
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 CONFIG    := signoff/invicol.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON    := .venv/bin/python
 BENCH     ?= channel
 CORNER    ?= tt
@@ -15,13 +17,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all netlists venv pytest sim signoff check table plots test clean
+.PHONY: all netlists layout layout-plot venv pytest sim signoff check table plots test clean
 
 # ============================================================================
 # Main job: netlists, then the whole channel at typical
 # ============================================================================
 
-all: netlists venv
+all: netlists layout venv
 	signoff sim $(CONFIG) channel --corner tt
 
 # ============================================================================
@@ -42,6 +44,24 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
 # ============================================================================
+# Layout of the csa core
+# ============================================================================
+
+# The script draws every device at the sizes of the schematics, so a change
+# of schematic redraws it.
+layout: build/layout/csa.gds
+
+build/layout/csa.gds: layout/csa.tcl xschem/csa.sch xschem/ota.sch xschem/rstsw.sch xschem/fbbank.sch
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log" >&2; exit 1; }
+
+# Picture of the layout for the README, with KLayout's Python module
+layout-plot: build/layout/csa.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/csa.gds doc/csa_layout.png
+
+# ============================================================================
 # Python environment and tests
 # ============================================================================
 
@@ -52,22 +72,23 @@ venv: .venv/done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-pytest: netlists venv
+pytest: netlists layout venv
 	$(PYTHON) -m pytest -q tests
 
 # ============================================================================
 # Benches
 # ============================================================================
 
-sim: netlists venv
+sim: netlists layout venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists venv
-	signoff run $(CONFIG)
+# Every configuration in signoff/ is run whole, and any that fails fails
+signoff: netlists layout venv
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The test command: unit tests, then the whole sign-off. Only a last line of
 # SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with items still pending.
-check: pytest signoff
+check: layout pytest signoff
 
 # Results by corner from the last whole run, for the README
 table: venv

@@ -7,10 +7,11 @@ vvdd  vdd 0 {vdd}
 vvref vref 0 {vref}
 iref  vdd iref 10u
 
-* OTA alone with its bias
-.include ../build/netlist/csa.spice
+* Drawn core with its bias, in high gain with the reset switch open
+vrst  rst 0 0
+vbin  bin 0 0
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xota  vref inm out vbn vbnc vbp vbpc vdd 0 ota
+xcsa  inm out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
 
 * Unity feedback with a level shift
 * The shift sets the output to the level in millivolts held by vlevel, with

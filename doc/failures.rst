@@ -189,3 +189,53 @@ A .noise run across the two ADC inputs gives 99 e- rms at tt and 122 e- at
 ss_hot for those four devices, against 40 e- in the budget. The term is now
 part of the estimate.
 
+
+4 Layout of the core
+====================
+
+Each entry below was found by ``signoff run signoff/csa.toml`` (DRC in the
+kit's KLayout deck, LVS by netgen) or by ``signoff extract`` on the drawn
+``csa``.
+
+4.1 Tail drawn over the tap row
+-------------------------------
+
+The first layout gave DRC errors on gate poly over the p-tap of the pair row
+and an LVS error, vbn shorted to vss through the substrate. The tail was
+read from the size table as one finger per schematic finger, so it was drawn
+16 um tall and reached the tap. It is now drawn as one unit of four 8 um
+fingers, inside the height of the pair.
+
+4.2 Metal1 of the gate tabs against the drains
+----------------------------------------------
+
+KLayout found 66 places where metal1 lay 0.01 um from the source and drain
+metal1 (M1.b). The gate tabs ran to the inner edge of the poly contact bar
+and the wire's half-width carried them past it. Each tab now ends at the
+centre of the bar.
+
+4.3 Driver wells off vdd
+------------------------
+
+LVS found the four PMOS of the clock drivers and their n-well on a net of
+their own. The vdd strap of the drivers stopped short of the metal4 riser to
+the OTA's vdd strap. The strap now reaches the riser.
+
+4.4 N-well ties too near the well edge
+--------------------------------------
+
+The n-well ties of the OTA and the drivers sat 0.5 um inside their wells,
+under the 0.62 um that the deck asks of thick-oxide ties (NW.e1). Both wells
+now enclose their ties by 1.0 um.
+
+4.5 Feedback capacitance from the dummy ring
+--------------------------------------------
+
+In the first cut the dummy units had both plates on the fb plate of
+metal5. Extraction gave 9.0 fF from in to fb and 5.9 fF from in to the
+binning plates, which act as feedback capacitance in high gain, and the
+``channel`` bench at tt read a gain ratio of 0.930 on the extracted core
+against 0.999 on the schematic. The ring is now on vss on both plates, with a
+metal5 plate of its own. in to fb fell to 5.5 fF and the gain ratio rose to
+0.945. The rest comes from the high-gain unit's own edge to the fb plate and
+its two binning neighbours, and stays because the core is a compact 2 x 2.

@@ -83,8 +83,3 @@ C {lab_pin.sym} 1280 550 0 0 {name=l50 lab=sel}
 C {lab_pin.sym} 1240 520 0 0 {name=l51 lab=selb}
 C {lab_pin.sym} 1280 490 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1280 520 0 0 {name=l53 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l54 lab=in}
-C {lab_pin.sym} 0 810 0 0 {name=l55 lab=vss}
-T {Wire estimate: 10 fF on the summing node (about
-100 um from the pair gate to the bank and reset switch).} 50 710 0 0 0.2 0.2 {}

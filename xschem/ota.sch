@@ -89,15 +89,3 @@ C {lab_pin.sym} 1260 550 0 0 {name=l46 lab=vss}
 T {4 pF: sets the noise bandwidth. Amplifier noise
 scales as 1/sqrt(C); the high-gain crossover falls
 near 1.2 MHz, settling still under 1.2 us.} 1310 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l47 lab=fold1}
-C {lab_pin.sym} 0 810 0 0 {name=l48 lab=vss}
-T {Wire estimates: 5 fF for each fold node (about 50 um
-between pair, source and cascode), 10 fF on out
-(about 100 um to the bank, reset switch and CDS).} 50 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 780 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 420 750 0 0 {name=l49 lab=fold2}
-C {lab_pin.sym} 420 810 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 780 0 0 {name=C12 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 750 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 840 810 0 0 {name=l52 lab=vss}

@@ -1,0 +1,614 @@
+# ----------------------------------------------------------------------------
+# csa.tcl  Charge amplifier core layout
+# ----------------------------------------------------------------------------
+
+# ============================================================================
+# Device sizes (as in the schematics)
+# ============================================================================
+
+# Matched devices are split into two units each (ABBA) of "unit" fingers, so
+# the drawn finger width is W / (2 unit). The tail is one unit.
+#                    W      L     ng   unit
+set size(pair)     {100    1.0   4    4}
+set size(tail)     {32     1.0   2    4}
+set size(source)   {40     1.0   4    2}
+set size(pcascode) {30     0.8   2    2}
+set size(ncascode) {120    1.0   4    4}
+set size(sink)     {120    1.25  4    4}
+set size(load)     {52     52}
+
+# Reset switch, feedback bank and clock drivers: one unit each
+#                    W      L     fingers
+set size(rst)      {20     0.5   2}
+set size(rstn)     {1      0.6   1}
+set size(rstdum)   {10     0.5   1}
+set size(rstdumn)  {0.5    0.6   1}
+set size(binp)     {6      0.5   1}
+set size(binn)     {2      0.6   1}
+set size(parkp)    {4      0.5   1}
+set size(parkn)    {2      0.6   1}
+set size(drvn)     {1      0.6   1}
+set size(drvp)     {2      0.5   1}
+set size(unitcap)  {11.49  11.49}
+
+# ============================================================================
+# Drawing helpers (microns, snapped to the 5 nm grid)
+# ============================================================================
+
+proc ongrid {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via between two adjacent metals, with 0.1 um of metal around the cut
+set viaup {m1 via1 m2 m2 via2 m3 m3 via3 m4 m4 via4 m5}
+proc via {x y from} {
+    global viaup
+    set i [lsearch $viaup $from]
+    pad [lindex $viaup $i] $x $y 0.2
+    pad [lindex $viaup [expr {$i + 1}]] $x $y 0.1
+    pad [lindex $viaup [expr {$i + 2}]] $x $y 0.2
+}
+
+proc stack {x y from to} {
+    set metals {m1 m2 m3 m4 m5}
+    for {set i [lsearch $metals $from]} {$i < [lsearch $metals $to]} {incr i} {
+        via $x $y [lindex $metals $i]
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc pin {name layer x y} {
+    box [ongrid [expr {$x - 0.1}]]um [ongrid [expr {$y - 0.1}]]um [ongrid [expr {$x + 0.1}]]um [ongrid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
+# ============================================================================
+# Device cells and rows
+# ============================================================================
+
+# One generator cell for each size, placed by its centre. Both gate ends
+# get a poly contact bar on metal1 and no labels.
+proc devcell {kind w l nf} {
+    global cells
+    set key "$kind $w $l $nf"
+    if {![info exists cells($key)]} {
+        set p [sg13g2::${kind}_defaults]
+        foreach {k v} [list w $w l $l nf $nf conn_gates 1 viagate 0 doports 0] {
+            dict set p $k $v
+        }
+        box 0 0 0 0
+        magic::gencell sg13g2::$kind scratch {*}$p
+        set cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $cells($key)
+}
+
+# A unit is {kind w l nf drain source gate}; gate "dummy" shorts every
+# terminal of the unit together in metal1. Units are packed left to right
+# from x with their centres on y. Stripe and gate positions are kept per
+# row and net for the straps.
+proc row {name x y gap units} {
+    global stripes gates
+    foreach unit $units {
+        lassign $unit kind w l nf drain source gate
+        set pitch [expr {$l + 0.38}]
+        set half [expr {$nf * $pitch / 2.0 + 0.15}]
+        set xc [expr {$x + $half}]
+        getcell [devcell $kind $w $l $nf] child 0 0 parent [ongrid $xc]um [ongrid $y]um
+        set top [expr {$y + $w / 2.0 - 0.03}]
+        set bottom [expr {$y - $w / 2.0 + 0.03}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $source : $drain}]
+            lappend stripes($name,$net) [list [expr {$xc - $nf * $pitch / 2.0 + $k * $pitch}] $bottom $top]
+        }
+        if {$gate eq "dummy"} {
+            rect m1 [expr {$xc - $half}] [expr {$y - $w / 2.0 - 0.3}] \
+                    [expr {$xc + $half}] [expr {$y + $w / 2.0 + 0.3}]
+        } else {
+            lappend gates($name,$gate) [list $xc [expr {$y - $w / 2.0 - 0.22}] [expr {$y + $w / 2.0 + 0.22}]]
+        }
+        set x [expr {$xc + $half + $gap}]
+    }
+    return $x
+}
+
+# Metal3 strap at y joining every drain or source stripe of a net, through
+# a metal2 extension where y lies beyond the stripe
+proc strap {name net y {extend {}}} {
+    global stripes
+    set xs $extend
+    foreach s $stripes($name,$net) {
+        lassign $s xs0 bottom top
+        if {$y > $top - 0.2} {
+            rect m2 [expr {$xs0 - 0.1}] $top [expr {$xs0 + 0.1}] $y
+        } elseif {$y < $bottom + 0.2} {
+            rect m2 [expr {$xs0 - 0.1}] $y [expr {$xs0 + 0.1}] $bottom
+        }
+        via $xs0 $y m2
+        lappend xs $xs0
+    }
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Metal3 strap at y joining the gate bars of a net through metal1 tabs
+proc gatestrap {name net y {extend {}}} {
+    global gates
+    set xs $extend
+    foreach g $gates($name,$net) {
+        lassign $g xg bottom top
+        if {$y < $bottom} {
+            rect m1 [expr {$xg - 0.2}] [expr {$y - 0.2}] [expr {$xg + 0.2}] $bottom
+        } else {
+            rect m1 [expr {$xg - 0.2}] $top [expr {$xg + 0.2}] [expr {$y + 0.2}]
+        }
+        via $xg $y m1
+        via $xg $y m2
+        lappend xs $xg
+    }
+    hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+proc ptap {x1 y1 x2 y2} {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect hvnsd $x1 $y1 $x2 $y2
+    rect hvnsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc mos {name} {
+    global size
+    lassign $size($name) w l ng fingers
+    return [list [expr {$w / (2.0 * $fingers)}] $l $fingers]
+}
+
+proc single {name} {
+    global size
+    lassign $size($name) w l nf
+    return [list [expr {double($w) / $nf}] $l $nf]
+}
+
+load csa_build
+snap internal
+
+# ============================================================================
+# OTA rows
+# ============================================================================
+
+# Rows from the bottom: sinks, NMOS cascodes, PMOS sources and cascodes in
+# one n-well, input pair with the tail. The pair sits at the top so that its
+# summing-node gates face the switches and the feedback bank, two rows away
+# from out.
+set ys 10.0
+set yc 28.5
+set yp 44.0
+set yi 60.5
+
+lassign [mos sink] w l nf
+set xend(s) [row s 0.3 $ys 0.6 [list \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy] \
+    [list sg13_hv_nmos $w $l $nf sink1 vss mirror] \
+    [list sg13_hv_nmos $w $l $nf sink2 vss mirror] \
+    [list sg13_hv_nmos $w $l $nf sink2 vss mirror] \
+    [list sg13_hv_nmos $w $l $nf sink1 vss mirror] \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy]]]
+set ws $w
+
+lassign [mos ncascode] w l nf
+set xend(c) [row c 0.3 $yc 0.6 [list \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy] \
+    [list sg13_hv_nmos $w $l $nf mirror sink1 vbnc] \
+    [list sg13_hv_nmos $w $l $nf out sink2 vbnc] \
+    [list sg13_hv_nmos $w $l $nf out sink2 vbnc] \
+    [list sg13_hv_nmos $w $l $nf mirror sink1 vbnc] \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy]]]
+set wc $w
+
+lassign [mos source] w l nf
+lassign [mos pcascode] w2 l2 nf2
+set xend(p) [row p 0.3 $yp 0.6 [list \
+    [list sg13_hv_pmos $w $l 1 vdd vdd dummy] \
+    [list sg13_hv_pmos $w $l $nf fold1 vdd vbp] \
+    [list sg13_hv_pmos $w $l $nf fold2 vdd vbp] \
+    [list sg13_hv_pmos $w $l $nf fold2 vdd vbp] \
+    [list sg13_hv_pmos $w $l $nf fold1 vdd vbp] \
+    [list sg13_hv_pmos $w $l 1 vdd vdd dummy] \
+    [list sg13_hv_pmos $w2 $l2 $nf2 mirror fold1 vbpc] \
+    [list sg13_hv_pmos $w2 $l2 $nf2 out fold2 vbpc] \
+    [list sg13_hv_pmos $w2 $l2 $nf2 out fold2 vbpc] \
+    [list sg13_hv_pmos $w2 $l2 $nf2 mirror fold1 vbpc] \
+    [list sg13_hv_pmos $w2 $l2 1 vdd vdd dummy]]]
+set wp [expr {max($w, $w2)}]
+
+lassign [mos pair] w l nf
+lassign $size(tail) wt lt ngt nft
+set wt [expr {double($wt) / $nft}]
+set xend(i) [row i 0.3 $yi 0.6 [list \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy] \
+    [list sg13_hv_nmos $w $l $nf fold1 tail vref] \
+    [list sg13_hv_nmos $w $l $nf fold2 tail in] \
+    [list sg13_hv_nmos $w $l $nf fold2 tail in] \
+    [list sg13_hv_nmos $w $l $nf fold1 tail vref] \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy] \
+    [list sg13_hv_nmos $wt $lt $nft tail vss vbn] \
+    [list sg13_hv_nmos $wt $lt 1 vss vss dummy]]]
+set wi $w
+
+set right [expr {max($xend(s), $xend(c), $xend(p), $xend(i)) + 0.5}]
+
+# ----------------------------------------------------------------------------
+# Taps and wells
+# ----------------------------------------------------------------------------
+
+ptap 0.0 0.0 $right 0.6
+ptap 0.0 18.7 $right 19.3
+ptap -2.8 52.0 $right 52.6
+ptap -2.8 52.0 -2.2 66.0
+rect nwell -0.5 37.5 [expr {$right + 0.5}] 51.0
+ntap 0.5 49.7 [expr {$right - 0.5}] 50.3
+
+# ----------------------------------------------------------------------------
+# Straps inside the rows and on the gates
+# ----------------------------------------------------------------------------
+
+# Metal4 columns joining the rows
+set col(vss)    1.0
+set col(mirror) 3.0
+set col(sink1)  5.0
+set col(sink2)  7.0
+set col(fold1)  9.0
+set col(fold2)  11.0
+set col(out)    13.0
+set col(vdd)    15.0
+
+set y(s,sink1)  [expr {$ys + 4.0}]
+set y(s,sink2)  [expr {$ys + 1.0}]
+set y(s,vss)    [expr {$ys - 3.0}]
+set y(s,gate)   [expr {$ys - $ws / 2.0 - 0.95}]
+strap s sink1 $y(s,sink1) $col(sink1)
+strap s sink2 $y(s,sink2) $col(sink2)
+strap s vss $y(s,vss) $col(vss)
+gatestrap s mirror $y(s,gate) $col(mirror)
+
+set y(c,vss)    [expr {$yc + 6.5}]
+set y(c,mirror) [expr {$yc + 4.5}]
+set y(c,out)    [expr {$yc + 1.5}]
+set y(c,sink1)  [expr {$yc - 1.5}]
+set y(c,sink2)  [expr {$yc - 4.5}]
+set y(c,gate)   [expr {$yc - $wc / 2.0 - 0.95}]
+strap c vss $y(c,vss) $col(vss)
+strap c mirror $y(c,mirror) $col(mirror)
+strap c out $y(c,out) $col(out)
+strap c sink1 $y(c,sink1) $col(sink1)
+strap c sink2 $y(c,sink2) $col(sink2)
+gatestrap c vbnc $y(c,gate) [expr {$right + 1.0}]
+
+set y(p,vdd)    [expr {$yp + 3.8}]
+set y(p,mirror) [expr {$yp + 2.6}]
+set y(p,fold2)  [expr {$yp + 1.0}]
+set y(p,fold1)  [expr {$yp - 1.0}]
+set y(p,out)    [expr {$yp - 2.6}]
+set y(p,gate)   [expr {$yp - $wp / 2.0 - 0.95}]
+strap p vdd $y(p,vdd) [list -1.0 $col(vdd)]
+strap p mirror $y(p,mirror) $col(mirror)
+strap p fold2 $y(p,fold2) $col(fold2)
+strap p fold1 $y(p,fold1) $col(fold1)
+strap p out $y(p,out) $col(out)
+gatestrap p vbp $y(p,gate) 0.0
+gatestrap p vbpc $y(p,gate) [expr {$right + 1.0}]
+
+set y(i,fold2)  [expr {$yi + 3.0}]
+set y(i,tail)   [expr {$yi + 0.0}]
+set y(i,vss)    [expr {$yi - 1.5}]
+set y(i,fold1)  [expr {$yi - 3.0}]
+set y(i,gate)   [expr {$yi - $wi / 2.0 - 0.95}]
+set y(in)       [expr {$yi + $wi / 2.0 + 0.95}]
+strap i fold2 $y(i,fold2) $col(fold2)
+strap i tail $y(i,tail)
+strap i vss $y(i,vss) $col(vss)
+strap i fold1 $y(i,fold1) $col(fold1)
+gatestrap i vref $y(i,gate) -23.0
+gatestrap i vbn $y(i,gate) [expr {$right + 1.0}]
+gatestrap i in $y(in) -8.0
+
+# ----------------------------------------------------------------------------
+# Metal4 columns
+# ----------------------------------------------------------------------------
+
+foreach {net ylist} [list \
+        mirror [list $y(s,gate) $y(c,mirror) $y(p,mirror)] \
+        sink1  [list $y(s,sink1) $y(c,sink1)] \
+        sink2  [list $y(s,sink2) $y(c,sink2)] \
+        fold1  [list $y(p,fold1) $y(i,fold1)] \
+        fold2  [list $y(p,fold2) $y(i,fold2)] \
+        out    [list $y(c,out) $y(p,out)] \
+        vdd    [list $y(p,vdd) 50.0] \
+        vss    [list 0.3 $y(s,vss) 19.0 $y(c,vss) 52.3 $y(i,vss)]] {
+    vwire m4 $col($net) [tcl::mathfunc::min {*}$ylist] [tcl::mathfunc::max {*}$ylist] 0.5
+    foreach yv $ylist { via $col($net) $yv m3 }
+}
+foreach yv {0.3 19.0 52.3} { stack $col(vss) $yv m1 m3 }
+stack $col(vdd) 50.0 m1 m3
+
+# ============================================================================
+# Reset switch and feedback bank switches
+# ============================================================================
+
+# PMOS halves in an n-well on vref, NMOS halves beside them. Drains and
+# sources rise to fb, inner and in above the row. Gates drop to the clock
+# straps below, so clocks and the summing node leave on opposite sides.
+set yw 60.0
+lassign [single parkp] w1 l1 n1
+lassign [single binp] w2 l2 n2
+lassign [single rstdum] w3 l3 n3
+lassign [single rst] w4 l4 n4
+set xsw -21.6
+set xw [row w $xsw $yw 0.8 [list \
+    [list sg13_hv_pmos $w1 $l1 $n1 fb inner sel] \
+    [list sg13_hv_pmos $w2 $l2 $n2 in inner selb] \
+    [list sg13_hv_pmos $w3 $l3 $n3 in in rstd] \
+    [list sg13_hv_pmos $w4 $l4 $n4 fb in rstb]]]
+set wellright [expr {$xw + 0.2}]
+lassign [single rstn] w1 l1 n1
+lassign [single rstdumn] w2 l2 n2
+lassign [single binn] w3 l3 n3
+lassign [single parkn] w4 l4 n4
+row w [expr {$wellright + 1.5}] $yw 0.8 [list \
+    [list sg13_hv_nmos $w1 $l1 $n1 fb in rstd] \
+    [list sg13_hv_nmos $w2 $l2 $n2 in in rstb] \
+    [list sg13_hv_nmos $w3 $l3 $n3 in inner sel] \
+    [list sg13_hv_nmos $w4 $l4 $n4 fb inner selb]]
+
+set xvref [expr {$xsw - 1.4}]
+rect nwell [expr {$xsw - 2.4}] 54.2 $wellright 65.8
+ntap [expr {$xvref - 0.3}] 55.5 [expr {$xvref + 0.3}] 64.5
+stack $xvref 56.0 m1 m3
+vwire m3 $xvref $y(i,gate) 56.0
+
+set y(fb)     [expr {$y(in) - 2.0}]
+set y(inner)  [expr {$y(in) - 1.0}]
+set y(rstb)   [expr {$y(i,gate) - 1.0}]
+set y(rstd)   [expr {$y(i,gate) - 2.0}]
+set y(sel)    [expr {$y(i,gate) - 3.0}]
+set y(selb)   [expr {$y(i,gate) - 4.0}]
+strap w fb $y(fb) -20.0
+strap w inner $y(inner) -8.0
+strap w in $y(in)
+
+# ============================================================================
+# Clock drivers
+# ============================================================================
+
+# rst -> rstb -> rstd and bin -> selb -> sel, NMOS below PMOS in each column
+set ydn 24.0
+set ydp 31.0
+lassign [single drvn] wn ln nn
+lassign [single drvp] wpd lpd npd
+set drivers {{rst rstb} {rstb rstd} {bin selb} {selb sel}}
+set xd -19.0
+foreach d $drivers {
+    lappend xdrv $xd
+    set xd [expr {$xd + 3.0}]
+}
+set k 0
+foreach d $drivers {
+    lassign $d input output
+    set xk [lindex $xdrv $k]
+    row dn [expr {$xk - $nn * ($ln + 0.38) / 2.0 - 0.15}] $ydn 0 [list [list sg13_hv_nmos $wn $ln $nn $output vss $input]]
+    row dp [expr {$xk - $npd * ($lpd + 0.38) / 2.0 - 0.15}] $ydp 0 [list [list sg13_hv_pmos $wpd $lpd $npd $output vdd $input]]
+    incr k
+}
+rect nwell -21.0 29.0 -8.0 35.5
+ntap -20.0 34.2 -9.0 34.8
+ptap -20.5 20.7 -8.5 21.3
+
+set y(dvss) 22.3
+set y(dvdd) 33.3
+strap dn vss $y(dvss) $col(vss)
+via $col(vss) $y(dvss) m3
+stack -20.0 21.0 m1 m3
+vwire m3 -20.0 21.0 $y(dvss)
+strap dp vdd $y(dvdd) [list -19.6 -1.0]
+stack -19.6 34.5 m1 m3
+vwire m3 -19.6 34.5 $y(dvdd)
+vwire m4 -1.0 $y(dvdd) $y(p,vdd) 0.5
+via -1.0 $y(dvdd) m3
+via -1.0 $y(p,vdd) m3
+
+set k 0
+foreach d $drivers {
+    lassign $d input output
+    set xk [lindex $xdrv $k]
+    set pn [expr {($ln + 0.38) / 2.0}]
+    set pp [expr {($lpd + 0.38) / 2.0}]
+
+    # gates joined, output drains joined
+    rect m1 [expr {$xk - 0.15}] [expr {$ydn + $wn / 2.0 + 0.22}] \
+            [expr {$xk + 0.15}] [expr {$ydp - $wpd / 2.0 - 0.22}]
+    set yo [expr {$ydp + $wpd / 2.0 + 0.3}]
+    rect m2 [expr {$xk - $pp - 0.2}] [expr {$ydn - $wn / 2.0 + 0.03}] \
+            [expr {$xk - $pp + 0.2}] [expr {$yo + 0.2}]
+
+    # output rises on metal4 to its clock strap
+    stack [expr {$xk - $pp}] $yo m2 m4
+    vwire m4 [expr {$xk - $pp}] $yo $y($output) 0.4
+    via [expr {$xk - $pp}] $y($output) m3
+    lappend clockx($output) [expr {$xk - $pp}]
+
+    # input stub
+    set yg [expr {26.0 + $k * 1.0}]
+    hwire m1 $yg $xk [expr {$xk + 1.0}]
+    stack [expr {$xk + 1.0}] $yg m1 m3
+    if {$input in {rst bin}} {
+        hwire m3 $yg -22.0 [expr {$xk + 1.0}]
+        pin $input m3 -21.8 $yg
+    } else {
+        via [expr {$xk + 1.0}] $yg m3
+        vwire m4 [expr {$xk + 1.0}] $yg $y($input) 0.4
+        via [expr {$xk + 1.0}] $y($input) m3
+        lappend clockx($input) [expr {$xk + 1.0}]
+    }
+    incr k
+}
+
+foreach net {rstb rstd sel selb} {
+    gatestrap w $net $y($net) $clockx($net)
+}
+
+# ============================================================================
+# Feedback bank
+# ============================================================================
+
+# 4 x 4 units. The high-gain unit and the three binning units form the
+# 2 x 2 core on a fb plate of metal5. The ring of dummies has both plates
+# on vss, so that its edges add no feedback capacitance. With one unit
+# against three no exact common centroid exists on the grid, so the core is
+# kept as compact as possible.
+lassign $size(unitcap) cw cl
+set pitch [expr {$cw + 1.5}]
+set xa -21.0
+set ya 78.5
+set p [sg13g2::cap_cmim_defaults]
+foreach {k v} [list w $cw l $cl doports 0] { dict set p $k $v }
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim scratch {*}$p
+set unit [instance list celldef scratch]
+select cell scratch
+delete
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 4} {incr c} {
+        set cx($c) [expr {$xa + $c * $pitch}]
+        set cy($r) [expr {$ya + $r * $pitch}]
+        getcell $unit child 0 0 parent [ongrid $cx($c)]um [ongrid $cy($r)]um
+    }
+}
+set half [expr {$cw / 2.0}]
+rect m5 [expr {$cx(1) - $half - 0.6}] [expr {$cy(1) - $half - 0.6}] \
+        [expr {$cx(2) + $half + 0.6}] [expr {$cy(2) + $half + 0.6}]
+
+# dummy ring joined on metal5 and TopMetal1, plates tied at its left side
+set ring {{0 0} {1 0} {2 0} {3 0} {3 1} {3 2} {3 3} {2 3} {1 3} {0 3} {0 2} {0 1} {0 0}}
+for {set i 0} {$i < 12} {incr i} {
+    lassign [lindex $ring $i] c1 r1
+    lassign [lindex $ring [expr {$i + 1}]] c2 r2
+    foreach layer {m5 m6} {
+        rect $layer [expr {min($cx($c1), $cx($c2)) - 2.0}] [expr {min($cy($r1), $cy($r2)) - 2.0}] \
+                    [expr {max($cx($c1), $cx($c2)) + 2.0}] [expr {max($cy($r1), $cy($r2)) + 2.0}]
+    }
+}
+rect m5 [expr {$cx(0) - $half - 3.0}] [expr {$cy(1) - 1.0}] $cx(0) [expr {$cy(1) + 1.0}]
+rect m6 [expr {$cx(0) - $half - 2.8}] [expr {$cy(1) - 0.82}] $cx(0) [expr {$cy(1) + 0.82}]
+pad via5 [expr {$cx(0) - $half - 1.9}] $cy(1) 0.31
+
+# binning units (1,1) (1,2) (2,2) joined on TopMetal2, high gain at (2,1)
+foreach {c r} {1 1 1 2 2 2 2 1} {
+    pad m7 $cx($c) $cy($r) 1.0
+    pad via6 $cx($c) $cy($r) 0.95
+}
+rect m7 [expr {$cx(1) - 1.0}] [expr {$cy(1) - 1.0}] [expr {$cx(1) + 1.0}] [expr {$cy(2) + 1.0}]
+rect m7 [expr {$cx(1) - 1.0}] [expr {$cy(2) - 1.0}] [expr {$cx(2) + 1.0}] [expr {$cy(2) + 1.0}]
+
+# exits over the bottom dummies, down to metal3
+set yexit [expr {$cy(0) - $half - 2.6}]
+foreach {c net} {1 inner 2 in} {
+    set xe $cx($c)
+    rect m7 [expr {$xe - 1.0}] [expr {$yexit - 1.0}] [expr {$xe + 1.0}] $cy(1)
+    pad m7 $xe $yexit 1.0
+    pad via6 $xe $yexit 0.95
+    pad m6 $xe $yexit 0.95
+    pad via5 $xe $yexit 0.31
+    pad m5 $xe $yexit 0.5
+    pad via4 $xe $yexit 0.1
+    pad m4 $xe $yexit 0.3
+    vwire m4 $xe $yexit $y($net) 0.4
+    via $xe $y($net) m3
+}
+
+# fb from the core plate down to its strap, ring to the vss column
+set xfb [expr {$cx(1) - 3.5}]
+set yfb [expr {$cy(1) - $half - 0.3}]
+via $xfb $yfb m4
+vwire m4 $xfb $y(fb) $yfb 0.4
+via $xfb $y(fb) m3
+set yring [expr {$cy(0) - $half - 0.3}]
+via $col(vss) $yring m4
+vwire m4 $col(vss) $y(i,vss) $yring 0.5
+
+# ============================================================================
+# Load capacitor
+# ============================================================================
+
+lassign $size(load) lw ll
+set p [sg13g2::cap_cmim_defaults]
+foreach {k v} [list w $lw l $ll wmax 0 lmax 0 doports 0] { dict set p $k $v }
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim scratch {*}$p
+set load [instance list celldef scratch]
+select cell scratch
+delete
+set xl [expr {$right + 4.0 + $lw / 2.0 + 0.6}]
+set yl [expr {$ll / 2.0 + 0.6}]
+getcell $load child 0 0 parent [ongrid $xl]um [ongrid $yl]um
+
+# top plate (out) through a TopMetal1 tab to an island of metal5
+set xo [expr {$xl - $lw / 2.0 - 2.4}]
+rect m6 [expr {$xo - 0.82}] [expr {$y(c,out) - 0.82}] [expr {$xl - $lw / 2.0 + 1.0}] [expr {$y(c,out) + 0.82}]
+pad via5 $xo $y(c,out) 0.31
+pad m5 $xo $y(c,out) 0.5
+stack $xo $y(c,out) m3 m5
+hwire m3 $y(c,out) $col(out) $xo
+
+# bottom plate (vss) from its margin
+set xv [expr {$xl - $lw / 2.0 - 0.3}]
+stack $xv $y(s,vss) m3 m5
+hwire m3 $y(s,vss) $col(vss) $xv
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+pin in     m3 [expr {$cx(2) - 0.5}] $y(in)
+pin out    m3 [expr {$xo - 1.0}] $y(c,out)
+pin fb     m4 $xfb [expr {$yfb - 4.0}]
+pin vref   m3 $xvref [expr {$y(i,gate) + 1.0}]
+pin vbn    m3 [expr {$right + 1.0}] $y(i,gate)
+pin vbnc   m3 [expr {$right + 1.0}] $y(c,gate)
+pin vbp    m3 0.0 $y(p,gate)
+pin vbpc   m3 [expr {$right + 1.0}] $y(p,gate)
+pin vdd    m4 $col(vdd) [expr {$y(p,vdd) + 0.8}]
+pin vss    m4 $col(vss) 10.0
+
+# ============================================================================
+# Output
+# ============================================================================
+
+# The flat copy lets the GDS writer merge wells, implants and thick oxide
+# across the device cells.
+select top cell
+flatten csa
+load csa
+file mkdir build/layout
+gds write build/layout/csa.gds
+quit -noprompt

@@ -114,8 +114,8 @@ The tests are run with:
 
     make check
 
-`make check` runs the pytest cases of the measurement code, then
-`signoff run signoff/invicol.toml`. `make test` runs `.ci/run`, which installs
+`make check` draws the csa core, runs the pytest cases of the measurement
+code, then `signoff run` on each configuration in `signoff/`. `make test` runs `.ci/run`, which installs
 the pinned Python packages into `.venv`, then calls `make check` and prints
 the open items. One bench at one corner runs with
 `make sim BENCH=transfer_hg CORNER=ss_hot`.
@@ -132,7 +132,60 @@ Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in
 `signoff/pending`, which CI prints.
 
-## 6 Design notes
+## 6 Layout
+
+The charge amplifier core (`csa`: OTA, reset switch, feedback bank and the
+clock inverters of both switches) is drawn by `layout/csa.tcl`, a Magic
+script that places the kit's device generators and wires them by hand.
+`make layout` writes the GDS and `make layout-plot` draws the picture below
+from it. The core measures 15,720 um2 (csa.area_um2).
+
+![csa layout](doc/csa_layout.png)
+
+The OTA is a stack of four rows, from the bottom: NMOS sinks, NMOS cascodes,
+the PMOS sources and cascodes in one n-well, and the input pair with its
+tail. Each matched device is split into two units placed ABBA, with a dummy
+at each end of the row, and each row has its own tap strip. The pair sits at
+the top, so that its summing-node gates face the switches and the feedback
+bank and are two rows away from out. The 4 pF load capacitor stands to the
+right of the stack.
+
+The feedback bank is a 4 x 4 array of 0.2 pF units. The high-gain unit and
+the three binning units form the 2 x 2 core, and the twelve dummies around
+them have both plates on vss. One unit against three has no exact common
+centroid on a square grid, so the core is kept compact. The reset switch and
+the bank's T-switches sit below the array in an n-well on vref. Their drains
+and sources rise to the in, inner and fb straps, while their gates drop to
+the clock straps and the drivers below, so that the summing node and the
+clocks leave on opposite sides.
+
+Extraction gives 44.8 fF from in to every other net, of which 0.86 fF is to
+rstb and 0.75 fF to rstd. In high gain 11.4 fF of it (to fb and to the
+binning plates) adds to the feedback capacitance, so the gain ratio of the
+extracted core is about 5% below that of the schematic. Every bench of
+`signoff/invicol.toml` simulates the extracted core with wire capacitance
+and no wire resistance. The table below gives the figures of single bench
+runs on the extracted core (`signoff sim` on the working tree of the layout
+change, based on commit 8515762), next to the limits of the specification.
+
+| Row | Limit | Unit | tt | ss_hot |
+|---|---|---|---:|---:|
+| transfer_hg | min 99 | % | 99.84 | 99.853 |
+| settle_hg | max 2 | us | 0.952 | 1.076 |
+| pm_hg | min 60 | deg | 89.69 | 89.66 |
+| pm_bin | min 60 | deg | 89.67 | 89.46 |
+| pm_reset | min 60 | deg | 76.30 | 74.04 |
+| noise_hg | max 1000 | e- rms | 609.9 | 736.2 |
+| channel | min 0.8, max 1.15 | | 0.9452 to 0.9840 | 1.0405 to 1.0884 |
+| reset_pedestal | min -30, max 30 | mV | 6.43 | 4.96 |
+| swing_gain | min 70 | dB | | 73.97 |
+
+`signoff/csa.toml` judges the core alone: zero DRC errors in the kit's deck,
+an LVS match against the schematic and the OTA's open-loop gain at 0.40 V of
+output with ideal bias sources at the levels of the bias cell (73.8 dB at
+ff_cold, the least of its three corners).
+
+## 7 Design notes
 
 The review findings of the plan, with the runs that cover them, are in
 `doc/design_review.rst`. Each design failure met while building the channel
