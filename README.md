@@ -120,6 +120,15 @@ the pinned Python packages into `.venv`, then calls `make check` and prints
 the open items. One bench at one corner runs with
 `make sim BENCH=transfer_hg CORNER=ss_hot`.
 
+Two longer runs stay outside CI and write their records into `doc/`.
+`make crossings` runs the shortest bench of each block at 40 crossing corners
+of process, supply, temperature and passives, two runs at a time, and writes
+the record Invicol crossing corners. `make offset100` runs the offset bench
+with 30 and 100 mismatch samples at tt and writes the record Invicol offset
+mismatch. Their configuration, `crossings/invicol.toml`, includes
+`signoff/invicol.toml` whole, so it follows every change of cells, benches
+and layout keys made there.
+
 The CI run of commit 03f6519 took 53 s on 8 cores, of which the whole
 sign-off (73 ngspice runs) took 27 s.
 
