@@ -96,6 +96,19 @@ node sit at zero bias. The leakage fell to 0.1 pA, the settling time to
 0.78 us, and the reset switch resistance at ss -40 C from 0.90 to 0.50 kohm,
 since the PMOS has no body effect.
 
+2.6 Amplifier noise above its budget line
+-----------------------------------------
+
+With a 2.4 pF load the amplifier and bus term of the noise estimate was
+824 e- rms at ss_hot against its 560 e- line, and the total 874 e- against
+1,000 e-, the thinnest margin of any row. The term is set by the loop's
+noise bandwidth, and its variance falls as the load grows, whatever the
+input pair's gm. The load is now 4 pF. In single-bench runs on the
+schematic (``signoff sim``, tree of commit 46ed2fe) the term fell to 698 e-
+and the total to 756 e- at ss_hot, while the settling time rose from 0.78 to
+1.13 us and the phase margins stayed near 90 degrees. The amplifier term
+is still above its budget line, which the total absorbs.
+
 3 Benches and measurement
 =========================
 
@@ -237,5 +250,9 @@ binning plates, which act as feedback capacitance in high gain, and the
 ``channel`` bench at tt read a gain ratio of 0.930 on the extracted core
 against 0.999 on the schematic. The ring is now on vss on both plates, with a
 metal5 plate of its own. in to fb fell to 5.5 fF and the gain ratio rose to
-0.945. The rest comes from the high-gain unit's own edge to the fb plate and
-its two binning neighbours, and stays because the core is a compact 2 x 2.
+0.945. The rest (5.8 fF to the binning plates, 5.6 fF to fb) comes from the
+high-gain unit's own edge to the fb plate and its two binning neighbours,
+and stays because the core is a compact 2 x 2. The high-gain unit is now
+drawn 11.16 um square (0.1886 pF), so that with these 11.4 fF its feedback
+is 0.2 pF, and the three binning units stay at 11.49 um. The ``channel``
+bench on the extracted core at tt now reads 0.998 to 0.999.

@@ -30,6 +30,7 @@ set size(parkn)    {2      0.6   1}
 set size(drvn)     {1      0.6   1}
 set size(drvp)     {2      0.5   1}
 set size(unitcap)  {11.49  11.49}
+set size(hgcap)    {11.16  11.16}
 
 # ============================================================================
 # Drawing helpers (microns, snapped to the 5 nm grid)
@@ -485,23 +486,28 @@ foreach net {rstb rstd sel selb} {
 # 2 x 2 core on a fb plate of metal5. The ring of dummies has both plates
 # on vss, so that its edges add no feedback capacitance. With one unit
 # against three no exact common centroid exists on the grid, so the core is
-# kept as compact as possible.
+# kept as compact as possible. The high-gain unit is drawn smaller on the
+# same centre, so that with the 11.4 fF that the summing-node wiring adds
+# to fb and inner its feedback is 0.2 pF.
 lassign $size(unitcap) cw cl
 set pitch [expr {$cw + 1.5}]
 set xa -21.0
 set ya 78.5
-set p [sg13g2::cap_cmim_defaults]
-foreach {k v} [list w $cw l $cl doports 0] { dict set p $k $v }
-box 0 0 0 0
-magic::gencell sg13g2::cap_cmim scratch {*}$p
-set unit [instance list celldef scratch]
-select cell scratch
-delete
+foreach {name dims} [list unit $size(unitcap) hg $size(hgcap)] {
+    set p [sg13g2::cap_cmim_defaults]
+    foreach {k v} [list w [lindex $dims 0] l [lindex $dims 1] doports 0] { dict set p $k $v }
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim scratch {*}$p
+    set capcell($name) [instance list celldef scratch]
+    select cell scratch
+    delete
+}
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set cx($c) [expr {$xa + $c * $pitch}]
         set cy($r) [expr {$ya + $r * $pitch}]
-        getcell $unit child 0 0 parent [ongrid $cx($c)]um [ongrid $cy($r)]um
+        set cell [expr {$c == 2 && $r == 1 ? $capcell(hg) : $capcell(unit)}]
+        getcell $cell child 0 0 parent [ongrid $cx($c)]um [ongrid $cy($r)]um
     }
 }
 set half [expr {$cw / 2.0}]
