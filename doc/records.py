@@ -125,8 +125,13 @@ def write_stamp(path):
 
 
 def run_sentence(stamp, configuration, runs):
-    state = (f"with uncommitted changes in {len(stamp['changed'])} files"
-             if stamp["changed"] else "with a clean tree")
+    changed = stamp["changed"]
+    if not changed:
+        state = "with a clean tree"
+    elif len(changed) <= 3:
+        state = "with uncommitted changes in " + ", ".join(f"``{name}``" for name in changed)
+    else:
+        state = f"with uncommitted changes in {len(changed)} files"
     drawn = layout_cells(configuration)
     netlists = ("from the layout of " + ", ".join(drawn) + " and the schematics of the rest"
                 if drawn else "from its schematic, since no block has a layout key")

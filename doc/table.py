@@ -4,20 +4,60 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INSTANCE = re.compile(r"^x\S*(?:\s+\S+)+?\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def load(configuration):
+    """A configuration merged with the files that it includes, rows and benches in order."""
+    data = tomllib.loads(Path(configuration).read_text())
+    merged = {"spec": [], "bench": [], "cell": []}
+    if "include" in data:
+        merged = load(Path(data["include"]))
+    for key in merged:
+        merged[key] = merged[key] + data.get(key, [])
+    return merged
 
 
 def spec_rows(configuration):
-    """The [[spec]] rows of a configuration and the files that it includes, in order."""
-    data = tomllib.loads(Path(configuration).read_text())
-    rows = []
-    if "include" in data:
-        rows += spec_rows(Path(data["include"]))
-    return rows + data.get("spec", [])
+    return load(configuration)["spec"]
+
+
+def subcircuits(deck, seen=None):
+    """Names of the subcircuits instantiated by a deck and the files it includes."""
+    seen = set() if seen is None else seen
+    deck = Path(deck).resolve()
+    if deck in seen:
+        return set()
+    seen.add(deck)
+    text = deck.read_text()
+    names = {name.lower() for name in INSTANCE.findall(text)}
+    for include in INCLUDE.findall(text):
+        names |= subcircuits(deck.parent / include.strip("\"'"), seen)
+    return names
+
+
+def sources(configuration):
+    """What each bench simulates: drawn cells extracted, the rest from schematics."""
+    data = load(configuration)
+    drawn = {cell["name"] for cell in data["cell"] if cell.get("layout")}
+    found = {}
+    for bench in data["bench"]:
+        names = subcircuits(bench["deck"])
+        if "channel" in names:
+            names.add("csa")
+        extracted = sorted(drawn & names)
+        found[bench["name"]] = (", ".join(extracted) + " extracted, rest schematic"
+                                if extracted else "schematic")
+    for cell in drawn:
+        found[cell] = "layout"
+    return found
 
 
 def margin(row, value):
@@ -44,6 +84,7 @@ def statuses(table):
 def build(configuration, values, table):
     rows = spec_rows(configuration)
     status = statuses(table)
+    netlist = sources(configuration)
     worst = {}
     with open(values, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -54,16 +95,17 @@ def build(configuration, values, table):
             if key not in worst or margin(row, value) < margin(row, worst[key][0]):
                 worst[key] = (value, record["netlist"])
 
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |",
-             "|---|---|---|" + "---:|" * len(CORNERS) + "---|"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status | Netlist |",
+             "|---|---|---|" + "---:|" * len(CORNERS) + "---|---|"]
     for row in rows:
         about = row.get("about", row["name"])
         if about not in status:
             raise ValueError(f"row {row['name']} is not in {table}")
         cells = [f"{worst[(row['name'], corner)][0]:.4g}" if (row["name"], corner) in worst else ""
                  for corner in CORNERS]
+        source = netlist.get(row["figure"].split(".")[0], "")
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {status[about]} |")
+                     + " | ".join(cells) + f" | {status[about]} | {source} |")
     return "\n".join(lines)
 
 
