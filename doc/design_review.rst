@@ -13,11 +13,10 @@ Before design work the plan was reviewed against the specification by
 working concrete cases through it at the worst corners with real loads.
 Findings R1 to R13 came from that review, and a second reading of the plan
 added R14. A review of the benches and measurement code after the corners
-were first run added R15 to R19. Each finding below gives its failing
-case, its severity, the fix now in the design, and the bench or test that
-covers it in CI with its result. The results are those of the runs named
-in section 3. Every figure there comes from the schematic netlists, since no
-block is drawn yet.
+were first run added R15 to R19, and the noise margin added R20. Each
+finding below gives its failing case, its severity, the fix now in the
+design, and the bench or test that covers it in CI with its result. The
+results are those of the runs named in section 3.
 
 2 Findings
 ==========
@@ -162,12 +161,13 @@ The table lists each finding with the run that covers it.
        the signal ADC input over both rows, each in a band of 0.1% of that
        node's full-scale step. The weak switch is kept as the planted fault
        ``weak_signal_sample``, which must fail settle_hg.
-     - Row settle_hg at every corner: met, 0.92 to 1.14 us against 2 us
-       (worst at ss_hot, on the ADC input in the full-scale row). Under the
-       planted fault it reads 3.75 us at tt, 6.24 us at ss_hot, 5.75 us at
-       ss_cold and 1.95 us at ff_cold, each set by the return to dark. The
-       pytest cases of ``measure.transfer`` for the worst of three nodes
-       over both rows pass.
+     - Row settle_hg at every corner: met, 0.91 to 1.13 us against 2 us
+       (worst at ss_hot). The planted fault fails the row in the fault
+       check. Single runs of the patched schematic core (``signoff sim``,
+       tree of commit 46ed2fe) read 3.75 us at tt, 6.24 us at ss_hot,
+       5.75 us at ss_cold and 1.95 us at ff_cold, each set by the return
+       to dark. The pytest cases of ``measure.transfer`` for the worst of
+       three nodes over both rows pass.
    * - R16
      - The ideal 10 uA bench current biased the mirror 23 ns into the
        supply ramp, the channel settled inside the ramp, and the start-up
@@ -178,10 +178,11 @@ The table lists each finding with the run that covers it.
        supply, sized for 10 uA at the corner's supply, and ``startup``
        prints the time from the start of the ramp to the channel settled
        in reset. A channel that does not start still prints no figure.
-     - Row startup at every corner: met, 9.91 to 9.95 us against 20 us,
-       with the bench current settling at 9.2 to 10.9 uA. With the
-       resistor made a thousand times longer the channel does not start,
-       no figure is printed and the row is not measured.
+     - Row startup at every corner: met, 9.93 to 9.95 us against 20 us.
+       In single runs on the tree of commit 46ed2fe the bench current
+       settled at 9.2 to 10.9 uA, and with the resistor made a thousand
+       times longer the channel did not start, no figure was printed and
+       the row was not measured.
    * - R17
      - The dark reference row followed only the four-row clearing read,
        which leaves the pixel about 0.5 mV lower than a normal read, so
@@ -192,10 +193,11 @@ The table lists each finding with the run that covers it.
        clocks before the dark reference row, so that the reference row and
        the full-scale row both follow a normal dark read.
      - Rows transfer_hg and transfer_bin at every corner: met,
-       transfer_hg 99.69 to 99.83% (0.035 to 0.056% below the figures
-       against the old reference) and transfer_bin 99.91 to 99.95%. At tt
-       the dark reference now carries 2.31 fC, against 2.19 fC after the
-       clearing read.
+       transfer_hg 99.70 to 99.84% and transfer_bin 99.92 to 99.95%. In
+       single runs on the tree of commit 46ed2fe transfer_hg read 0.035 to
+       0.056% below the figures against the old reference, and at tt the
+       dark reference carried 2.31 fC, against 2.19 fC after the clearing
+       read.
    * - R18
      - The noise estimate left out the source followers and their
        current-source loads, about 95 e- rms for both sides in quadrature.
@@ -205,11 +207,9 @@ The table lists each finding with the run that covers it.
        since the ADC samples both inputs at once. The bias line's noise on
        the two loads cancels across the inputs. The post script prints
        every term of the estimate.
-     - Row noise_hg at every corner: met, 619 to 766 e- rms. The follower
-       term is 91 to 122 e-. At ss_hot the terms are 698 e- (amplifier),
-       122 e- (followers), 128 e- (hold), 90 e- (ADC) and 175 e- for each
-       photodiode sampling. The pytest cases of ``measure.noise`` for the
-       follower term pass.
+     - Row noise_hg at every corner: met, 606.5 to 755.2 e- rms. The
+       follower term is 91 to 122 e-. The pytest cases of
+       ``measure.noise`` for the follower term pass.
    * - R19
      - ``measure.transfer`` accepted a transfer of up to 105%, so a bench
        error of a few percent could hide a real loss as large.
@@ -220,6 +220,21 @@ The table lists each finding with the run that covers it.
        meter's tolerance by 0.01%.
      - The pytest cases of ``measure.transfer``: 100.2% is accepted, and
        100.25%, 101%, 103% and 105% fail.
+   * - R20
+     - noise_hg had the thinnest margin of every row, 874 e- rms at ss_hot
+       against 1,000 e-, with its amplifier and bus term at 824 e- against
+       the 560 e- line of the noise budget. The drawn core adds
+       summing-node capacitance.
+     - Minor
+     - The amplifier's load capacitor grew from 2.4 to 4 pF, which narrows
+       the loop's noise bandwidth. Settling had about 2.5 times margin, and
+       nothing else was eased. The aim is at most 800 e- at every corner on
+       the extracted core.
+     - Row noise_hg at every corner, on the extracted core: 606.5 to
+       755.2 e- rms, with the follower term of R18 now in it. At ss_hot the
+       terms are 686 e- (amplifier and bus), 122 e- (followers), 128 e-
+       (hold), 90 e- (ADC) and 175 e- for each photodiode sample. Row
+       settle_hg: 0.91 to 1.13 us.
 
 3 Results
 =========
@@ -232,11 +247,12 @@ CI. The one budget line that the design misses is the amplifier and bus noise
 of R13, 824 e- against 560 e-, which still leaves the total under the
 specification's 1,000 e-.
 
-The results of R15 to R19 come from single-bench runs (``signoff sim``) of
-``transfer_hg``, ``transfer_bin``, ``startup`` and ``noise`` at the four
-locked corners, on the tree of commit 46ed2fe with these fixes applied, and
-from ``make pytest`` on the same tree. The planted fault was run by applying
-its patch to a copy of that tree, remaking the netlists and running
-``transfer_hg`` at each corner. No whole CI run has been made of these fixes
-yet. The follower term of R18, 91 to 122 e-, is above its 40 e- line in the
-noise budget, and the total stays under the specification's 1,000 e-.
+The results of R15 to R20 are those of the CI run of commit 345bbe7
+(2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model
+row open), read from its sign-off report and its bench logs. In that run
+every bench but ``hold`` simulated the charge amplifier core from its drawn
+and extracted layout, and the other blocks from their schematics. Both
+planted faults of R15 and of the layout were caught by the run's fault
+check. The follower term of R18, 91 to 122 e-, and the amplifier term of
+R20, 554 to 686 e-, are above their lines in the noise budget (40 and
+560 e-), and the total stays under 800 e- at every corner.

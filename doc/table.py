@@ -65,6 +65,10 @@ def margin(row, value):
     return min(bounds, default=0.0)
 
 
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
 def limit_text(row):
     parts = [f"{word} {row[key]:g}" for word, key in (("min", "min"), ("max", "max")) if key in row]
     return ", ".join(parts) or "printed only"
@@ -89,6 +93,9 @@ def build(configuration, values, table):
     with open(values, newline="") as stream:
         for record in csv.DictReader(stream):
             corner = record["where"].split(",")[0].split()[0]
+            # A layout figure such as the area has no corner
+            if corner not in CORNERS and record["netlist"] == "configured":
+                corner = CORNERS[0]
             key = (record["row"], corner)
             row = next(row for row in rows if row["name"] == record["row"])
             value = float(record["value"])
@@ -101,7 +108,7 @@ def build(configuration, values, table):
         about = row.get("about", row["name"])
         if about not in status:
             raise ValueError(f"row {row['name']} is not in {table}")
-        cells = [f"{worst[(row['name'], corner)][0]:.4g}" if (row["name"], corner) in worst else ""
+        cells = [number(worst[(row["name"], corner)][0]) if (row["name"], corner) in worst else ""
                  for corner in CORNERS]
         source = netlist.get(row["figure"].split(".")[0], "")
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
