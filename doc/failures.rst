@@ -173,8 +173,9 @@ and 24 times) passed every row, because ``transfer_hg`` timed only the CSA
 output and its signal hold node only moved down from the reset level, where
 the NMOS half of the switch is strong. With the bench now reading a dark row
 after the full-scale row and timing the held signal and the ADC input too,
-the same switch gives 3.75 us at tt, set by the held signal's return to
-dark. The weak switch is kept as a planted fault.
+the same switch gives 3.75 us at tt (single run of the patched schematic
+core, tree of commit 46ed2fe), set by the held signal's return to dark. The
+weak switch is kept as a planted fault.
 
 3.8 Dark reference with another history
 ---------------------------------------
@@ -182,7 +183,8 @@ dark. The weak switch is kept as a planted fault.
 The dark reference row of ``transfer_hg`` followed only the clearing read of
 all four rows, which leaves the pixel lower than a normal read does. At tt
 the reference carried 2.19 fC of clock charge against 2.31 fC after a normal
-dark read, so the full-scale row read 0.05% high. Both benches of charge
+dark read, so the full-scale row read 0.05% high (single runs on the tree of
+commit 46ed2fe). Both benches of charge
 transfer now read a dark row before the reference row.
 
 3.9 Start-up figure clamped to zero
@@ -192,14 +194,16 @@ transfer now read a dark row before the reference row.
 mirror 23 ns into the supply ramp, so the channel settled before the ramp
 ended and the negative time was clamped. The bench current now comes
 through a resistor from the ramping supply, and the figure is taken from the
-start of the ramp (9.91 to 9.95 us over the corners).
+start of the ramp (9.93 to 9.95 us over the corners in the CI run of
+commit 345bbe7).
 
 3.10 Follower noise left out
 ----------------------------
 
 The noise estimate had no term for the source followers and their loads.
 A .noise run across the two ADC inputs gives 99 e- rms at tt and 122 e- at
-ss_hot for those four devices, against 40 e- in the budget. The term is now
+ss_hot for those four devices (CI run of commit 345bbe7), against 40 e- in
+the budget. The term is now
 part of the estimate.
 
 
@@ -208,7 +212,9 @@ part of the estimate.
 
 Each entry below was found by ``signoff run signoff/csa.toml`` (DRC in the
 kit's KLayout deck, LVS by netgen) or by ``signoff extract`` on the drawn
-``csa``.
+``csa``, in runs on the working tree of the layout before commit 1d53f18.
+The figures after each fix are from those runs, except where an entry names
+another.
 
 4.1 Tail drawn over the tap row
 -------------------------------
@@ -254,5 +260,6 @@ metal5 plate of its own. in to fb fell to 5.5 fF and the gain ratio rose to
 high-gain unit's own edge to the fb plate and its two binning neighbours,
 and stays because the core is a compact 2 x 2. The high-gain unit is now
 drawn 11.16 um square (0.1886 pF), so that with these 11.4 fF its feedback
-is 0.2 pF, and the three binning units stay at 11.49 um. The ``channel``
-bench on the extracted core at tt now reads 0.998 to 0.999.
+is 0.2 pF, and the three binning units stay at 11.49 um. In the CI run of
+commit 345bbe7 the ``channel`` bench on the extracted core at tt reads
+0.998 to 0.999.

@@ -124,7 +124,7 @@ def write_stamp(path):
     Path(path).write_text(json.dumps(stamp, indent=1) + "\n")
 
 
-def run_sentence(stamp, configuration, runs):
+def run_sentence(stamp, configuration, runs, labels):
     changed = stamp["changed"]
     if not changed:
         state = "with a clean tree"
@@ -139,7 +139,8 @@ def run_sentence(stamp, configuration, runs):
     minutes = (newest - datetime.datetime.fromisoformat(stamp["run_start"]).timestamp()) / 60
     return (f"The runs were made on {stamp['run_date']} from commit {stamp['commit']} "
             f"({stamp['commit_date']}) {state}, and took {minutes:.0f} minutes with two "
-            f"ngspice runs at a time. Every block was simulated {netlists}.")
+            f"ngspice runs at a time. Every block was simulated {netlists}. Figures are "
+            f"labelled {' and '.join(sorted(labels))} by signoff.")
 
 
 # ============================================================================
@@ -267,9 +268,7 @@ def crossings(args):
                       "the specification's ranges allow, outside CI, by ``make crossings`` with "
                       "the configuration ``crossings/invicol.toml``. That configuration includes "
                       "the sign-off configuration whole and adds the corners below. "
-                      + run_sentence(stamp, configuration, args.runs)
-                      + " Figures are labelled " + " and ".join(sorted(netlists))
-                      + " by signoff."), ""]
+                      + run_sentence(stamp, configuration, args.runs, netlists)), ""]
 
     out += [heading("1 Benches", "="), "",
             paragraph("Each bench is the shortest one that exercises its blocks: "
@@ -376,9 +375,7 @@ def mismatch(args):
                       + " samples at tt, with the configuration ``crossings/invicol.toml``, "
                       "whose printed-only rows list every sample. Sample n uses seed n, so the "
                       "shorter run's samples are the first of the longer one. "
-                      + run_sentence(stamp, configuration, args.runs)
-                      + " Figures are labelled " + " and ".join(sorted(netlists))
-                      + " by signoff."), ""]
+                      + run_sentence(stamp, configuration, args.runs, netlists)), ""]
     out += [heading("1 Results", "="), "",
             paragraph("The table gives the sigma that signoff judges, the mean, and the sample "
                       "farthest from the mean."), ""]

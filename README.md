@@ -185,8 +185,9 @@ and sources rise to the in, inner and fb straps, while their gates drop to
 the clock straps and the drivers below, so that the summing node and the
 clocks leave on opposite sides.
 
-Extraction gives 44.5 fF from in to every other net, of which 0.86 fF is to
-rstb and 0.75 fF to rstd. In high gain 11.4 fF of it (5.8 fF to the binning
+Extraction of commit d559388 (`signoff extract signoff/csa.toml csa`) gives
+44.5 fF from in to every other net, of which 0.86 fF is to rstb and 0.75 fF
+to rstd. In high gain 11.3 fF of it (5.8 fF to the binning
 plates and 5.6 fF to fb) adds to the feedback capacitance. The high-gain
 unit is therefore drawn 11.16 um square (0.1886 pF) on the centre of its
 grid place, so that its feedback is 0.2 pF with the wiring, while the three
