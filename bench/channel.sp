@@ -68,9 +68,11 @@ print gain_ratio
 let gain_ratio = (half_hg2 - dark_hg2) / 0.6
 print gain_ratio
 
-* Reset level after the switch opens
-meas tran reset_v find v(xchan.out) at=6.15u
-meas tran vref_v find v(vref) at=6.15u
+* Reset level at the end of the reset sample
+* Taken as shr opens at 6.7 us, the level that CDS holds. Earlier, the
+* clock feedthrough of the opening switch is still settling out of the loop.
+meas tran reset_v find v(xchan.out) at=6.69u
+meas tran vref_v find v(vref) at=6.69u
 let reset_pedestal_mv = (reset_v - vref_v) * 1000
 print reset_pedestal_mv
 .endc

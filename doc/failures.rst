@@ -206,6 +206,19 @@ ss_hot for those four devices (CI run of commit 345bbe7), against 40 e- in
 the budget. The term is now
 part of the estimate.
 
+3.11 Reset pedestal read inside the feedthrough transient
+---------------------------------------------------------
+
+``channel`` read the reset pedestal 150 ns after the reset switch opened.
+With the 4 pF load the loop had not yet settled out the switch's clock
+feedthrough there, and the figure at tt rose from 2.4 mV (CI run of commit
+03f6519) to 10.6 mV (single run on the tree of commit 46ed2fe), more than the
+level that the reset sample holds. The pedestal is now read at 6.69 us, as
+the reset sample opens, which is the level that CDS subtracts. On the tree
+of commit d559388 this gives 3.9 to 7.0 mV over the four corners, and 55 to
+68 mV with the planted summing-node spur. Read at 6.15 us, the spur had
+given 42.9 mV at tt on the working tree of the layout before commit 1d53f18.
+
 
 4 Layout of the core
 ====================
