@@ -247,7 +247,7 @@ CI. The one budget line that the design misses is the amplifier and bus noise
 of R13, 824 e- against 560 e-, which still leaves the total under the
 specification's 1,000 e-.
 
-The results of R15 to R20 are those of the CI run of commit 345bbe7
+The results of R15 to R20 are those of the CI run of commit 0720e14
 (2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model
 row open), read from its sign-off report and its bench logs. In that run
 every bench but ``hold`` simulated the charge amplifier core from its drawn

@@ -195,14 +195,14 @@ mirror 23 ns into the supply ramp, so the channel settled before the ramp
 ended and the negative time was clamped. The bench current now comes
 through a resistor from the ramping supply, and the figure is taken from the
 start of the ramp (9.93 to 9.95 us over the corners in the CI run of
-commit 345bbe7).
+commit 0720e14).
 
 3.10 Follower noise left out
 ----------------------------
 
 The noise estimate had no term for the source followers and their loads.
 A .noise run across the two ADC inputs gives 99 e- rms at tt and 122 e- at
-ss_hot for those four devices (CI run of commit 345bbe7), against 40 e- in
+ss_hot for those four devices (CI run of commit 0720e14), against 40 e- in
 the budget. The term is now
 part of the estimate.
 
@@ -274,5 +274,5 @@ high-gain unit's own edge to the fb plate and its two binning neighbours,
 and stays because the core is a compact 2 x 2. The high-gain unit is now
 drawn 11.16 um square (0.1886 pF), so that with these 11.4 fF its feedback
 is 0.2 pF, and the three binning units stay at 11.49 um. In the CI run of
-commit 345bbe7 the ``channel`` bench on the extracted core at tt reads
+commit 0720e14 the ``channel`` bench on the extracted core at tt reads
 0.998 to 0.999.
