@@ -18,7 +18,7 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
 .PHONY: all netlists layout layout-plot venv pytest sim signoff check table plots test clean \
-        crossings crossing-runs offset100
+        crossings crossing-runs offset100 model-params ptc linearity64 datasheet
 
 # ============================================================================
 # Main job: netlists, then the whole channel at typical
@@ -91,6 +91,14 @@ signoff: netlists layout venv
 # SIGNOFF PASS is signed off; SIGNOFF OPEN exits 0 with items still pending.
 check: layout pytest signoff
 
+# Model parameters at one corner, fitted by the model bench from the block
+# benches, for the records on the model
+model-params: netlists layout venv
+	rm -rf build/model/run-$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/run-$(CORNER)
+	@mkdir -p build/model/$(CORNER)
+	cp build/model/run-$(CORNER)/spec/model/$(CORNER)/params.json build/model/$(CORNER)/params.json
+
 # Results by corner from the last whole run, for the README
 table: venv
 	$(PYTHON) doc/table.py
@@ -138,3 +146,34 @@ test:
 
 clean:
 	rm -rf build spec
+
+# ============================================================================
+# Records on the model, outside CI
+# ============================================================================
+
+# Each record first fits the model at RECORD_CORNER from the block benches of
+# the tree at hand, so that the record and its parameters come from one run.
+RECORD_CORNER ?= tt
+PARAMS        := build/model/$(RECORD_CORNER)/params.json
+
+# Both ranges are simulated at once, so the sweep holds two Icarus runs.
+ptc: venv
+	$(MAKE) --no-print-directory model-params CORNER=$(RECORD_CORNER)
+	$(PYTHON) -m measure.ptc --params $(PARAMS) --corner $(RECORD_CORNER) \
+	    --record doc/records/ptc.json --plot doc/ptc.png
+
+linearity64: venv
+	$(MAKE) --no-print-directory model-params CORNER=$(RECORD_CORNER)
+	$(PYTHON) -m measure.linearity64 --params $(PARAMS) --corner $(RECORD_CORNER) \
+	    --record doc/records/linearity64.json --plot doc/linearity64.png
+
+
+# ============================================================================
+# Datasheet
+# ============================================================================
+
+# The datasheet from the last whole run and the records; RUN names that run,
+# for example RUN="CI run of abc1234, 2026-12-23"
+datasheet: venv
+	$(PYTHON) doc/datasheet.py --report build/signoff/invicol/report.json --run "$(RUN)" \
+	    --records doc/records

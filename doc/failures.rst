@@ -276,3 +276,30 @@ drawn 11.16 um square (0.1886 pF), so that with these 11.4 fF its feedback
 is 0.2 pF, and the three binning units stay at 11.49 um. In the CI run of
 commit 0720e14 the ``channel`` bench on the extracted core at tt reads
 0.998 to 0.999.
+
+5 Real-number model
+===================
+
+The entries below were seen while the model and its fit were built, in the
+model's pytest cases and in single runs of the model bench at the four
+corners on the tree of the commit that added the model.
+
+5.1 Dark-row noise lost at the reset level
+------------------------------------------
+
+The first model held the output fall of a row at zero or more, as for a
+signal charge. The noise draw of a dark row is negative half of the time, so
+that half was lost and 3,000 dark rows read 383 e- rms for a 650 e- estimate
+in the noise case of the model's tests. The fall may now lift the output up
+to the top of the swing, and the same case reads 650 e- within 5%.
+
+5.2 Open-loop gain fitted with its knees only
+---------------------------------------------
+
+A gain law with a flat top and an exponential knee at each end fitted the
+``amp_gain`` block bench with 13.6% rms error at tt and 17.6% at ff_cold. The
+drawn amplifier loses gain gradually away from 1.4 V of output long before
+either cascode leaves saturation. A term in the square of the distance from
+the best level was added to 1/A, which brings the error to 5.9% at tt. The
+conversion gain of the model moved by under 0.01%, because the charge lost to
+finite gain is only 0.2% at full scale.

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -49,7 +50,12 @@ def sources(configuration):
     drawn = {cell["name"] for cell in data["cell"] if cell.get("layout")}
     found = {}
     for bench in data["bench"]:
-        names = subcircuits(bench["deck"])
+        if "deck" in bench:
+            names = subcircuits(bench["deck"])
+        else:
+            # A command bench names its blocks in cell
+            cells = bench.get("cell", [])
+            names = {cells} if isinstance(cells, str) else set(cells)
         if "channel" in names:
             names.add("csa")
         extracted = sorted(drawn & names)
@@ -85,22 +91,38 @@ def statuses(table):
     return found
 
 
-def build(configuration, values, table):
-    rows = spec_rows(configuration)
-    status = statuses(table)
-    netlist = sources(configuration)
+def worst_values(rows, values):
+    """Worst value of each row at each corner of values.csv, with its netlist label."""
+    by_name = {row["name"]: row for row in rows}
     worst = {}
     with open(values, newline="") as stream:
         for record in csv.DictReader(stream):
+            if None in record or None in record.values() or not record.get("where"):
+                raise ValueError(f"{values}: unreadable record {record}")
             corner = record["where"].split(",")[0].split()[0]
             # A layout figure such as the area has no corner
             if corner not in CORNERS and record["netlist"] == "configured":
                 corner = CORNERS[0]
             key = (record["row"], corner)
-            row = next(row for row in rows if row["name"] == record["row"])
-            value = float(record["value"])
+            if record["row"] not in by_name:
+                raise ValueError(f"{values}: row {record['row']} is not in the configuration")
+            row = by_name[record["row"]]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ValueError(f"{values}: unreadable value in {record}")
             if key not in worst or margin(row, value) < margin(row, worst[key][0]):
                 worst[key] = (value, record["netlist"])
+    return worst
+
+
+def build(configuration, values, table):
+    rows = spec_rows(configuration)
+    status = statuses(table)
+    netlist = sources(configuration)
+    worst = worst_values(rows, values)
 
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status | Netlist |",
              "|---|---|---|" + "---:|" * len(CORNERS) + "---|---|"]

@@ -1,0 +1,63 @@
+* ----------------------------------------------------------------------------
+* amp_cap.sp  Feedback and input capacitance of the charge amplifier
+* ----------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+
+* Supply, reference and bias
+vvdd  vdd  0 {vdd}
+vvref vref 0 {vref}
+iref  vdd  iref 10u
+xbias iref vbn vbnc vbp vbpc vdd 0 bias
+
+* Amplifier with its output joined to the feedback bank, as in the channel
+* Both ends of the feedback are held by sources, at the middle of the swing,
+* so each reads the charge that the other end moves.
+vrst rst 0 0
+vbin bin 0 0
+xcsa in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
+vin  in  0 dc {vref} ac 0
+vout out 0 dc 1.2 ac 0
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* High gain
+* Feedback: output driven, charge into the held summing node
+alter vout acmag = 1
+alter vin acmag = 0
+ac lin 1 100k 100k
+let cf = abs(imag(i(vin))) / (2 * pi * 100e3)
+set cf = "$&cf"
+echo "cf_hg = $cf"
+
+* Summing node driven, output held
+alter vout acmag = 0
+alter vin acmag = 1
+ac lin 1 100k 100k
+let cin = abs(imag(i(vin))) / (2 * pi * 100e3) - $cf
+echo "cin_hg = $&cin"
+
+* Binning
+alter vbin dc = $supply
+* Feedback: output driven, charge into the held summing node
+alter vout acmag = 1
+alter vin acmag = 0
+ac lin 1 100k 100k
+let cf = abs(imag(i(vin))) / (2 * pi * 100e3)
+set cf = "$&cf"
+echo "cf_bin = $cf"
+
+* Summing node driven, output held
+alter vout acmag = 0
+alter vin acmag = 1
+ac lin 1 100k 100k
+let cin = abs(imag(i(vin))) / (2 * pi * 100e3) - $cf
+echo "cin_bin = $&cin"
+.endc
+
+.end

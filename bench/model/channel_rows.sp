@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* channel_rows.sp  Transistor channel on the model's rows
+* ----------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include ../rows.inc
+
+* Row lines, range and photocurrents
+* rows_stimulus.inc is written into the run folder by the model bench from
+* the rows that the model reads: row lines row0_src to row3_src, bin_src and
+* one photocurrent into each pixel before its address edge. The run holds
+* the clearing row and twelve rows of 5 us.
+.include rows_stimulus.inc
+rbin  bin_src  bin  1k
+rrow0 row0_src row0 1k
+rrow1 row1_src row1 1k
+rrow2 row2_src row2 1k
+rrow3 row3_src row3 1k
+
+.save v(vr) v(vs)
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 5n 65u 0 20n
+let cds_out = v(vr) - v(vs)
+wrdata channel_rows.txt cds_out
+.endc
+
+.end

@@ -1,0 +1,251 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.tmpl.rst  Prose of the Invicol datasheet
+.. ----------------------------------------------------------------------------
+
+.. doc/datasheet.py fills each name in double braces.
+
+================================
+Invicol column readout channel
+================================
+
+1 Description
+=============
+
+Invicol is the readout channel of one column of a passive-pixel X-ray
+line-scan sensor for industrial inspection. It is built in IHP SG13G2 from
+sg13_hv devices on a 3.3 V supply (3.0 to 3.6 V, -40 to 105 C). An addressed
+pixel dumps its charge onto a 4 pF column bus, and a folded-cascode charge
+amplifier pulls the bus back to a 1.8 V reference through its feedback
+capacitor, so its output falls from the reference by Q/Cf. A correlated
+double sampling stage holds the reset level and the signal level on two
+capacitors, and two PMOS source followers drive the pseudo-differential input
+of the ADC. The signal is the difference of the two outputs. At full scale at
+least 99% of the charge on the bus reaches the feedback capacitor.
+
+The ``bin`` pin selects the range. In high gain one row is read into 0.2 pF,
+for 0.24 pC full scale. In binning four rows are read at once into 0.8 pF,
+for 0.96 pC. Both ranges give a 1.2 V output step at full scale. The 0.6 pF
+of the binning range is T-switched. In high gain its inner plate is opened
+from the summing node and shorted to the output, so it holds no charge and
+adds no input capacitance.
+
+The block diagram below shows the channel with the parts that the testbenches
+supply: the photodiodes, the column bus and the ADC input.
+
+::
+
+      pd0..pd3 (bench)      row0..row3
+            |                   |
+            v                   v
+      +---------------------------------+  col   +------------------------+
+      | column: 4 x pixsel              |------->| bus (bench)            |
+      | sg13_hv_nmos address switches   |        | 2 pF, 1.5 kohm, 2 pF   |
+      +---------------------------------+        +------------------------+
+                                                             | in
+   channel ..................................................|.............
+                                                             v
+                              vref, rst, bin --> +------------------------+
+                    vbn, vbnc, vbp, vbpc         | csa                    |
+      iref --> +------+------------------------->| OTA, reset switch,     |
+               | bias |                          | feedback bank          |
+               +------+                          +------------------------+
+                   |                                         | out
+                   |                  shr, shs --> +--------------------+
+                   |                               | cds                |
+                   |                               +--------------------+
+                   |                                  | outr     | outs
+                   |         vbp                   +--------------------+
+                   +------------------------------>| buf                |
+                                                   +--------------------+
+                                                      | vr       | vs
+   ...................................................|..........|........
+                                                      v          v
+                                          ADC model (bench), 200 ohm and
+                                          2 pF on each output
+
+2 Pins
+======
+
+The channel (subcircuit ``channel`` in ``netlist/channel.spice``) has the
+pins below, in its port order.
+
+{{channel_pins}}
+
+The column (subcircuit ``column`` in ``netlist/column.spice``) holds the four
+address switches of one column and has the pins below.
+
+{{column_pins}}
+
+Both levels are hand-written SPICE over five leaf cells, each an xschem
+schematic in ``xschem/`` with a symbol whose pins follow the port order of
+its subcircuit. The table lists the leaf cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Cell
+     - Contents
+   * - ``pixsel``
+     - One sg13_hv_nmos address switch, body on vss
+   * - ``csa``
+     - Folded-cascode OTA, reset switch, feedback bank of 0.2 pF fixed and
+       0.6 pF T-switched, clock and range drivers
+   * - ``bias``
+     - Cascode mirror from the bench current, with the cascode gate biases
+   * - ``cds``
+     - Two 1 pF MIM hold capacitors behind transmission gates, with their
+       clock inverters
+   * - ``buf``
+     - Two PMOS source followers with their n-wells on their sources, and
+       PMOS current-source loads
+
+3 Timing
+========
+
+A row takes {{row_period_us}} us, and the next row begins with its reset.
+The table gives the phases of one row as the testbenches drive them, timed
+from the start of the reset. Every clock has {{edge_ns}} ns edges and is
+driven through 1 kohm. Row lines swing from vrowl to vrowh, and the other
+clocks from 0 to vdd.
+
+{{timing}}
+
+The signal sample tracks from the address edge, so its hold capacitor is
+part of the settling load, and it closes {{sample_after_edge_us}} us after
+that edge. The row line opens only after the signal is held, so its turn-off
+charge is never sampled. That charge stays on the pixel until its next read.
+``bin`` may change only while ``rst`` is high, when both plates of the
+binning capacitor sit at vref. The amplifier reset does not reach the
+pixels, so after power-up every row must be read once while ``rst`` is high.
+
+The settling row of section 4 comes from a bench that keeps row, reset and
+signal sample unchanged for 12 us after the address edge and takes the final
+value at 11.8 us. The settling time is read there without the next row, and
+the limit on it is the time at which the signal sample closes.
+
+4 Electrical characteristics
+============================
+
+Every figure in this section comes from one sign-off run ({{run}}). Each
+cell is the worst value at its corner. The Netlist column says what the
+bench simulated. Where it reads "csa extracted", the charge amplifier core
+was simulated from its drawn layout, extracted with wire capacitance, and the
+other blocks from their schematics. The Status column is signoff's, which
+says "on the schematic" for such figures because not every block is drawn.
+A cell reads "n/a" at a corner at which the row is not held, and "not
+measured" where the run gave no figure.
+
+{{open_items}}
+
+4.1 Conditions
+--------------
+
+The table gives the four sign-off corners, with the bench levels that each
+corner sets.
+
+{{corners}}
+
+At cap bcs the MIM capacitors are at their low corner, so the full-scale
+step is larger than 1.2 V and the channel rows, which divide the output step
+by Q over the nominal Cf, read above 1. The bus stays at 4 pF at every
+corner.
+
+The sg13_hv devices are rated for the full 3.6 V supply only at a gate
+length of at least 0.6 um (NMOS) or 0.5 um (PMOS). Every device of the leaf
+cells is at least that long, and a unit test holds the built netlists to it.
+The row lines reach 3.6 V, so the address switch's gate voltages over an
+overloaded row are rows of the common table.
+
+4.2 High gain
+-------------
+
+The table gives the rows of the high-gain range (``bin`` low, 0.2 pF).
+
+{{high_gain}}
+
+4.3 Binning
+-----------
+
+The table gives the rows of the binning range (``bin`` high, 0.8 pF, four
+rows at once).
+
+{{binning}}
+
+4.4 Common
+----------
+
+The table gives the rows that hold for the channel as a whole or for both
+ranges. The offset is the sigma of the fixed-seed mismatch samples at tt.
+
+{{common}}
+
+5 Noise estimate
+================
+
+ngspice has no periodic noise analysis, so the input-referred noise is an
+estimate and not a simulation of the clocked channel. A .noise run in the
+transfer state is weighted by the CDS transfer function at the amplifier
+output. The followers are integrated across the two ADC inputs with no CDS
+weighting, because the ADC samples both at once. kT/C terms are added for
+the hold capacitors, the ADC model capacitors and the photodiode at reset
+and at the signal sample. The output terms are referred to the input through
+the 0.2 pF feedback capacitor, and all terms are added in quadrature. At the
+cap bcs corners the feedback capacitance is about 10% below 0.2 pF, so these
+totals are about 10% high there. The model bench makes the same estimate
+from its own block benches, referred through the feedback capacitance that
+it measures at each corner, and sections 4.2 and 4.3 give it for both
+ranges. Its high-gain figure is the rms of the model's noise draw.
+
+The table gives each term at each corner, from the noise bench of the run
+({{run}}), which simulated {{noise_source}}.
+
+{{noise}}
+
+The largest total, {{noise_worst_e}} e- rms at {{noise_worst_corner}}, is the
+noise row of section 4.4.
+
+6 Records
+=========
+
+Two records are too long for transistor simulation and run on the
+real-number model, outside CI, as ``make ptc`` and ``make linearity64``.
+
+6.1 Photon transfer
+-------------------
+
+{{record_ptc}}
+
+6.2 Linearity over 64 rows
+--------------------------
+
+{{record_linearity64}}
+
+7 Layout
+========
+
+The charge amplifier core (OTA, reset switch, feedback bank and the clock
+inverters of both switches) is drawn by a Magic script that places the
+PDK's device generators and wires them. Its bounding box is {{area_um2}} um2
+in the run ({{run}}). The other blocks are not drawn.
+
+.. image:: {{layout_picture}}
+   :width: 80%
+
+The OTA is a stack of four rows with the input pair at the top, next to the
+switches and the feedback bank. Each matched device is split into two units
+placed ABBA with dummies at the row ends. The feedback bank is a 4 x 4 array
+of 0.2 pF units with the high-gain unit and the three binning units in the
+centre and dummies around them.
+
+8 Power
+=======
+
+The channel draws its power from vdd alone, and the power row of section 4.4
+is the supply power averaged over a half-scale row at tt. The 10 uA bench
+current comes from vdd in every testbench, so it is part of the supply
+current. The reference, the row lines and the detector bias are bench
+supplies and are not counted. The table gives the supply currents from the
+run ({{run}}), which simulated {{power_source}}.
+
+{{power}}

@@ -1,0 +1,289 @@
+# ----------------------------------------------------------------------------
+# bench.py  Model bench: block benches, fit, model against transistors
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import sys
+
+import numpy as np
+
+from fit import decks, fitting, simulate
+from measure.rows import InputError, quantity, read_table, read_wrdata, report
+
+ROW_US      = 5.0
+READ_US     = 4.9
+CHANNEL_US  = 65.0
+LEVELS      = [0.25, 0.5, 0.75, 1.0]
+DARK_ROWS   = 400
+FULL_ROWS   = 100
+NOISE_SEED  = 7
+
+
+# ============================================================================
+# Rows read by both the model and the transistor channel
+# ============================================================================
+
+def comparison_rows():
+    """Two dark rows then four signal rows in each range; the second dark row is the reference."""
+    high = simulate.FULL_SCALE[0]
+    binning = simulate.FULL_SCALE[1] / 4
+    rows = [(1, 0, [0.0] * 4)] * 2
+    rows += [(1, 0, [level * high, 0.0, 0.0, 0.0]) for level in LEVELS]
+    rows += [(15, 1, [0.0] * 4)] * 2
+    rows += [(15, 1, [level * binning] * 4) for level in LEVELS]
+    return rows
+
+
+def stimulus(rows):
+    """Row lines, range and photocurrents for bench/model/channel_rows.sp.
+
+    Row k starts at 5k us after the clearing row 0. A pixel's charge is put on
+    it from 0.8 to 0.5 us before its row starts, while its switch is off.
+    """
+    if (len(rows) + 1) * ROW_US > CHANNEL_US:
+        raise InputError(f"{len(rows)} rows do not fit in the {CHANNEL_US:g} us of the deck")
+
+    lines = ["* Written by fit/bench.py for this run"]
+    for pixel in range(4):
+        points = ["0 {vrowh}", "0.8u {vrowh}", "0.81u {vrowl}"]
+        for number, (mask, _, _) in enumerate(rows, start=1):
+            if mask >> pixel & 1:
+                start = number * ROW_US
+                points += [f"{start + 1.8:.2f}u {{vrowl}}", f"{start + 1.81:.2f}u {{vrowh}}",
+                           f"{start + 4.0:.2f}u {{vrowh}}", f"{start + 4.01:.2f}u {{vrowl}}"]
+        lines.append(f"vrow{pixel} row{pixel}_src 0 pwl({' '.join(points)})")
+
+    level = rows[0][1]
+    points = [f"0 {'{vdd}' if level else 0}"]
+    for number, (_, binning, _) in enumerate(rows, start=1):
+        if binning != level:
+            start = number * ROW_US
+            old, new = ("{vdd}" if level else "0"), ("{vdd}" if binning else "0")
+            points += [f"{start + 0.2:.2f}u {old}", f"{start + 0.21:.2f}u {new}"]
+            level = binning
+    lines.append(f"vbin bin_src 0 pwl({' '.join(points)})")
+
+    for pixel in range(4):
+        points = ["0 0"]
+        for number, (mask, _, charges) in enumerate(rows, start=1):
+            charge = charges[pixel]
+            if charge < 0:
+                raise InputError(f"row {number}: negative charge")
+            if charge > 0 and mask >> pixel & 1:
+                current = charge / 0.3e-6
+                start = number * ROW_US
+                points += [f"{start - 0.8:.2f}u 0", f"{start - 0.79:.2f}u {current:.6e}",
+                           f"{start - 0.5:.2f}u {current:.6e}", f"{start - 0.49:.2f}u 0"]
+        lines.append(f"iph{pixel} vdet pd{pixel} pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def read_rows(path, count):
+    """CDS output of each row in its ADC window"""
+    time, (output,) = read_wrdata(path, 1)
+    times = (np.arange(1, count + 1) * ROW_US + READ_US) * 1e-6
+    if times[-1] > time[-1]:
+        raise InputError(f"{path}: ends at {time[-1]:.4g} s, before the last row is read")
+    return np.interp(times, time, output)
+
+
+def range_gains(rows, output):
+    """Conversion gain of each range from its signal rows less its second dark row"""
+    output = np.asarray(output, dtype=float)
+    gains = {}
+    for binning, name in [(0, "hg"), (1, "bin")]:
+        numbers = [index for index, row in enumerate(rows) if row[1] == binning]
+        dark = [index for index in numbers if sum(rows[index][2]) == 0]
+        signal = [index for index in numbers if sum(rows[index][2]) > 0]
+        if len(dark) < 2 or not signal:
+            raise InputError(f"the {name} rows need two dark rows and a signal row")
+        charge = np.array([sum(rows[index][2]) for index in signal])
+        gains[name] = fitting.conversion_gain(charge, output[signal], output[dark[1]])
+    return gains
+
+
+# ============================================================================
+# Block benches and fit
+# ============================================================================
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        raise InputError(f"{name} is not set: the model bench runs under signoff")
+    return quantity(text)
+
+
+def block_parameters(folder):
+    vref = environment_number("SIGNOFF_VREF")
+    temp = environment_number("SIGNOFF_TEMP")
+
+    capacitance = decks.run_deck("amp_cap", folder, expect=["cf_hg", "cin_hg", "cf_bin", "cin_bin"])
+    bus = decks.run_deck("bus", folder, expect=["q_row", "c_bus", "c_one", "c_four"])
+    gain = decks.run_deck("amp_gain", folder)
+    hold = decks.run_deck("hold", folder, expect=["c_hold"])
+    decks.run_deck("followers", folder, expect=["c_adc"],
+                   files=["followers_dc.txt", "followers_noise.txt"])
+    decks.run_deck("amp_step", folder, files=["step.txt"])
+    decks.run_deck("amp_noise", folder, files=["noise_hg.txt", "noise_bin.txt"])
+
+    # Amplifier
+    levels = sorted(int(name[5:]) for name in gain if name.startswith("gain_"))
+    if not levels:
+        raise InputError("amp_gain: no gain printed")
+    curve = fitting.fit_gain([level / 1000 for level in levels],
+                             [gain[f"gain_{level}"] for level in levels])
+    time, (output,) = read_wrdata(folder / "step.txt", 1)
+    step_hg = fitting.fit_step(time, output, 1.8e-6, 5.9e-6)
+    step_bin = fitting.fit_step(time, output, 7.8e-6, 11.0e-6)
+    reset_level = float(np.interp(1.69e-6, time, output))
+
+    # Hold stage
+    rows = sorted(int(name.split("_")[-1]) for name in hold if name.startswith("held_r_"))
+    if len(rows) < 2:
+        raise InputError("hold: fewer than two held rows")
+    side = {}
+    for letter in "rs":
+        try:
+            side[letter] = fitting.fit_hold([hold[f"in_{letter}_{row}"] for row in rows],
+                                            [hold[f"held_{letter}_{row}"] for row in rows], vref)
+        except KeyError as missing:
+            raise InputError(f"hold: no figure {missing}") from None
+
+    # Followers
+    table = read_table(folder / "followers_dc.txt", {3})
+    followers = fitting.fit_followers(table[:, 0], table[:, 1], vref)
+
+    c_pd = bus["c_one"] - bus["c_bus"]
+    parameters = {
+        "VREF":          vref,
+        "CF_HG":         capacitance["cf_hg"],
+        "CF_BIN":        capacitance["cf_bin"],
+        "C_IN_HG":       capacitance["cin_hg"],
+        "C_IN_BIN":      capacitance["cin_bin"],
+        "C_BUS":         bus["c_bus"],
+        "C_PD":          c_pd,
+        "A_PEAK":        curve["A_PEAK"],
+        "V_PEAK":        curve["V_PEAK"],
+        "V_SPAN":        curve["V_SPAN"],
+        "V_KNEE_LOW":    curve["V_KNEE_LOW"],
+        "W_KNEE_LOW":    curve["W_KNEE_LOW"],
+        "V_KNEE_HIGH":   curve["V_KNEE_HIGH"],
+        "W_KNEE_HIGH":   curve["W_KNEE_HIGH"],
+        "V_OUT_MIN":     curve["V_OUT_MIN"],
+        "V_OUT_MAX":     curve["V_OUT_MAX"],
+        "TAU_NS_HG":     step_hg["tau_ns"],
+        "TAU_NS_BIN":    step_bin["tau_ns"],
+        "SLEW_V_US":     step_hg["slew_v_us"],
+        "V_RESET_PED":   reset_level - vref,
+        "Q_ROW":         bus["q_row"],
+        "HOLD_GAIN_R":   side["r"]["gain"],
+        "HOLD_OFFSET_R": side["r"]["offset"],
+        "HOLD_GAIN_S":   side["s"]["gain"],
+        "HOLD_OFFSET_S": side["s"]["offset"],
+        **followers,
+    }
+
+    # Noise estimate
+    followers_noise = read_wrdata(folder / "followers_noise.txt", 1)
+    followers_noise = (followers_noise[0], followers_noise[1][0])
+    terms = {}
+    for name, c_feedback, pixels in [("hg", parameters["CF_HG"], 1),
+                                     ("bin", parameters["CF_BIN"], 4)]:
+        frequency, (density,) = read_wrdata(folder / f"noise_{name}.txt", 1)
+        terms[name] = fitting.noise_electrons(
+            (frequency, density), followers_noise, temp, c_feedback, hold["c_hold"],
+            capacitance_adc(folder), pixels * c_pd, parameters["FOL_GAIN"])
+    parameters["NOISE_E_HG"] = terms["hg"]["qn_e"]
+    parameters["NOISE_E_BIN"] = terms["bin"]["qn_e"]
+
+    extra = {
+        "gain_fit_rms_pct": curve["gain_fit_rms_pct"],
+        "c_pd_four_ff":     1e15 * (bus["c_four"] - bus["c_bus"]) / 4,
+        "slew_bin_v_us":    step_bin["slew_v_us"],
+        "c_hold_ff":        1e15 * hold["c_hold"],
+        **{f"{key}_{name}": value for name in terms for key, value in terms[name].items()},
+    }
+    return parameters, extra
+
+
+def capacitance_adc(folder):
+    figures = decks.parse_figures((folder / "followers.log").read_text())
+    if "c_adc" not in figures:
+        raise InputError("followers: no figure c_adc")
+    return figures["c_adc"]
+
+
+# ============================================================================
+# Model bench
+# ============================================================================
+
+def body():
+    folder = decks.run_folder()
+    decks.signoff_files(folder)
+
+    parameters, extra = block_parameters(folder)
+    (folder / "params.json").write_text(json.dumps(parameters, indent=2) + "\n")
+
+    # Transistor channel
+    rows = comparison_rows()
+    (folder / "rows_stimulus.inc").write_text(stimulus(rows))
+    decks.run_deck("channel_rows", folder, files=["channel_rows.txt"])
+    transistor = read_rows(folder / "channel_rows.txt", len(rows))
+
+    # Model on the same rows, noise left out as the transistor transient has none
+    quiet = dict(parameters, NOISE_E_HG=0.0, NOISE_E_BIN=0.0)
+    vr, vs = simulate.run_rows(quiet, rows, seed=NOISE_SEED, workdir=folder)
+    model = vr - vs
+
+    gains_model = range_gains(rows, model)
+    gains_transistor = range_gains(rows, transistor)
+    worst, _, errors = fitting.gain_error_pct(gains_model, gains_transistor)
+
+    # Dynamic range on the model, high gain
+    high = simulate.FULL_SCALE[0]
+    noisy_rows = simulate.single_rows([0.0] * DARK_ROWS + [high] * FULL_ROWS, 0)
+    vr, vs = simulate.run_rows(parameters, noisy_rows, seed=NOISE_SEED, workdir=folder)
+    signal = vr - vs
+    dr_db, sigma = fitting.dynamic_range_db(signal[:DARK_ROWS], signal[DARK_ROWS:])
+
+    dark_index = [index for index, row in enumerate(rows) if sum(row[2]) == 0]
+    figures = {
+        "gain_err_pct":        worst,
+        "gain_err_hg_pct":     errors["hg"],
+        "gain_err_bin_pct":    errors["bin"],
+        "gain_hg_model_uv_e":  gains_model["hg"],
+        "gain_hg_tr_uv_e":     gains_transistor["hg"],
+        "gain_bin_model_uv_e": gains_model["bin"],
+        "gain_bin_tr_uv_e":    gains_transistor["bin"],
+        "range_ratio":         gains_model["hg"] / gains_model["bin"],
+        "dr_hg_db":            dr_db,
+        "noise_hg_model_mv":   1e3 * sigma,
+        "noise_hg_e":          parameters["NOISE_E_HG"],
+        "noise_bin_e":         parameters["NOISE_E_BIN"],
+        "dark_hg_model_mv":    1e3 * model[dark_index[1]],
+        "dark_hg_tr_mv":       1e3 * transistor[dark_index[1]],
+        "cf_hg_ff":            1e15 * parameters["CF_HG"],
+        "cf_bin_ff":           1e15 * parameters["CF_BIN"],
+        "a_peak_db":           20 * np.log10(parameters["A_PEAK"]),
+        "tau_hg_ns":           parameters["TAU_NS_HG"],
+        "slew_v_us":           parameters["SLEW_V_US"],
+        "fol_gain":            parameters["FOL_GAIN"],
+        **extra,
+    }
+    print("# model: real-number model fitted from block benches at this corner; noise is "
+          "an estimate from .noise and kT/C terms, not a periodic noise analysis")
+    report(figures)
+
+
+def main():
+    try:
+        body()
+    except InputError as error:
+        print(f"fit.bench: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

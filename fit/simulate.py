@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# simulate.py  Rows through the real-number channel model
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from measure.rows import InputError, read_table
+
+ROOT       = Path(__file__).resolve().parent.parent
+MODEL      = ROOT / "model" / "invicol_channel.sv"
+TESTBENCH  = ROOT / "model" / "invicol_rows_tb.sv"
+ELECTRON   = 1.602176634e-19
+FULL_SCALE = {0: 0.24e-12, 1: 0.96e-12}
+
+# Every parameter of the model, none left at its default
+PARAMETERS = [
+    "VREF", "CF_HG", "CF_BIN", "C_IN_HG", "C_IN_BIN", "C_BUS", "C_PD",
+    "A_PEAK", "V_PEAK", "V_SPAN", "V_KNEE_LOW", "W_KNEE_LOW", "V_KNEE_HIGH", "W_KNEE_HIGH",
+    "V_OUT_MIN", "V_OUT_MAX", "TAU_NS_HG", "TAU_NS_BIN", "SLEW_V_US", "V_RESET_PED", "Q_ROW",
+    "HOLD_GAIN_R", "HOLD_OFFSET_R", "HOLD_GAIN_S", "HOLD_OFFSET_S",
+    "FOL_SHIFT", "FOL_GAIN", "FOL_CURV", "NOISE_E_HG", "NOISE_E_BIN",
+]
+
+
+# ============================================================================
+# Parameters
+# ============================================================================
+
+def load_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise InputError(f"{path}: not a parameter file ({error})") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: not a parameter file")
+    check_parameters(data)
+    return data
+
+
+def check_parameters(parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise InputError(f"model parameters missing: {', '.join(missing)}")
+    unknown = sorted(set(parameters) - set(PARAMETERS))
+    if unknown:
+        raise InputError(f"unknown model parameters: {', '.join(unknown)}")
+    for name in PARAMETERS:
+        value = parameters[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise InputError(f"model parameter {name} = {value!r} is not a finite number")
+    for name in ["CF_HG", "CF_BIN", "C_BUS", "C_PD", "A_PEAK", "V_SPAN", "W_KNEE_LOW", "W_KNEE_HIGH",
+                 "TAU_NS_HG", "TAU_NS_BIN", "SLEW_V_US", "FOL_GAIN"]:
+        if parameters[name] <= 0:
+            raise InputError(f"model parameter {name} = {parameters[name]:g} must be positive")
+    for name in ["C_IN_HG", "C_IN_BIN", "NOISE_E_HG", "NOISE_E_BIN"]:
+        if parameters[name] < 0:
+            raise InputError(f"model parameter {name} = {parameters[name]:g} must not be negative")
+    if parameters["V_OUT_MIN"] >= parameters["V_OUT_MAX"]:
+        raise InputError("model parameter V_OUT_MIN must lie below V_OUT_MAX")
+
+
+def parameter_lines(parameters, seed):
+    lines = [f"    .{name}({float(parameters[name])!r})," for name in PARAMETERS]
+    lines.append(f"    .SEED({int(seed)})")
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+def row_lines(rows):
+    """Lines of the row file: mask of addressed rows, range, four charges in C."""
+    lines = []
+    for number, (mask, binning, charges) in enumerate(rows):
+        charges = list(charges)
+        if len(charges) != 4:
+            raise InputError(f"row {number}: {len(charges)} charges, 4 needed")
+        if not 1 <= mask <= 15:
+            raise InputError(f"row {number}: mask {mask} addresses no row")
+        if binning not in (0, 1):
+            raise InputError(f"row {number}: range {binning} is neither 0 nor 1")
+        if binning and mask != 15:
+            raise InputError(f"row {number}: binning reads all four rows")
+        if not all(np.isfinite(charges)):
+            raise InputError(f"row {number}: charge is not finite")
+        lines.append(f"{mask:x} {binning} " + " ".join(f"{value:.9e}" for value in charges))
+    if not lines:
+        raise InputError("no rows to simulate")
+    return "\n".join(lines) + "\n"
+
+
+def single_rows(charges, binning):
+    """Rows of one pixel in high gain, or of four equal pixels in binning."""
+    if binning:
+        return [(15, 1, [charge] * 4) for charge in charges]
+    return [(1, 0, [charge, 0.0, 0.0, 0.0]) for charge in charges]
+
+
+# ============================================================================
+# Icarus Verilog run
+# ============================================================================
+
+def run_rows(parameters, rows, seed=1, workdir=None):
+    """Buffered outputs vr and vs of each row, in V, read in its ADC window."""
+    check_parameters(parameters)
+    for tool in ["iverilog", "vvp"]:
+        if shutil.which(tool) is None:
+            raise InputError(f"{tool} is not on PATH")
+
+    with tempfile.TemporaryDirectory(dir=workdir) as folder:
+        folder = Path(folder)
+        (folder / "params.svh").write_text(parameter_lines(parameters, seed))
+        (folder / "rows.txt").write_text(row_lines(rows))
+
+        build = subprocess.run(
+            ["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "sim"),
+             str(TESTBENCH), str(MODEL)],
+            capture_output=True, text=True)
+        if build.returncode != 0:
+            raise InputError(f"iverilog failed: {build.stderr.strip()}")
+
+        sim = subprocess.run(
+            ["vvp", "-n", str(folder / "sim"), f"+rows={folder / 'rows.txt'}",
+             f"+out={folder / 'out.txt'}"],
+            capture_output=True, text=True)
+        if sim.returncode != 0 or "FATAL" in sim.stdout + sim.stderr:
+            raise InputError(f"vvp failed: {(sim.stdout + sim.stderr).strip()}")
+
+        table = read_table(folder / "out.txt", {3})
+    if table.shape[0] != len(rows):
+        raise InputError(f"the model gave {table.shape[0]} rows for {len(rows)}")
+    return table[:, 1], table[:, 2]

@@ -15,6 +15,10 @@ a 1.2 V step at full scale. The 0.6 pF binning capacitor is T-switched: in
 high gain its inner plate is opened from the summing node and shorted to the
 output, so it carries no charge and adds no input capacitance.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
+timing and electrical characteristics of both ranges over the corners, the
+noise estimate, the records on the model, the layout and the power.
+
 ## 1 Block diagram
 
 ```
@@ -111,6 +115,11 @@ The channel subcircuit (`netlist/channel.spice`) has the pins below.
 The column (`netlist/column.spice`) has pins pd0 to pd3, row0 to row3, col
 and vss. Row lines swing from 1.0 V to 3.6 V.
 
+Each leaf cell (pixsel, csa, bias, cds, buf) has an xschem symbol in
+`xschem/` with the port order of its schematic, so that it can be placed in
+a larger schematic. `tests/test_symbols.py` holds each symbol's pins to the
+schematic's pins and to the netlist's port list.
+
 ## 4 Building and testing
 
 The main job builds the netlists from the xschem schematics and runs the
@@ -157,6 +166,7 @@ applied to a copy of the project, and requires that its row fails there.
 |---|---|---|
 | Signal-sample switch of the CDS stage weakened to NMOS 0.15u/12u and PMOS 0.3u/12u | `weak_signal_sample.patch` | settle_hg |
 | Summing-node spur drawn 19 um alongside the rstd riser in the core layout (DRC and LVS still pass) | `summing_node_beside_clock.patch` | reset_pedestal |
+| High-gain feedback unit drawn 11.49 um square like the binning units, without its trim for the wiring | `hg_unit_untrimmed.patch` | range_ratio, through the model bench |
 
 ## 6 Layout
 
@@ -201,7 +211,48 @@ output with ideal bias sources at the levels of the bias cell. In the CI
 run of commit 0720e14 it passed all three, with the least gain 73.8 dB at
 ff_cold.
 
-## 7 Design notes
+## 7 Real-number model
+
+`model/invicol_channel.sv` is a real-number SystemVerilog model of the
+channel for Icarus Verilog. Per row it takes the charge of each addressed
+pixel, the range and the row clocks, and gives the two buffered outputs. The
+output falls by s, where Cf s + (Cin + Cbus + n Cpd + Cf) Vx(s) = Q and
+Vx(s) is the integral of dv/A(v) over the fall, with the open-loop gain A
+taken against the output level. The fall is held inside the swing, settles
+with a slew limit and a time constant, and each address edge adds the
+switch's own charge, which sets the dark level. The hold stage adds an
+offset and a gain error, and the followers a quadratic transfer. Noise is a
+seeded draw of the noise estimate's rms, once a row, as input charge. It is
+an estimate from .noise and kT/C terms, because ngspice has no periodic
+noise analysis. `model/invicol_rows_tb.sv` clocks the model in 5 us rows
+from a row file.
+
+The model bench (`fit/bench.py`, the `model` bench of
+`signoff/invicol.toml`) runs at every corner. It simulates the block benches
+in `bench/model/` through the corner's header and netlists: the amplifier's
+feedback and input capacitance, its open-loop gain against output level,
+its step response and output noise on the bus, the bus and pixels, the hold
+stage with its followers, and the followers with the ADC model. It fits the
+model's parameters from these alone (`fit/fitting.py`), then runs the model
+and the transistor channel (`bench/model/channel_rows.sp`) on the same
+twelve rows, two dark and four signal rows in each range. It prints the
+worse of the two ranges' conversion-gain errors (`gain_err_pct`), the ratio
+of the two conversion gains, and the high-gain dynamic range on the model
+(`dr_hg_db`), full scale over the rms of 400 dark rows. `make model-params
+CORNER=tt` leaves the fitted parameters in `build/model/tt/params.json`.
+
+Two records run on the model, outside CI, and are committed with the commit
+of their run. `make ptc` sweeps each range from dark to 150% of full scale
+(41 levels, 2000 rows a level, Poisson shot noise from a fixed seed) and
+gives the conversion gain from the variance against the mean, the read
+noise, the full well and the dynamic range (`doc/records/ptc.json`,
+`doc/ptc.png`). `make linearity64` reads 64 rows from dark to full scale in
+each range with the model's noise off, and gives the INL over 10 to 90% of
+the swing from the best-fit line (`doc/records/linearity64.json`,
+`doc/linearity64.png`). Both fit the model at tt first, from the tree at
+hand. The datasheet gives their figures.
+
+## 8 Design notes
 
 The review findings of the plan, with the runs that cover them, are in
 `doc/design_review.rst`. Each design failure met while building the channel
