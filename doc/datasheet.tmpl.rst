@@ -221,6 +221,11 @@ real-number model, outside CI, as ``make ptc`` and ``make linearity64``.
 
 {{record_linearity64}}
 
+The INL rows of section 4, on transistors, read higher than this record. The
+model carries the gain lost to finite gain against the output level, the
+gain error of the hold stage and the curvature of the followers, and no
+other nonlinearity.
+
 7 Layout
 ========
 
