@@ -384,10 +384,14 @@ def in_words(netlist):
 def figure_source(run, figure):
     bench, name = figure.split(".", 1)
     if bench == "model":
+        blocks = (run.sources.get(bench) or NOT_HELD).replace("model and transistors, ", "")
         if name == "gain_err_pct":
             return "model against transistors"
-        if "_model_" in name or name.startswith("dr_"):
+        if "_model_" in name or name.startswith("dr_") or name == "range_ratio":
             return "real-number model"
+        if name.startswith("noise_"):
+            return f"block benches, {blocks}"
+        return f"transistors, {blocks}"
     return run.sources.get(bench) or NOT_HELD
 
 
@@ -617,6 +621,36 @@ def read_record(folder, name):
     return data, body, plot
 
 
+def record_method(name, data):
+    """How the record was made, from its own fields"""
+    hg = data["ranges"].get("hg", {})
+    try:
+        if name == "ptc":
+            levels = hg["levels"]
+            top = max(level["fraction"] for level in levels)
+            rows = {level["rows"] for level in levels}
+            first, last = hg["fit_levels"]
+            low, high = hg["fit_mean_v"]
+            return (f"Each range was swept in {len(levels)} levels from dark to "
+                    f"{100 * top:.0f}% of full scale, past full scale to find the knee of "
+                    f"the full well, with {min(rows)} rows a level and Poisson shot noise on "
+                    f"each pixel's electron count from seed {data['seed']}. The conversion "
+                    f"gain is the slope of the variance less the dark variance against the "
+                    f"mean signal, fitted in high gain over levels {first} to {last} "
+                    f"({low:.2f} to {high:.2f} V). The read noise is the dark rms over that "
+                    f"gain, and the full well is the mean of the last level before the "
+                    f"variance turns down. In binning the electrons are summed over the four "
+                    f"pixels.")
+        low, high = hg["window_v"]
+        return (f"Each range was read in {len(hg['rows'])} rows of equally spaced charge "
+                f"from dark to full scale, with the model's noise set to zero. The INL is "
+                f"the largest residual from the least-squares line over the rows whose step "
+                f"lies from {low:.2f} to {high:.2f} V, as a share of the 1.2 V swing.")
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"the {RECORDS[name]} record lacks its method fields ({error})") \
+            from None
+
+
 def record_block(folder, name, output):
     data, body, plot = read_record(folder, name)
     run = data["run"]
@@ -626,8 +660,7 @@ def record_block(folder, name, output):
                      f"{run['commit'].strip()} {tree}, on {run['date'].strip()}, with the "
                      f"real-number model fitted by the model bench at "
                      f"{run['corner'].strip()}. The table gives its figures in both ranges.")
-    if data.get("method"):
-        text += "\n\n" + paragraph(str(data["method"]).strip())
+    text += "\n\n" + paragraph(record_method(name, data))
     picture = os.path.relpath(plot, output.parent)
     return "\n\n".join([text, list_table(["Figure", *[title for _, title in RANGES], "Unit"],
                                           body, [46, 18, 18, 18]),

@@ -52,15 +52,19 @@ def sources(configuration):
     for bench in data["bench"]:
         if "deck" in bench:
             names = subcircuits(bench["deck"])
+            kind = ""
         else:
-            # A command bench names its blocks in cell
+            # A command bench names its blocks in cell. The project's one is
+            # the model bench, whose figures come from the model fitted on
+            # those blocks and from the transistor channel beside it.
             cells = bench.get("cell", [])
             names = {cells} if isinstance(cells, str) else set(cells)
+            kind = "model and transistors, "
         if "channel" in names:
             names.add("csa")
         extracted = sorted(drawn & names)
-        found[bench["name"]] = (", ".join(extracted) + " extracted, rest schematic"
-                                if extracted else "schematic")
+        found[bench["name"]] = kind + (", ".join(extracted) + " extracted, rest schematic"
+                                       if extracted else "schematic")
     for cell in drawn:
         found[cell] = "layout"
     return found

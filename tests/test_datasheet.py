@@ -20,15 +20,17 @@ datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
 RUN = {"commit": "abc1234", "dirty": False, "date": "2026-12-23", "corner": "tt"}
-PTC = {"run": RUN, "method": "Case sweep.", "ranges": {
-    "hg":  {"conversion_gain_uv_per_e": 0.8, "gain_error_uv_per_e": 0.02,
+LEVELS = [{"fraction": fraction, "rows": 200} for fraction in (0.0, 0.5, 1.0, 1.5)]
+PTC = {"run": RUN, "seed": 3, "ranges": {
+    "hg":  {"levels": LEVELS, "fit_levels": [1, 2], "fit_mean_v": [0.6, 1.2],
+            "conversion_gain_uv_per_e": 0.8, "gain_error_uv_per_e": 0.02,
             "charge_gain_uv_per_e": 0.79, "read_noise_e": 630.0, "full_well_e": 1.5e6,
             "dynamic_range_db": 67.5, "dynamic_range_full_scale_db": 67.0},
     "bin": {"conversion_gain_uv_per_e": 0.2, "gain_error_uv_per_e": 0.005,
             "charge_gain_uv_per_e": 0.199, "read_noise_e": 1300.0, "full_well_e": 6.0e6,
             "dynamic_range_db": 73.3, "dynamic_range_full_scale_db": 73.0}}}
 LINEARITY = {"run": RUN, "ranges": {
-    "hg":  {"inl_pct": 0.021, "worst_residual_mv": 0.25, "slope_v_per_pc": 4.99,
+    "hg":  {"rows": [{}] * 64, "window_v": [0.12, 1.08], "inl_pct": 0.021, "worst_residual_mv": 0.25, "slope_v_per_pc": 4.99,
             "offset_v": 0.0001, "window_points": 51},
     "bin": {"inl_pct": 0.011, "worst_residual_mv": 0.13, "slope_v_per_pc": 1.248,
             "offset_v": -0.0001, "window_points": 50}}}
@@ -150,9 +152,21 @@ def test_layout_power_and_records(place):
     assert ptc["Full well"][1:] == ["1500000", "6000000", "e-"]
     linearity = table_rows(text, "6.2 Linearity over 64 rows\n--------------------------")
     assert linearity["INL over 10 to 90% of the swing"][1:] == ["0.021", "0.011", "% FS"]
-    assert "on commit abc1234 on a clean tree, on 2026-12-23" in " ".join(text.split())
+    words = " ".join(text.split())
+    assert "on commit abc1234 on a clean tree, on 2026-12-23" in words
+    assert "swept in 4 levels from dark to 150% of full scale" in words
+    assert "200 rows a level and Poisson shot noise on each pixel's electron count from seed 3" in words
+    assert "read in 64 rows of equally spaced charge" in words
+    assert "lies from 0.12 to 1.08 V" in words
     assert ".. image:: ../ptc.png" in text
     assert ".. image:: ../linearity64.png" in text
+
+
+def test_record_without_method_fields_fails(place, capsys):
+    record = json.loads(json.dumps(PTC))
+    del record["ranges"]["hg"]["fit_levels"]
+    (place / "records" / "ptc.json").write_text(json.dumps(record))
+    assert "lacks its method fields" in errors(place, capsys)
 
 
 def test_pins_and_timing_from_the_project(place):
