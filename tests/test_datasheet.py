@@ -41,6 +41,10 @@ def place(tmp_path, monkeypatch):
     """A copy of the case run, records and a picture folder, from the project's root."""
     monkeypatch.chdir(ROOT)
     shutil.copytree(CASE / "report", tmp_path / "report")
+    # The case keeps the bench logs as .log.txt, so that no file in git
+    # reads as simulator output
+    for log in (tmp_path / "report").rglob("*.log.txt"):
+        log.rename(log.with_suffix(""))
     (tmp_path / "records").mkdir()
     (tmp_path / "records" / "ptc.json").write_text(json.dumps(PTC))
     (tmp_path / "records" / "linearity64.json").write_text(json.dumps(LINEARITY))
