@@ -122,8 +122,8 @@ def block_parameters(folder):
     bus = decks.run_deck("bus", folder, expect=["q_row", "c_bus", "c_one", "c_four"])
     gain = decks.run_deck("amp_gain", folder)
     hold = decks.run_deck("hold", folder, expect=["c_hold"])
-    decks.run_deck("followers", folder, expect=["c_adc"],
-                   files=["followers_dc.txt", "followers_noise.txt"])
+    adc = decks.run_deck("followers", folder, expect=["c_adc"],
+                         files=["followers_dc.txt", "followers_noise.txt"])
     decks.run_deck("amp_step", folder, files=["step.txt"])
     decks.run_deck("amp_noise", folder, files=["noise_hg.txt", "noise_bin.txt"])
 
@@ -193,7 +193,7 @@ def block_parameters(folder):
         frequency, (density,) = read_wrdata(folder / f"noise_{name}.txt", 1)
         terms[name] = fitting.noise_electrons(
             (frequency, density), followers_noise, temp, c_feedback, hold["c_hold"],
-            capacitance_adc(folder), pixels * c_pd, parameters["FOL_GAIN"])
+            adc["c_adc"], pixels * c_pd, parameters["FOL_GAIN"])
     parameters["NOISE_E_HG"] = terms["hg"]["qn_e"]
     parameters["NOISE_E_BIN"] = terms["bin"]["qn_e"]
 
@@ -205,13 +205,6 @@ def block_parameters(folder):
         **{f"{key}_{name}": value for name in terms for key, value in terms[name].items()},
     }
     return parameters, extra
-
-
-def capacitance_adc(folder):
-    figures = decks.parse_figures((folder / "followers.log").read_text())
-    if "c_adc" not in figures:
-        raise InputError("followers: no figure c_adc")
-    return figures["c_adc"]
 
 
 # ============================================================================
