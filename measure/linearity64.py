@@ -3,18 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import sys
-from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from fit.simulate import FULL_SCALE, PARAMETERS, load_parameters, run_rows, single_rows
+from fit.simulate import FULL_SCALE, PARAMETERS, run_rows, single_rows
 from measure import inl
-from measure.ptc import RANGES, range_code, run_label, run_stamp
+from measure.ptc import RANGES, range_code, record_arguments, run_label, write_record
 from measure.rows import InputError, report, run, strictly_rising
 
 SWING          = 1.2      # V, full-scale step of either range
@@ -157,17 +155,7 @@ def body(argv):
     parser = argparse.ArgumentParser(
         prog="measure.linearity64",
         description="64-row linearity record of both ranges on the model.")
-    parser.add_argument("--params", required=True, help="model parameter file (JSON)")
-    parser.add_argument("--corner", required=True, help="corner the parameters were fitted at")
-    parser.add_argument("--record", required=True, help="JSON record to write")
-    parser.add_argument("--plot", required=True, help="PNG plot to write")
-    parser.add_argument("--ranges", nargs="+", default=list(RANGES), help="hg, bin or both")
-    args = parser.parse_args(argv)
-
-    for name in args.ranges:
-        range_code(name)
-    parameters = load_parameters(args.params)
-    stamp = run_stamp(args.params, args.corner, [args.record, args.plot])
+    args, parameters, stamp = record_arguments(parser, argv)
 
     record = {
         "generator":         "measure/linearity64.py (make linearity64)",
@@ -182,9 +170,7 @@ def body(argv):
         record["ranges"][name] = data
         report({f"{name}_{key}": data[key] for key in SUMMARY})
 
-    Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
-    plot(record, args.plot)
+    write_record(record, args.record, args.plot, plot)
 
 
 def main(argv=None):

@@ -86,6 +86,28 @@ def run_stamp(parameter_path, corner, outputs):
     }
 
 
+def record_arguments(parser, argv):
+    """Arguments shared by the records, with the ranges checked and the run stamped."""
+    parser.add_argument("--params", required=True, help="model parameter file (JSON)")
+    parser.add_argument("--corner", required=True, help="corner the parameters were fitted at")
+    parser.add_argument("--record", required=True, help="JSON record to write")
+    parser.add_argument("--plot", required=True, help="PNG plot to write")
+    parser.add_argument("--ranges", nargs="+", default=list(RANGES), help="hg, bin or both")
+    args = parser.parse_args(argv)
+
+    for name in args.ranges:
+        range_code(name)
+    parameters = load_parameters(args.params)
+    stamp = run_stamp(args.params, args.corner, [args.record, args.plot])
+    return args, parameters, stamp
+
+
+def write_record(record, path, picture, draw):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    draw(record, picture)
+
+
 # ============================================================================
 # Measurement
 # ============================================================================
@@ -345,17 +367,7 @@ def plot(record, output):
 def body(argv):
     parser = argparse.ArgumentParser(
         prog="measure.ptc", description="Photon-transfer record of both ranges on the model.")
-    parser.add_argument("--params", required=True, help="model parameter file (JSON)")
-    parser.add_argument("--corner", required=True, help="corner the parameters were fitted at")
-    parser.add_argument("--record", required=True, help="JSON record to write")
-    parser.add_argument("--plot", required=True, help="PNG plot to write")
-    parser.add_argument("--ranges", nargs="+", default=list(RANGES), help="hg, bin or both")
-    args = parser.parse_args(argv)
-
-    for name in args.ranges:
-        range_code(name)
-    parameters = load_parameters(args.params)
-    stamp = run_stamp(args.params, args.corner, [args.record, args.plot])
+    args, parameters, stamp = record_arguments(parser, argv)
 
     record = {
         "generator":         "measure/ptc.py (make ptc)",
@@ -377,9 +389,7 @@ def body(argv):
     for name, data in record["ranges"].items():
         report({f"{name}_{key}": data[key] for key in SUMMARY})
 
-    Path(args.record).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
-    plot(record, args.plot)
+    write_record(record, args.record, args.plot, plot)
 
 
 def main(argv=None):
