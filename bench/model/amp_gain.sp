@@ -12,8 +12,10 @@ iref  vdd  iref 10u
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
 
 * Amplifier in high gain with the reset switch open
-vrst rst 0 0
-vbin bin 0 0
+vrst rst_src 0 0
+vbin bin_src 0 0
+rrst rst_src rst 1k
+rbin bin_src bin 1k
 xcsa inm out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
 
 * Unity feedback with a level shift
