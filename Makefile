@@ -45,22 +45,29 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
 # ============================================================================
-# Layout of the csa core
+# Layouts
 # ============================================================================
 
-# The script draws every device at the sizes of the schematics, so a change
-# of schematic redraws it.
-layout: build/layout/csa.gds
+# Each cell is drawn by its own Magic script. The csa script keeps its own
+# table of sizes, which LVS holds to the schematics. The other scripts read
+# their sizes from the cell's netlist, so a change of schematic redraws them.
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
 
-build/layout/csa.gds: layout/csa.tcl xschem/csa.sch xschem/ota.sch xschem/rstsw.sch xschem/fbbank.sch
+layout: $(LAYOUTS)
+
+build/layout/csa.gds: xschem/csa.sch xschem/ota.sch xschem/rstsw.sch xschem/fbbank.sch
+build/layout/pixsel.gds build/layout/bias.gds build/layout/cds.gds build/layout/buf.gds: \
+    build/layout/%.gds: build/netlist/%.spice
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
-# Picture of the layout for the README, with KLayout's Python module
-layout-plot: build/layout/csa.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/csa.gds doc/csa_layout.png
+# Picture of the five layouts, with KLayout's Python module
+layout-plot: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py --out doc/layout.png $(LAYOUTS)
 
 # ============================================================================
 # Python environment and tests

@@ -2,6 +2,8 @@
 * hold.sp  cds and buf alone, pedestals, droop and settling
 * ----------------------------------------------------------------------------
 
+.include ../netlist/channel.spice
+
 * ============================================================================
 * Supplies and follower bias
 * ============================================================================
@@ -51,7 +53,9 @@ rshs  shsd  shs 1k
 * ============================================================================
 
 xcds  in shr shs outr outs vdd vss  cds
+xwhold outr outs vss holdwires
 xbuf  outr outs vr vs vbp vdd vss   buf
+xwout  vr vs vss outwires
 
 * ADC input model
 xradr vr  adcr vss rppd w=2u l=1.28u b=0 m=1

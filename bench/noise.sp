@@ -4,6 +4,7 @@
 
 .include fixture.inc
 .include column.inc
+.include ../netlist/channel.spice
 
 * Channel blocks
 * The blocks are placed as in the channel so that a bench-only DC path can
@@ -13,8 +14,11 @@
 vprobe bus in 0
 xcsa  in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
+xwhold outr outs 0 holdwires
 xbuf  outr outs vr vs vbp vdd 0 buf
+xwout  vr vs 0 outwires
 rdc   out in 100meg noisy=0
 
 * The open reset-sample capacitor has no DC path, and the operating point

@@ -2,6 +2,8 @@
 * swing.sp  OTA open-loop gain against output level
 * ----------------------------------------------------------------------------
 
+.include ../netlist/channel.spice
+
 * Supply, reference and bench current
 vvdd  vdd 0 {vdd}
 vvref vref 0 {vref}
@@ -11,6 +13,7 @@ iref  vdd iref 10u
 vrst  rst 0 0
 vbin  bin 0 0
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 xcsa  inm out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
 
 * Unity feedback with a level shift

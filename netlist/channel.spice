@@ -5,8 +5,38 @@
 * The amplifier's fb port is joined to out here. They are separate ports of
 * csa only so that the loop bench can break the loop at the OTA output.
 .subckt channel in vref iref rst bin shr shs vr vs vdd vss
-xcsa  in out out vref rst bin vbn vbnc vbp vbpc vdd vss csa
-xbias iref vbn vbnc vbp vbpc vdd vss bias
-xcds  out shr shs outr outs vdd vss cds
-xbuf  outr outs vr vs vbp vdd vss buf
+xcsa   in out out vref rst bin vbn vbnc vbp vbpc vdd vss csa
+xbias  iref vbn vbnc vbp vbpc vdd vss bias
+xcds   out shr shs outr outs vdd vss cds
+xbuf   outr outs vr vs vbp vdd vss buf
+xwbias vbn vbnc vbp vbpc vdd vss biaswires
+xwhold outr outs vss holdwires
+xwout  vr vs vss outwires
 .ends channel
+
+* ============================================================================
+* Wiring between the cells
+* ============================================================================
+
+* Estimates as kit cparasitic until the channel is assembled at pitch. Benches
+* that join the cells themselves place these beside them.
+
+* Bias lines, about 200 um each to the amplifier and the buffers
+.subckt biaswires vbn vbnc vbp vbpc vdd vss
+xvbn  vbn  vss cparasitic c=20f
+xvbnc vbnc vss cparasitic c=20f
+xvbp  vbp  vdd cparasitic c=20f
+xvbpc vbpc vdd cparasitic c=20f
+.ends biaswires
+
+* Held levels, about 50 um each to the follower gate
+.subckt holdwires outr outs vss
+xoutr outr vss cparasitic c=5f
+xouts outs vss cparasitic c=5f
+.ends holdwires
+
+* Buffered outputs, about 100 um each to the ADC input
+.subckt outwires vr vs vss
+xvr vr vss cparasitic c=10f
+xvs vs vss cparasitic c=10f
+.ends outwires

@@ -89,17 +89,3 @@ C {lab_pin.sym} 1280 490 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1280 520 0 0 {name=l48 lab=vdd}
 T {Triode device above the replica. Leaves the
 vbp sources about 0.6 V of drain voltage.} 1310 450 0 0 0.2 0.2 {}
-T {Wire estimates: 20 fF on each bias line, about 200 um
-to the amplifier and the output buffers.} 1700 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1720 60 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1720 30 0 0 {name=lw1 lab=vbn}
-C {lab_pin.sym} 1720 90 0 0 {name=lw2 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 60 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 30 0 0 {name=lw3 lab=vbnc}
-C {lab_pin.sym} 1800 90 0 0 {name=lw4 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 60 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1880 30 0 0 {name=lw5 lab=vbp}
-C {lab_pin.sym} 1880 90 0 0 {name=lw6 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1960 60 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1960 30 0 0 {name=lw7 lab=vbpc}
-C {lab_pin.sym} 1960 90 0 0 {name=lw8 lab=vdd}

@@ -16,8 +16,6 @@ bottom of the range and 0.985 at the top at ss -40 C, 3.0 V.} 40 120 0 0 0.25 0.
 T {Loads: one 24u/1u device each on vbp, six times the
 4u/1u bias diode, for 60 uA. Separate instances so that
 each follower has its own mismatch draw.} 40 -400 0 0 0.25 0.25 {}
-T {Wire: 10 fF per output, about 100 um
-of metal to the ADC input.} 580 -300 0 0 0.25 0.25 {}
 C {ipin.sym} -180 -160 0 0 {name=p1 lab=inr}
 C {ipin.sym} -180 -130 0 0 {name=p2 lab=ins}
 C {opin.sym} -160 -100 0 0 {name=p3 lab=vr}
@@ -45,9 +43,3 @@ C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vs}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=ins}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vs}
-C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=CWR model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 -130 0 0 {name=l17 lab=vr}
-C {lab_pin.sym} 600 -70 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=CWS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 -130 0 0 {name=l19 lab=vs}
-C {lab_pin.sym} 800 -70 0 0 {name=l20 lab=vss}

@@ -17,8 +17,6 @@ Reset and signal paths are identical device for device so that the
 clock charge cancels in outr - outs.} 380 -400 0 0 0.25 0.25 {}
 T {Hold: cap_cmim 25.8u x 25.8u = 1.00 pF.
 kT/C 73 uV rms at 105 C.} 780 120 0 0 0.25 0.25 {}
-T {Wire: 5 fF per hold node, about
-50 um of metal to the follower gate.} 780 -300 0 0 0.25 0.25 {}
 C {ipin.sym} -180 -160 0 0 {name=p1 lab=in}
 C {ipin.sym} -180 -130 0 0 {name=p2 lab=shr}
 C {ipin.sym} -180 -100 0 0 {name=p3 lab=shs}
@@ -72,9 +70,3 @@ C {lab_pin.sym} 800 30 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l35 lab=outs}
 C {lab_pin.sym} 1000 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=CWR model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l37 lab=outr}
-C {lab_pin.sym} 800 -170 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=CWS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -230 0 0 {name=l39 lab=outs}
-C {lab_pin.sym} 1000 -170 0 0 {name=l40 lab=vss}

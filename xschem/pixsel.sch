@@ -14,11 +14,6 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=col}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=row}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {Wire estimate: 2 fF on pd, about 20 um
-from the photodiode to the switch.} 220 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 200 100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 70 0 0 {name=l5 lab=pd}
-C {lab_pin.sym} 200 130 0 0 {name=l6 lab=vss}
 C {iopin.sym} -160 -120 0 0 {name=p1 lab=pd}
 C {iopin.sym} -160 -100 0 0 {name=p2 lab=col}
 C {ipin.sym} -160 -80 0 0 {name=p3 lab=row}

@@ -4,6 +4,7 @@
 
 .include header.spice
 .include cells.spice
+.include ../../netlist/channel.spice
 
 * Supply, reference and bias
 vvdd  vdd  0 {vdd}
@@ -11,6 +12,7 @@ vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 iref  vdd  iref 10u
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 
 * Amplifier with its output joined to the feedback bank, as in the channel
 * Both ends of the feedback are held by sources, at the middle of the swing,

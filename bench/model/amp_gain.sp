@@ -4,12 +4,14 @@
 
 .include header.spice
 .include cells.spice
+.include ../../netlist/channel.spice
 
 * Supply, reference and bias
 vvdd  vdd  0 {vdd}
 vvref vref 0 {vref}
 iref  vdd  iref 10u
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 
 * Amplifier in high gain with the reset switch open
 vrst rst_src 0 0

@@ -6,6 +6,7 @@
 .include cells.spice
 .include ../fixture.inc
 .include ../column.inc
+.include ../../netlist/channel.spice
 
 * Amplifier on the bus, loaded by the hold stage and followers
 * rdc is noiseless and 100 Mohm, a bench-only DC path for the operating
@@ -14,8 +15,11 @@
 vprobe bus in 0
 xcsa  in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
+xwhold outr outs 0 holdwires
 xbuf  outr outs vr vs vbp vdd 0 buf
+xwout  vr vs 0 outwires
 rdc   out in 100meg noisy=0
 rpark outr vref 1g noisy=0
 

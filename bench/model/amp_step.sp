@@ -5,6 +5,7 @@
 .include header.spice
 .include cells.spice
 .include ../fixture.inc
+.include ../../netlist/channel.spice
 
 * Amplifier on the bus, loaded by the hold stage and followers
 xcbus_far  col 0 cparasitic c={2p/cap_cpara}
@@ -12,8 +13,11 @@ xrbus      col in 0 rppd w=1u l=5.5u
 xcbus_near in 0 cparasitic c={2p/cap_cpara}
 xcsa  in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
+xwhold outr outs 0 holdwires
 xbuf  outr outs vr vs vbp vdd 0 buf
+xwout  vr vs 0 outwires
 
 * Clocks
 * A high-gain row from 0 us and a binning row from 6 us, each with its

@@ -5,16 +5,19 @@
 .include header.spice
 .include cells.spice
 .include ../adc.inc
+.include ../../netlist/channel.spice
 
 * Supply and bias
 vvdd  vdd  0 {vdd}
 iref  vdd  iref 10u
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 
 * Both held levels from one source
 vin inr 0 dc {vref} ac 0
 vins ins inr 0
 xbuf inr ins vr vs vbp vdd 0 buf
+xwout  vr vs 0 outwires
 
 .control
 set num_threads=1

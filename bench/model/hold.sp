@@ -5,12 +5,14 @@
 .include header.spice
 .include cells.spice
 .include ../adc.inc
+.include ../../netlist/channel.spice
 
 * Supply and bias
 vvdd  vdd  0 {vdd}
 vvref vref 0 {vref}
 iref  vdd  iref 10u
 xbias iref vbn vbnc vbp vbpc vdd 0 bias
+xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 
 * Amplifier output stand-in
 * Row k of 5 us holds its reset-side level up to 1.75 us and its
@@ -35,7 +37,9 @@ rshs shs_src shs 1k
 
 * Blocks under test
 xcds in shr shs outr outs vdd 0 cds
+xwhold outr outs 0 holdwires
 xbuf outr outs vr vs vbp vdd 0 buf
+xwout  vr vs 0 outwires
 
 * Park for the capacitance run with both samples open
 rparkr outr vref 1g
