@@ -166,12 +166,12 @@ PARAMS        := build/model/$(RECORD_CORNER)/params.json
 # Both ranges are simulated at once, so the sweep holds two Icarus runs.
 ptc: venv
 	$(MAKE) --no-print-directory model-params CORNER=$(RECORD_CORNER)
-	$(PYTHON) -m measure.ptc --params $(PARAMS) --corner $(RECORD_CORNER) \
+	$(PYTHON) -m model.ptc --params $(PARAMS) --corner $(RECORD_CORNER) \
 	    --record doc/records/ptc.json --plot doc/ptc.png
 
 linearity64: venv
 	$(MAKE) --no-print-directory model-params CORNER=$(RECORD_CORNER)
-	$(PYTHON) -m measure.linearity64 --params $(PARAMS) --corner $(RECORD_CORNER) \
+	$(PYTHON) -m model.linearity64 --params $(PARAMS) --corner $(RECORD_CORNER) \
 	    --record doc/records/linearity64.json --plot doc/linearity64.png
 
 

@@ -580,8 +580,8 @@ def read_record(folder, name):
     """A record's run, its figures in both ranges, and its plot one folder up.
 
     The file holds {"run": {"commit", "dirty", "date", "corner", ...},
-    "ranges": {"hg": {NAME: number, ...}, "bin": {...}}}, as measure/ptc.py
-    and measure/linearity64.py write it.
+    "ranges": {"hg": {NAME: number, ...}, "bin": {...}}}, as model/ptc.py
+    and model/linearity64.py write it.
     """
     path = folder / f"{name}.json"
     if not path.is_file():

@@ -9,14 +9,18 @@ import sys
 import numpy as np
 
 from fit import decks, fitting, simulate
+from measure import noise, transfer
 from measure.rows import InputError, quantity, read_table, read_wrdata, report
 
 ROW_US      = 5.0
 READ_US     = 4.9
+ADDRESS_US  = 1.8
+SAMPLED_US  = 3.8
 CHANNEL_US  = 65.0
 LEVELS      = [0.25, 0.5, 0.75, 1.0]
-DARK_ROWS   = 400
-FULL_ROWS   = 100
+METER_F     = 1e-12
+BAND        = 0.001
+NOISE_ROWS  = 4000
 NOISE_SEED  = 7
 
 
@@ -79,13 +83,68 @@ def stimulus(rows):
     return "\n".join(lines) + "\n"
 
 
+def row_start(index):
+    """Start of comparison row `index` in s; the clearing row takes the first 5 us."""
+    return (index + 1) * ROW_US * 1e-6
+
+
 def read_rows(path, count):
-    """CDS output of each row in its ADC window"""
-    time, (output,) = read_wrdata(path, 1)
-    times = (np.arange(1, count + 1) * ROW_US + READ_US) * 1e-6
+    """CDS output of each row in its ADC window, the amplifier output and the probe meter"""
+    time, (output, amplifier, meter) = read_wrdata(path, 3)
+    times = np.array([row_start(index) + READ_US * 1e-6 for index in range(count)])
     if times[-1] > time[-1]:
         raise InputError(f"{path}: ends at {time[-1]:.4g} s, before the last row is read")
-    return np.interp(times, time, output)
+    return np.interp(times, time, output), (time, amplifier, meter)
+
+
+def full_scale_rows(rows):
+    """Index of each range's full-scale row and of its dark reference row"""
+    found = {}
+    for binning, name in [(0, "hg"), (1, "bin")]:
+        numbers = [index for index, row in enumerate(rows) if row[1] == binning]
+        dark = [index for index in numbers if sum(rows[index][2]) == 0]
+        full = [index for index in numbers
+                if np.isclose(sum(rows[index][2]), simulate.FULL_SCALE[binning], rtol=1e-9, atol=0)]
+        if len(dark) < 2 or len(full) != 1:
+            raise InputError(f"the {name} rows need two dark rows and one full-scale row")
+        found[name] = (full[0], dark[1])
+    return found
+
+
+def transistor_transfer(rows, waves):
+    """Charge transfer of each range's full-scale row from the probe meter, in %"""
+    time, _, meter = waves
+    result = {}
+    for name, (full, dark) in full_scale_rows(rows).items():
+        window = [(row_start(index) + (ADDRESS_US - 0.05) * 1e-6,
+                   row_start(index) + SAMPLED_US * 1e-6) for index in (dark, full)]
+        q_dark = transfer.window_charge(time, meter, *window[0], METER_F)
+        q_full = transfer.window_charge(time, meter, *window[1], METER_F)
+        result[name] = transfer.transfer_pct(q_dark, q_full, sum(rows[full][2]))
+    return result
+
+
+def model_transfer(rows, moved):
+    """Charge transfer of each range's full-scale row on the model, in %"""
+    return {name: transfer.transfer_pct(moved[dark], moved[full], sum(rows[full][2]))
+            for name, (full, dark) in full_scale_rows(rows).items()}
+
+
+def high_gain_settling(time, output, edge):
+    """Settling of the amplifier output to 0.1% of its step, in s
+
+    The band is centred on the level 5 ns before the signal sample ends, so
+    that the transistors and the model are read alike.
+    """
+    centre = edge + (SAMPLED_US - ADDRESS_US - 0.005) * 1e-6
+    settle, _ = transfer.settling(time, output, edge, centre, BAND)
+    return settle
+
+
+def relative_error_pct(model, transistors, what):
+    if not transistors > 0:
+        raise InputError(f"transistor {what} {transistors:.4g} is not positive")
+    return 100.0 * abs(model / transistors - 1.0)
 
 
 def range_gains(rows, output):
@@ -222,29 +281,65 @@ def body():
     rows = comparison_rows()
     (folder / "rows_stimulus.inc").write_text(stimulus(rows))
     decks.run_deck("channel_rows", folder, files=["channel_rows.txt"])
-    transistor = read_rows(folder / "channel_rows.txt", len(rows))
+    transistor, waves = read_rows(folder / "channel_rows.txt", len(rows))
+    decks.run_deck("channel_noise", folder, files=["onoise.txt", "followers.txt"])
+    spectrum = read_wrdata(folder / "onoise.txt", 1)
+    followers = read_wrdata(folder / "followers.txt", 1)
+    channel_noise = noise.estimate(spectrum[0], spectrum[1][0], (followers[0], followers[1][0]),
+                                   temp_c=environment_number("SIGNOFF_TEMP"))
 
     # Model on the same rows, noise left out as the transistor transient has none
     quiet = dict(parameters, NOISE_E_HG=0.0, NOISE_E_BIN=0.0)
-    vr, vs = simulate.run_rows(quiet, rows, seed=NOISE_SEED, workdir=folder)
-    model = vr - vs
+    result = simulate.run_model(quiet, rows, seed=NOISE_SEED, workdir=folder, trace=True)
+    model = result["vr"] - result["vs"]
 
+    # Conversion gain
     gains_model = range_gains(rows, model)
     gains_transistor = range_gains(rows, transistor)
     worst, _, errors = fitting.gain_error_pct(gains_model, gains_transistor)
 
-    # Dynamic range on the model, high gain
-    high = simulate.FULL_SCALE[0]
-    noisy_rows = simulate.single_rows([0.0] * DARK_ROWS + [high] * FULL_ROWS, 0)
-    vr, vs = simulate.run_rows(parameters, noisy_rows, seed=NOISE_SEED, workdir=folder)
-    signal = vr - vs
-    dr_db, sigma = fitting.dynamic_range_db(signal[:DARK_ROWS], signal[DARK_ROWS:])
+    # Charge transfer at full scale, as a difference of percentages
+    ct_model = model_transfer(rows, result["moved"])
+    ct_transistor = transistor_transfer(rows, waves)
+    transfer_errors = {name: abs(ct_model[name] - ct_transistor[name]) for name in ct_model}
+
+    # Settling of the high-gain full-scale row
+    full, dark = full_scale_rows(rows)["hg"]
+    edge = row_start(full) + ADDRESS_US * 1e-6
+    numbers, trace_time, trace_output = result["trace"]
+    mine = numbers == full
+    if mine.sum() < 10:
+        raise InputError("the model's trace holds no high-gain full-scale row")
+    settle_model = high_gain_settling(trace_time[mine] + ROW_US * 1e-6, trace_output[mine], edge)
+    time, amplifier, _ = waves
+    settle_transistor = high_gain_settling(time, amplifier, edge)
+
+    # Noise: the model's draws against the channel's estimate, both high gain
+    noisy = simulate.run_rows(parameters, simulate.single_rows([0.0] * NOISE_ROWS, 0),
+                              seed=NOISE_SEED, workdir=folder)
+    sigma = float(np.std(noisy[0] - noisy[1], ddof=1))
+    noise_model_e = sigma / (gains_model["hg"] * 1e-6)
+
+    # Dynamic range from the model's noise figure
+    step = model[full] - model[dark]
+    dr_db = fitting.dynamic_range_from_noise_db(step, parameters["NOISE_E_HG"], gains_model["hg"])
 
     dark_index = [index for index, row in enumerate(rows) if sum(row[2]) == 0]
     figures = {
         "gain_err_pct":        worst,
         "gain_err_hg_pct":     errors["hg"],
         "gain_err_bin_pct":    errors["bin"],
+        "transfer_err_pct":    max(transfer_errors.values()),
+        "ct_hg_model_pct":     ct_model["hg"],
+        "ct_hg_tr_pct":        ct_transistor["hg"],
+        "ct_bin_model_pct":    ct_model["bin"],
+        "ct_bin_tr_pct":       ct_transistor["bin"],
+        "settle_err_pct":      relative_error_pct(settle_model, settle_transistor, "settling"),
+        "settle_model_us":     1e6 * settle_model,
+        "settle_tr_us":        1e6 * settle_transistor,
+        "noise_err_pct":       relative_error_pct(noise_model_e, channel_noise["qn_e"], "noise"),
+        "noise_model_e":       noise_model_e,
+        "noise_tr_e":          channel_noise["qn_e"],
         "gain_hg_model_uv_e":  gains_model["hg"],
         "gain_hg_tr_uv_e":     gains_transistor["hg"],
         "gain_bin_model_uv_e": gains_model["bin"],
@@ -265,7 +360,8 @@ def body():
         **extra,
     }
     print("# model: real-number model fitted from block benches at this corner; noise is "
-          "an estimate from .noise and kT/C terms, not a periodic noise analysis")
+          "an estimate from .noise and kT/C terms, not a periodic noise analysis; the "
+          "channel noise is the noise bench's estimate, run here on the transistors")
     report(figures)
 
 

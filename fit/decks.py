@@ -2,6 +2,7 @@
 # decks.py  Block decks run at the sign-off corner
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -59,16 +60,23 @@ def localise(text, source_folder, run_folder):
 
 
 def parse_figures(text):
-    """Lines 'name = number' from an ngspice log, by name."""
+    """Lines 'name = number' from an ngspice log, by name.
+
+    A line of that form whose value is not a finite number is a garbled
+    figure and fails, so that a figure is never silently dropped.
+    """
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
         try:
-            figures[match.group(1).lower()] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
-            continue
+            value = float("nan")
+        if not math.isfinite(value):
+            raise InputError(f"garbled figure line: '{line.strip()}'")
+        figures[match.group(1).lower()] = value
     return figures
 
 

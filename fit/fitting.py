@@ -199,16 +199,14 @@ def gain_error_pct(model, transistors):
     return errors[worst], worst, errors
 
 
-def dynamic_range_db(dark, full):
-    """Full-scale step over the rms of the dark rows, in dB"""
-    dark = finite(dark, "dark rows")
-    full = finite(full, "full-scale rows")
-    if dark.size < 2:
-        raise InputError("the dark rows need two or more samples")
-    sigma = float(np.std(dark, ddof=1))
-    if sigma <= 0:
-        raise InputError("the dark rows show no noise")
-    step = float(np.mean(full) - np.mean(dark))
-    if step <= 0:
-        raise InputError("the full-scale step is not positive")
-    return 20.0 * math.log10(step / sigma), sigma
+def dynamic_range_from_noise_db(step, noise_e, gain_uv_e):
+    """Full-scale step over the noise figure referred to the output, in dB
+
+    The noise figure in electrons rms is carried to the output through the
+    conversion gain in uV per electron, so no draw's sampling error enters.
+    """
+    for name, value in [("full-scale step", step), ("noise", noise_e),
+                        ("conversion gain", gain_uv_e)]:
+        if not (np.isfinite(value) and value > 0):
+            raise InputError(f"{name} {value:g} must be positive")
+    return 20.0 * math.log10(step / (noise_e * gain_uv_e * 1e-6))

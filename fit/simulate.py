@@ -110,8 +110,12 @@ def single_rows(charges, binning):
 # Icarus Verilog run
 # ============================================================================
 
-def run_rows(parameters, rows, seed=1, workdir=None):
-    """Buffered outputs vr and vs of each row, in V, read in its ADC window."""
+def run_model(parameters, rows, seed=1, workdir=None, trace=False):
+    """Each row's buffered outputs vr and vs in V, read in its ADC window, and
+    the charge that crossed from the bus at its transfer in C. With trace, also
+    the amplifier output every 5 ns from each address edge to the end of the
+    signal sample, as row numbers, times in s and levels in V.
+    """
     check_parameters(parameters)
     for tool in ["iverilog", "vvp"]:
         if shutil.which(tool) is None:
@@ -129,14 +133,27 @@ def run_rows(parameters, rows, seed=1, workdir=None):
         if build.returncode != 0:
             raise InputError(f"iverilog failed: {build.stderr.strip()}")
 
-        sim = subprocess.run(
-            ["vvp", "-n", str(folder / "sim"), f"+rows={folder / 'rows.txt'}",
-             f"+out={folder / 'out.txt'}"],
-            capture_output=True, text=True)
+        command = ["vvp", "-n", str(folder / "sim"), f"+rows={folder / 'rows.txt'}",
+                   f"+out={folder / 'out.txt'}"]
+        if trace:
+            command.append(f"+trace={folder / 'trace.txt'}")
+        sim = subprocess.run(command, capture_output=True, text=True)
         if sim.returncode != 0 or "FATAL" in sim.stdout + sim.stderr:
             raise InputError(f"vvp failed: {(sim.stdout + sim.stderr).strip()}")
 
-        table = read_table(folder / "out.txt", {3})
+        table = read_table(folder / "out.txt", {4})
+        traced = read_table(folder / "trace.txt", {3}) if trace else None
     if table.shape[0] != len(rows):
         raise InputError(f"the model gave {table.shape[0]} rows for {len(rows)}")
-    return table[:, 1], table[:, 2]
+    if not np.array_equal(table[:, 0], np.arange(len(rows))):
+        raise InputError("the model's rows are out of order")
+    result = {"vr": table[:, 1], "vs": table[:, 2], "moved": table[:, 3]}
+    if trace:
+        result["trace"] = (traced[:, 0].astype(int), traced[:, 1] * 1e-9, traced[:, 2])
+    return result
+
+
+def run_rows(parameters, rows, seed=1, workdir=None):
+    """Buffered outputs vr and vs of each row, in V, read in its ADC window."""
+    result = run_model(parameters, rows, seed=seed, workdir=workdir)
+    return result["vr"], result["vs"]

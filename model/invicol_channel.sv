@@ -61,7 +61,9 @@ module invicol_channel #(
     input  logic bin,
     input  logic shr,
     input  logic shs,
-    output real  out,         // V, amplifier output at the last clock event
+    input  logic probe,       // a rising edge updates out, for a trace
+    output real  out,         // V, amplifier output at the last clock or probe event
+    output real  moved,       // C, charge that crossed from the bus at the last transfer
     output real  vr,          // V, buffered reset level
     output real  vs           // V, buffered signal level
 );
@@ -174,6 +176,7 @@ module invicol_channel #(
         held_r     = VREF;
         held_s     = VREF;
         out        = VREF;
+        moved      = 0.0;
         vr         = follower(VREF);
         vs         = follower(VREF);
     end
@@ -207,8 +210,14 @@ module invicol_channel #(
             out_start = output_now();
             out_final = clip(out_start - output_fall(out_start, q, cf, c_node));
             t_step    = $realtime;
+
+            // What stays behind on the bus and the addressed photodiodes is
+            // the loss; the rest crossed into the amplifier.
+            moved = q - (C_BUS + addressed * C_PD) * input_shift(out_start, out_start - out_final);
         end
     end
+
+    always @(posedge probe) out = output_now();
 
     always @(negedge shr) begin
         out    = output_now();

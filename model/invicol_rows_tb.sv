@@ -15,14 +15,15 @@ module invicol_rows_tb;
     localparam real SHS_END_NS    = 3800.0;
     localparam real ROW_END_NS    = 4000.0;
     localparam real READ_NS       = 4900.0;
+    localparam real TRACE_NS      = 5.0;
 
     real        q0, q1, q2, q3;
     logic [3:0] row;
-    logic       rst, bin, shr, shs;
-    real        out, vr, vs;
+    logic       rst, bin, shr, shs, probe;
+    real        out, moved, vr, vs;
 
-    string  rows_file, out_file;
-    integer rows_fd, out_fd, fields, count;
+    string  rows_file, out_file, trace_file;
+    integer rows_fd, out_fd, trace_fd, fields, count;
     integer mask, range_bin;
     real    charge [4];
 
@@ -30,7 +31,7 @@ module invicol_rows_tb;
 `include "params.svh"
     ) dut (
         .q0(q0), .q1(q1), .q2(q2), .q3(q3), .row(row), .rst(rst), .bin(bin),
-        .shr(shr), .shs(shs), .out(out), .vr(vr), .vs(vs)
+        .shr(shr), .shs(shs), .probe(probe), .out(out), .moved(moved), .vr(vr), .vs(vs)
     );
 
     initial begin
@@ -40,6 +41,11 @@ module invicol_rows_tb;
         if (rows_fd == 0) $fatal(1, "cannot read %s", rows_file);
         out_fd = $fopen(out_file, "w");
         if (out_fd == 0) $fatal(1, "cannot write %s", out_file);
+        trace_fd = 0;
+        if ($value$plusargs("trace=%s", trace_file)) begin
+            trace_fd = $fopen(trace_file, "w");
+            if (trace_fd == 0) $fatal(1, "cannot write %s", trace_file);
+        end
 
         q0 = 0.0;
         q1 = 0.0;
@@ -50,6 +56,7 @@ module invicol_rows_tb;
         bin = 1'b0;
         shr = 1'b0;
         shs = 1'b0;
+        probe = 1'b0;
         count = 0;
 
         // One line a row: mask of addressed rows (hex), range, four charges in C
@@ -73,20 +80,38 @@ module invicol_rows_tb;
             #(SHR_END_NS - SHR_START_NS) shr = 1'b0;
 
             // Transfer and signal sample
-            #(ADDRESS_NS - SHR_END_NS);
+            #(ADDRESS_NS - SHR_END_NS - TRACE_NS);
+            if (trace_fd != 0) begin
+                probe = 1'b1;
+                #0 $fwrite(trace_fd, "%0d %.6f %.9e\n", count, $realtime, out);
+                probe = 1'b0;
+            end
+            #(TRACE_NS);
             shs = 1'b1;
             row = mask[3:0];
-            #(SHS_END_NS - ADDRESS_NS) shs = 1'b0;
+            if (trace_fd != 0) begin
+                // Amplifier output from 5 ns before the address edge, every
+                // 5 ns until the signal sample ends
+                repeat ($rtoi((SHS_END_NS - ADDRESS_NS) / TRACE_NS)) begin
+                    #(TRACE_NS) probe = 1'b1;
+                    #0 $fwrite(trace_fd, "%0d %.6f %.9e\n", count, $realtime, out);
+                    probe = 1'b0;
+                end
+                shs = 1'b0;
+            end else begin
+                #(SHS_END_NS - ADDRESS_NS) shs = 1'b0;
+            end
             #(ROW_END_NS - SHS_END_NS) row = 4'b0;
 
             // ADC window
             #(READ_NS - ROW_END_NS);
-            $fwrite(out_fd, "%0d %.9e %.9e\n", count, vr, vs);
+            $fwrite(out_fd, "%0d %.9e %.9e %.9e\n", count, vr, vs, moved);
             #(ROW_NS - READ_NS);
             count++;
         end
 
         $fclose(out_fd);
+        if (trace_fd != 0) $fclose(trace_fd);
         $display("rows = %0d", count);
         $finish;
     end

@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_module(module, *args, folder, temp=None):
-    """Run measure.MODULE in SIGNOFF_DIR=folder; return the result and its figures."""
+    """Run MODULE (for example measure.inl) in SIGNOFF_DIR=folder; return the result and its figures."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_TEMP", None)
     if temp is not None:
         environment["SIGNOFF_TEMP"] = temp
-    result = subprocess.run([sys.executable, "-m", f"measure.{module}", *args], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -184,18 +185,23 @@ def test_gain_error_ranges_must_agree():
         fitting.gain_error_pct({"hg": 0.8}, {"hg": 0.8, "bin": 0.2})
 
 
-def test_dynamic_range_known():
-    rng = np.random.default_rng(3)
-    dark = rng.normal(0.0, 0.5e-3, 4000)
-    full = np.full(10, 1.2)
-    dr_db, sigma = fitting.dynamic_range_db(dark, full)
-    assert sigma == pytest.approx(0.5e-3, rel=0.05)
-    assert dr_db == pytest.approx(20 * math.log10(1.2 / 0.5e-3), abs=0.5)
+def test_dynamic_range_from_noise_known():
+    # 1.2 V over 600 e- at 0.8 uV/e- is 2500
+    dr_db = fitting.dynamic_range_from_noise_db(1.2, 600.0, 0.8)
+    assert dr_db == pytest.approx(20 * math.log10(2500.0), abs=1e-9)
 
 
-def test_dynamic_range_without_noise_fails():
-    with pytest.raises(InputError, match="no noise"):
-        fitting.dynamic_range_db(np.zeros(10), np.ones(3))
+def test_dynamic_range_twice_the_noise_loses_6_db():
+    once = fitting.dynamic_range_from_noise_db(1.2, 600.0, 0.8)
+    twice = fitting.dynamic_range_from_noise_db(1.2, 1200.0, 0.8)
+    assert once - twice == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("step, noise_e, gain", [(1.2, 0.0, 0.8), (-1.2, 600.0, 0.8),
+                                                 (1.2, 600.0, float("nan"))])
+def test_dynamic_range_garbled_fails(step, noise_e, gain):
+    with pytest.raises(InputError, match="must be positive"):
+        fitting.dynamic_range_from_noise_db(step, noise_e, gain)
 
 
 # ============================================================================
@@ -244,11 +250,113 @@ def test_range_gains_known():
     assert gains["bin"] == pytest.approx(ELECTRON / 0.8e-12 * 1e6, rel=1e-9)
 
 
+def rows_file(path, count, levels, amplifier=None, meter=None):
+    """wrdata of three vectors: a CDS output that steps to levels[k] in row k"""
+    time = np.arange(0.0, (count + 1) * 5e-6 + 1e-9, 10e-9)
+    row = np.clip(np.floor(time / 5e-6).astype(int) - 1, 0, count - 1)
+    output = np.asarray(levels)[row]
+    amplifier = np.zeros_like(time) if amplifier is None else amplifier(time)
+    meter = np.zeros_like(time) if meter is None else meter(time)
+    columns = np.column_stack([time, output, time, amplifier, time, meter])
+    np.savetxt(path, columns)
+    return time
+
+
 def test_read_rows_ends_early_fails(tmp_path):
     path = tmp_path / "rows.txt"
-    path.write_text("0 0\n1e-5 0.1\n2e-5 0.2\n")
+    path.write_text("0 0 0 0 0 0\n1e-5 0.1 1e-5 0 1e-5 0\n2e-5 0.2 2e-5 0 2e-5 0\n")
     with pytest.raises(InputError, match="before the last row"):
         bench.read_rows(path, 12)
+
+
+def test_read_rows_reads_each_row_in_its_own_window(tmp_path):
+    path = tmp_path / "rows.txt"
+    rows_file(path, 12, np.arange(12) * 0.1)
+    output, _ = bench.read_rows(path, 12)
+    assert output == pytest.approx(np.arange(12) * 0.1, abs=1e-9)
+
+
+def test_read_rows_with_a_vector_missing_fails(tmp_path):
+    path = tmp_path / "rows.txt"
+    path.write_text("0 0 0 0 0\n1e-5 0.1 1e-5 0 0\n")
+    with pytest.raises(InputError, match="columns"):
+        bench.read_rows(path, 1)
+
+
+def test_range_gains_use_the_second_dark_row():
+    # The first dark row of each range carries the history of the range
+    # change, so only the second is the reference.
+    rows = bench.comparison_rows()
+    output = []
+    darks = {0: 0, 1: 0}
+    for _, binning, charges in rows:
+        feedback = 0.8e-12 if binning else 0.2e-12
+        offset = 0.012
+        if sum(charges) == 0:
+            offset = 0.050 if darks[binning] == 0 else 0.012
+            darks[binning] += 1
+        output.append(offset + sum(charges) / feedback)
+    gains = bench.range_gains(rows, output)
+    assert gains["hg"] == pytest.approx(ELECTRON / 0.2e-12 * 1e6, rel=1e-9)
+    assert gains["bin"] == pytest.approx(ELECTRON / 0.8e-12 * 1e6, rel=1e-9)
+
+
+def test_full_scale_rows_known():
+    found = bench.full_scale_rows(bench.comparison_rows())
+    assert found == {"hg": (5, 1), "bin": (11, 7)}
+
+
+def test_transistor_transfer_known(tmp_path):
+    # The meter holds charge over 1 pF. Each dark row moves 2 fC across its
+    # address edge, the full-scale rows move 2 fC more than 99.5% of theirs.
+    rows = bench.comparison_rows()
+    edges = [bench.row_start(index) + 1.8e-6 for index in range(len(rows))]
+    moved = [2e-15 + (0.995 * sum(charges) if sum(charges) else 0.0)
+             for _, _, charges in rows]
+
+    def meter(time):
+        charge = np.zeros_like(time)
+        for edge, amount in zip(edges, moved):
+            charge += amount * np.clip((time - edge) / 100e-9, 0.0, 1.0)
+        return charge / 1e-12
+
+    path = tmp_path / "rows.txt"
+    rows_file(path, len(rows), np.zeros(len(rows)), meter=meter)
+    _, waves = bench.read_rows(path, len(rows))
+    result = bench.transistor_transfer(rows, waves)
+    assert result["hg"] == pytest.approx(99.5, abs=1e-6)
+    assert result["bin"] == pytest.approx(99.5, abs=1e-6)
+
+
+def test_model_transfer_known():
+    rows = bench.comparison_rows()
+    moved = np.array([1e-15 + 0.99 * sum(charges) for _, _, charges in rows])
+    result = bench.model_transfer(rows, moved)
+    assert result == {"hg": pytest.approx(99.0), "bin": pytest.approx(99.0)}
+
+
+def test_model_transfer_swapped_rows_fail():
+    rows = bench.comparison_rows()
+    moved = np.array([-sum(charges) for _, _, charges in rows])
+    with pytest.raises(InputError, match="outside"):
+        bench.model_transfer(rows, moved)
+
+
+@pytest.mark.parametrize("tau_ns", [100.0, 200.0])
+def test_high_gain_settling_known(tau_ns):
+    # An exponential fall of 1.2 V reaches 0.1% of its step after tau ln 1000
+    edge = 31.8e-6
+    time = np.arange(30e-6, 34e-6, 1e-9)
+    output = 1.8 - 1.2 * (1.0 - np.exp(-np.clip(time - edge, 0.0, None) / (tau_ns * 1e-9)))
+    settle = bench.high_gain_settling(time, output, edge)
+    assert settle == pytest.approx(tau_ns * 1e-9 * math.log(1000.0), rel=0.01)
+
+
+def test_relative_error_known_and_ordered():
+    assert bench.relative_error_pct(1.15, 1.0, "x") == pytest.approx(15.0)
+    assert bench.relative_error_pct(1.0, 1.15, "x") == pytest.approx(100 * 0.15 / 1.15)
+    with pytest.raises(InputError, match="not positive"):
+        bench.relative_error_pct(1.0, 0.0, "x")
 
 
 # ============================================================================
@@ -258,6 +366,45 @@ def test_read_rows_ends_early_fails(tmp_path):
 def test_figures_parsed():
     figures = decks.parse_figures("cf_hg = 1.81365E-13\nnote: x\nq_row = 2.1e-15\n")
     assert figures == {"cf_hg": pytest.approx(1.81365e-13), "q_row": pytest.approx(2.1e-15)}
+
+
+@pytest.mark.parametrize("line", ["cf_hg = 1.2e-13x", "cf_hg = nan", "cf_hg = inf"])
+def test_garbled_figure_line_fails(line):
+    with pytest.raises(InputError, match="garbled"):
+        decks.parse_figures(f"q_row = 2.1e-15\n{line}\n")
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "decks"
+
+
+@pytest.fixture
+def case_decks(monkeypatch):
+    monkeypatch.setattr(decks, "DECKS", CASES)
+
+
+def test_deck_runner_known(case_decks, tmp_path):
+    figures = decks.run_deck("good_figure", tmp_path, expect=["cf_hg"], files=["good.txt"])
+    assert figures["cf_hg"] == pytest.approx(1.25e-13)
+
+
+def test_deck_runner_missing_figure_fails(case_decks, tmp_path):
+    with pytest.raises(InputError, match="no figure cf_hg"):
+        decks.run_deck("missing_figure", tmp_path, expect=["cf_hg"])
+
+
+def test_deck_runner_error_line_fails(case_decks, tmp_path):
+    with pytest.raises(InputError, match="Error"):
+        decks.run_deck("error_line", tmp_path, expect=["cf_hg"])
+
+
+def test_deck_runner_garbled_figure_fails(case_decks, tmp_path):
+    with pytest.raises(InputError, match="garbled"):
+        decks.run_deck("garbled_figure", tmp_path, expect=["cf_hg"])
+
+
+def test_deck_runner_missing_file_fails(case_decks, tmp_path):
+    with pytest.raises(InputError, match="wrote no other.txt"):
+        decks.run_deck("good_figure", tmp_path, expect=["cf_hg"], files=["other.txt"])
 
 
 def test_includes_made_absolute(tmp_path):

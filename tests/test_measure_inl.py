@@ -20,7 +20,7 @@ BOW_INL_PCT = 100 * 0.010 * 7 / 12 / 1.2
 
 
 def run_cli(*args, folder=CASES):
-    return run_module("inl", *args, folder=folder)
+    return run_module("measure.inl", *args, folder=folder)
 
 
 def measure_file(name, full_scale=1.2):

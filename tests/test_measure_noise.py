@@ -47,7 +47,7 @@ def followers_file(tmp_path):
 
 
 def run_cli(*args, followers, folder=CASES, temp=None):
-    return run_module("noise", *args, "--followers", str(followers), folder=folder, temp=temp)
+    return run_module("measure.noise", *args, "--followers", str(followers), folder=folder, temp=temp)
 
 
 def white_weighted(density, low, high, interval=CDS_TIME):
@@ -227,7 +227,7 @@ def test_garbled_signoff_temp_fails(followers_file):
 
 
 def test_command_line_without_followers_fails():
-    result = run_module("noise", "noise_white.txt", folder=CASES)[0]
+    result = run_module("measure.noise", "noise_white.txt", folder=CASES)[0]
     assert result.returncode != 0
     assert "--followers" in result.stderr
 

@@ -31,7 +31,7 @@ METER       = 1e-12
 
 
 def run_cli(*args, folder=CASES):
-    return run_module("transfer", *args, folder=folder)
+    return run_module("measure.transfer", *args, folder=folder)
 
 
 def time_grid(stop, edges):

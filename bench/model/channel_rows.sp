@@ -18,14 +18,20 @@ rrow1 row1_src row1 1k
 rrow2 row2_src row2 1k
 rrow3 row3_src row3 1k
 
-.save v(vr) v(vs)
+* Probe charge meter, as in the transfer benches
+fmeter 0 qmeter vprobe 1
+cmeter qmeter 0 1p
+rmeter qmeter 0 1e15
+.ic v(qmeter)=0
+
+.save v(vr) v(vs) v(xchan.out) v(qmeter)
 
 .control
 set num_threads=1
 set wr_singlescale
 tran 5n 65u 0 20n
 let cds_out = v(vr) - v(vs)
-wrdata channel_rows.txt cds_out
+wrdata channel_rows.txt cds_out v(xchan.out) v(qmeter)
 .endc
 
 .end

@@ -366,11 +366,11 @@ def plot(record, output):
 
 def body(argv):
     parser = argparse.ArgumentParser(
-        prog="measure.ptc", description="Photon-transfer record of both ranges on the model.")
+        prog="model.ptc", description="Photon-transfer record of both ranges on the model.")
     args, parameters, stamp = record_arguments(parser, argv)
 
     record = {
-        "generator":         "measure/ptc.py (make ptc)",
+        "generator":         "model/ptc.py (make ptc)",
         "run":               stamp,
         "seed":              SEED,
         "method":            METHOD.format(highest=HIGHEST, log_levels=LOG_LEVELS,
@@ -393,7 +393,7 @@ def body(argv):
 
 
 def main(argv=None):
-    return run("measure.ptc", body, argv)
+    return run("model.ptc", body, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_ptc.py  Known-answer cases for measure.ptc
+# test_model_ptc.py  Known-answer cases for model.ptc
 # ----------------------------------------------------------------------------
 
 import json
@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from fit.simulate import ELECTRON, FULL_SCALE, load_parameters
-from measure import ptc
+from model import ptc
 from measure.rows import InputError
 
 from helpers import ROOT, run_module
@@ -48,7 +48,7 @@ def poisson_levels(seed=7, rows=2000, clip_e=1.9e6):
 
 
 def run_cli(*args):
-    return run_module("ptc", *args, folder=CASES)
+    return run_module("model.ptc", *args, folder=CASES)
 
 
 # ============================================================================

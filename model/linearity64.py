@@ -12,7 +12,7 @@ import numpy as np
 
 from fit.simulate import FULL_SCALE, PARAMETERS, run_rows, single_rows
 from measure import inl
-from measure.ptc import RANGES, range_code, record_arguments, run_label, write_record
+from model.ptc import RANGES, range_code, record_arguments, run_label, write_record
 from measure.rows import InputError, report, run, strictly_rising
 
 SWING          = 1.2      # V, full-scale step of either range
@@ -153,12 +153,12 @@ def plot(record, output):
 
 def body(argv):
     parser = argparse.ArgumentParser(
-        prog="measure.linearity64",
+        prog="model.linearity64",
         description="64-row linearity record of both ranges on the model.")
     args, parameters, stamp = record_arguments(parser, argv)
 
     record = {
-        "generator":         "measure/linearity64.py (make linearity64)",
+        "generator":         "model/linearity64.py (make linearity64)",
         "run":               stamp,
         "method":            METHOD.format(points=POINTS, low=WINDOW[0], high=WINDOW[1],
                                            swing=SWING),
@@ -174,7 +174,7 @@ def body(argv):
 
 
 def main(argv=None):
-    return run("measure.linearity64", body, argv)
+    return run("model.linearity64", body, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_linearity64.py  Known-answer cases for measure.linearity64
+# test_model_linearity64.py  Known-answer cases for model.linearity64
 # ----------------------------------------------------------------------------
 
 import json
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from fit.simulate import FULL_SCALE, load_parameters
-from measure import linearity64
+from model import linearity64
 from measure.rows import InputError
 
 from helpers import run_module
@@ -30,7 +30,7 @@ BOW_INL_PCT = 100 * BOW_V * 96 / 147 / 1.2
 
 
 def run_cli(*args):
-    return run_module("linearity64", *args, folder=CASES)
+    return run_module("model.linearity64", *args, folder=CASES)
 
 
 # ============================================================================
