@@ -120,17 +120,20 @@ plots: venv
 
 CROSSINGS      := crossings/invicol.toml
 CROSS_BENCHES  := transfer_hg loop swing channel hold startup power offset
+CROSS_JOBS     := 4
 CROSS_CORNERS   = $(shell sed -n 's/^ *{name = "\([a-z0-9_]*\)".*/\1/p' $(CROSSINGS))
 CROSS_RUNS      = $(foreach corner,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/crossings/$(corner)/%.rc))
 
-# Every bench at every crossing corner, two runs at a time, then the record.
+# Every bench at every crossing corner, CROSS_JOBS runs at a time, then the
+# record.
 # A run that misses or fails still leaves its exit status, so the record can
 # list it.
 crossings: netlists layout venv
 	rm -rf build/crossings
 	$(PYTHON) doc/records.py stamp build/crossings/stamp.json
-	$(MAKE) --no-print-directory -j2 crossing-runs
-	$(PYTHON) doc/records.py crossings --config $(CROSSINGS) --benches "$(CROSS_BENCHES)"
+	$(MAKE) --no-print-directory -j$(CROSS_JOBS) crossing-runs
+	$(PYTHON) doc/records.py crossings --config $(CROSSINGS) --benches "$(CROSS_BENCHES)" \
+	    --jobs $(CROSS_JOBS)
 
 crossing-runs: $(CROSS_RUNS)
 
@@ -144,9 +147,9 @@ build/crossings/%.rc:
 offset100: netlists layout venv
 	rm -rf build/offset100
 	$(PYTHON) doc/records.py stamp build/offset100/stamp.json
-	-signoff sim $(CROSSINGS) offset --corner tt --samples 30 -j 2 --out build/offset100/samples30
-	-signoff sim $(CROSSINGS) offset --corner tt --samples 100 -j 2 --out build/offset100/samples100
-	$(PYTHON) doc/records.py mismatch --config $(CROSSINGS) --counts 30 100
+	-signoff sim $(CROSSINGS) offset --corner tt --samples 30 -j $(CROSS_JOBS) --out build/offset100/samples30
+	-signoff sim $(CROSSINGS) offset --corner tt --samples 100 -j $(CROSS_JOBS) --out build/offset100/samples100
+	$(PYTHON) doc/records.py mismatch --config $(CROSSINGS) --counts 30 100 --jobs $(CROSS_JOBS)
 
 test:
 	bash .ci/run

@@ -561,7 +561,7 @@ RECORD_FIGURES = {
         ("gain_error_uv_per_e",         "Its standard error", "uV/e-"),
         ("charge_gain_uv_per_e",        "Conversion gain, mean against charge", "uV/e-"),
         ("read_noise_e",                "Read noise", "e- rms"),
-        ("full_well_e",                 "Full well", "e-"),
+        ("full_well_e",                 "Full well, extrapolated", "e-"),
         ("dynamic_range_db",            "Dynamic range, full well over read noise", "dB"),
         ("dynamic_range_full_scale_db", "Dynamic range, full scale over read noise", "dB"),
     ],
@@ -574,6 +574,15 @@ RECORD_FIGURES = {
     ],
 }
 RANGES = [("hg", "High gain"), ("bin", "Binning")]
+
+# Figures that lie past full scale, where the model's gain law is extrapolated
+# and no transistor run checks it, are given to two digits only.
+EXTRAPOLATED = {"full_well_e"}
+
+
+def two_digits(value):
+    mantissa, exponent = f"{value:.1e}".split("e")
+    return f"{mantissa}e{int(exponent)}"
 
 
 def read_record(folder, name):
@@ -613,7 +622,7 @@ def read_record(folder, name):
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
                 raise DatasheetError(f"{path}: figure {key} has no finite value in {range_name}")
-            cells.append(table.number(value))
+            cells.append(two_digits(value) if key in EXTRAPOLATED else table.number(value))
         body.append(cells + [unit])
     plot = folder.parent / f"{name}.png"
     if not plot.is_file():
@@ -639,8 +648,11 @@ def record_method(name, data):
                     f"mean signal, fitted in high gain over levels {first} to {last} "
                     f"({low:.2f} to {high:.2f} V). The read noise is the dark rms over that "
                     f"gain, and the full well is the mean of the last level before the "
-                    f"variance turns down. In binning the electrons are summed over the four "
-                    f"pixels.")
+                    f"variance turns down. That level lies past full scale, where the model's "
+                    f"gain law is extrapolated beyond the block benches that it was fitted "
+                    f"on and no transistor run checks it, so the full well is an "
+                    f"extrapolation and is given to two digits. In binning the electrons are "
+                    f"summed over the four pixels.")
         low, high = hg["window_v"]
         return (f"Each range was read in {len(hg['rows'])} rows of equally spaced charge "
                 f"from dark to full scale, with the model's noise set to zero. The INL is "

@@ -124,7 +124,7 @@ def write_stamp(path):
     Path(path).write_text(json.dumps(stamp, indent=1) + "\n")
 
 
-def run_sentence(stamp, configuration, runs, labels):
+def run_sentence(stamp, configuration, runs, labels, jobs):
     changed = stamp["changed"]
     if not changed:
         state = "with a clean tree"
@@ -133,12 +133,17 @@ def run_sentence(stamp, configuration, runs, labels):
     else:
         state = f"with uncommitted changes in {len(changed)} files"
     drawn = layout_cells(configuration)
-    netlists = ("from the layout of " + ", ".join(drawn) + " and the schematics of the rest"
-                if drawn else "from its schematic, since no block has a layout key")
+    listed = configuration.get("library", {}).get("cells", [])
+    if drawn and set(listed) <= set(drawn):
+        netlists = "from the extracted layout of " + ", ".join(sorted(drawn))
+    elif drawn:
+        netlists = ("from the layout of " + ", ".join(drawn) + " and the schematics of the rest")
+    else:
+        netlists = "from its schematic, since no block has a layout key"
     newest = max(path.stat().st_mtime for path in runs.rglob("*") if path.is_file())
     minutes = (newest - datetime.datetime.fromisoformat(stamp["run_start"]).timestamp()) / 60
     return (f"The runs were made on {stamp['run_date']} from commit {stamp['commit']} "
-            f"({stamp['commit_date']}) {state}, and took {minutes:.0f} minutes with two "
+            f"({stamp['commit_date']}) {state}, and took {minutes:.0f} minutes with {jobs} "
             f"ngspice runs at a time. Every block was simulated {netlists}. Figures are "
             f"labelled {' and '.join(sorted(labels))} by signoff.")
 
@@ -268,7 +273,7 @@ def crossings(args):
                       "the specification's ranges allow, outside CI, by ``make crossings`` with "
                       "the configuration ``crossings/invicol.toml``. That configuration includes "
                       "the sign-off configuration whole and adds the corners below. "
-                      + run_sentence(stamp, configuration, args.runs, netlists)), ""]
+                      + run_sentence(stamp, configuration, args.runs, netlists, args.jobs)), ""]
 
     out += [heading("1 Benches", "="), "",
             paragraph("Each bench is the shortest one that exercises its blocks: "
@@ -375,7 +380,7 @@ def mismatch(args):
                       + " samples at tt, with the configuration ``crossings/invicol.toml``, "
                       "whose printed-only rows list every sample. Sample n uses seed n, so the "
                       "shorter run's samples are the first of the longer one. "
-                      + run_sentence(stamp, configuration, args.runs, netlists)), ""]
+                      + run_sentence(stamp, configuration, args.runs, netlists, args.jobs)), ""]
     out += [heading("1 Results", "="), "",
             paragraph("The table gives the sigma that signoff judges, the mean, and the sample "
                       "farthest from the mean."), ""]
@@ -413,12 +418,14 @@ def main(argv=None):
     cross.add_argument("--runs", type=Path, default=Path("build/crossings"))
     cross.add_argument("--benches", required=True, help="bench names, in table order")
     cross.add_argument("--output", type=Path, default=Path(GENERATED["crossings"]))
+    cross.add_argument("--jobs", type=int, required=True, help="ngspice runs at a time")
 
     spread = commands.add_parser("mismatch", help="write the mismatch record")
     spread.add_argument("--config", default="crossings/invicol.toml")
     spread.add_argument("--runs", type=Path, default=Path("build/offset100"))
     spread.add_argument("--counts", type=int, nargs="+", default=[30, 100])
     spread.add_argument("--output", type=Path, default=Path(GENERATED["mismatch"]))
+    spread.add_argument("--jobs", type=int, required=True, help="ngspice runs at a time")
 
     args = parser.parse_args(argv)
     try:

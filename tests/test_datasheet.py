@@ -153,7 +153,7 @@ def test_layout_power_and_records(place):
     assert power["Supply current in reset after power-up"][2:] == ["350", "330", "320", "380"]
     ptc = table_rows(text, "6.1 Photon transfer\n-------------------")
     assert ptc["Conversion gain, variance against mean"][1:] == ["0.8", "0.2", "uV/e-"]
-    assert ptc["Full well"][1:] == ["1500000", "6000000", "e-"]
+    assert ptc["Full well, extrapolated"][1:] == ["1.5e6", "6.0e6", "e-"]
     linearity = table_rows(text, "6.2 Linearity over 64 rows\n--------------------------")
     assert linearity["INL over 10 to 90% of the swing"][1:] == ["0.021", "0.011", "% FS"]
     words = " ".join(text.split())
@@ -384,3 +384,9 @@ def test_corners_other_than_the_tables_fail(tmp_path):
     config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
     with pytest.raises(datasheet.DatasheetError, match="the configuration has tt"):
         datasheet.corner_table(config)
+
+
+@pytest.mark.parametrize("value, text", [(1970347.0, "2.0e6"), (7.80e6, "7.8e6"),
+                                         (12345.0, "1.2e4"), (0.0123, "1.2e-2")])
+def test_extrapolated_figure_to_two_digits(value, text):
+    assert datasheet.two_digits(value) == text
