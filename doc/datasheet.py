@@ -378,6 +378,8 @@ def in_words(netlist):
     if netlist.endswith(" extracted, rest schematic"):
         return (f"the extracted layout of {netlist.split(' extracted')[0]} and the other "
                 "blocks from their schematics")
+    if netlist.endswith(" extracted"):
+        return f"the extracted layouts of {netlist.split(' extracted')[0]}"
     return netlist
 
 
@@ -385,7 +387,7 @@ def figure_source(run, figure):
     bench, name = figure.split(".", 1)
     if bench == "model":
         blocks = (run.sources.get(bench) or NOT_HELD).replace("model and transistors, ", "")
-        if name == "gain_err_pct":
+        if name.endswith("_err_pct"):
             return "model against transistors"
         if "_model_" in name or name.startswith("dr_") or name == "range_ratio":
             return "real-number model"

@@ -5,24 +5,24 @@
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-INSTANCE = re.compile(r"^x\S*(?:\s+\S+)+?\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def load(configuration):
     """A configuration merged with the files that it includes, rows and benches in order."""
     data = tomllib.loads(Path(configuration).read_text())
     merged = {"spec": [], "bench": [], "cell": []}
+    library = {}
     if "include" in data:
         merged = load(Path(data["include"]))
+        library = merged.pop("library")
     for key in merged:
         merged[key] = merged[key] + data.get(key, [])
+    merged["library"] = {**library, **data.get("library", {})}
     return merged
 
 
@@ -30,17 +30,51 @@ def spec_rows(configuration):
     return load(configuration)["spec"]
 
 
-def subcircuits(deck, seen=None):
-    """Names of the subcircuits instantiated by a deck and the files it includes."""
+def netlist_text(deck, seen=None):
+    """Subcircuit bodies and top-level instances of a deck and the files it includes.
+
+    Returns ({subcircuit: set of instantiated names}, set of top-level names).
+    """
     seen = set() if seen is None else seen
     deck = Path(deck).resolve()
+    bodies, top = {}, set()
     if deck in seen:
-        return set()
+        return bodies, top
     seen.add(deck)
     text = deck.read_text()
-    names = {name.lower() for name in INSTANCE.findall(text)}
-    for include in INCLUDE.findall(text):
-        names |= subcircuits(deck.parent / include.strip("\"'"), seen)
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            bodies.setdefault(current, set())
+        elif keyword == ".ends":
+            current = None
+        elif keyword == ".include" and len(words) > 1:
+            inner_bodies, inner_top = netlist_text(deck.parent / words[1].strip("\"'"), seen)
+            for name, names in inner_bodies.items():
+                bodies.setdefault(name, set()).update(names)
+            top |= inner_top
+        elif keyword.startswith("x"):
+            # The subcircuit is the last word that is no parameter
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) >= 2:
+                (top if current is None else bodies[current]).add(plain[-1].lower())
+    return bodies, top
+
+
+def subcircuits(deck):
+    """Names of the subcircuits that a deck instantiates, directly or inside another."""
+    bodies, names = netlist_text(deck)
+    waiting = list(names)
+    while waiting:
+        for inner in bodies.get(waiting.pop(), set()):
+            if inner not in names:
+                names.add(inner)
+                waiting.append(inner)
     return names
 
 
@@ -48,6 +82,7 @@ def sources(configuration):
     """What each bench simulates: drawn cells extracted, the rest from schematics."""
     data = load(configuration)
     drawn = {cell["name"] for cell in data["cell"] if cell.get("layout")}
+    listed = data["library"].get("cells", [])
     found = {}
     for bench in data["bench"]:
         if "deck" in bench:
@@ -63,8 +98,13 @@ def sources(configuration):
         if "channel" in names:
             names.add("csa")
         extracted = sorted(drawn & names)
-        found[bench["name"]] = kind + (", ".join(extracted) + " extracted, rest schematic"
-                                       if extracted else "schematic")
+        if not extracted:
+            label = "schematic"
+        elif listed and set(listed) & names <= drawn:
+            label = ", ".join(extracted) + " extracted"
+        else:
+            label = ", ".join(extracted) + " extracted, rest schematic"
+        found[bench["name"]] = kind + label
     for cell in drawn:
         found[cell] = "layout"
     return found
