@@ -29,7 +29,7 @@ HIGH_GAIN = ["transfer_hg", "transfer_hg_stretch", "settle_hg", "inl_hg", "pm_hg
              "dr_hg_stretch"]
 BINNING   = ["transfer_bin", "transfer_bin_stretch", "inl_bin", "pm_bin",
              "model.gain_bin_tr_uv_e", "model.gain_bin_model_uv_e", "model.noise_bin_e"]
-LAYOUT    = "csa.area_um2"
+AREA      = ".area_um2"
 
 # Bench figures with no row of their own
 PRINTED = {
@@ -449,7 +449,7 @@ def characteristics(run):
             placed |= {row["name"] for row in run.rows if row["figure"] == entry}
         else:
             placed.add(run.row(entry)["name"])
-    placed |= {row["name"] for row in run.rows if row["figure"] == LAYOUT}
+    placed |= {row["name"] for row in run.rows if row["figure"].endswith(AREA)}
     header = ["Parameter", "Limit", "Unit", *CORNERS, "Status", "Netlist"]
     widths = [26, 9, 6, 7, 7, 7, 7, 15, 16]
     tables = {}
@@ -509,16 +509,26 @@ def noise(run):
 
 
 def layout(run, output):
-    rows = [row for row in run.rows if row["figure"] == LAYOUT]
-    if not rows:
-        raise DatasheetError(f"no row of the configuration gives {LAYOUT}")
-    found = run.value(rows[0], CORNERS[0])
-    if found is None:
-        raise DatasheetError(f"the run gives no {LAYOUT}")
-    picture = output.parent / "csa_layout.png"
+    """Area of every drawn cell from the run, and the picture of the layouts"""
+    drawn = sorted(name for name, source in run.sources.items() if source == "layout")
+    if not drawn:
+        raise DatasheetError("no cell of the configuration has a layout")
+    body, total = [], 0.0
+    for cell in drawn:
+        rows = [row for row in run.rows if row["figure"] == cell + AREA]
+        if not rows:
+            raise DatasheetError(f"no row of the configuration gives {cell}{AREA}")
+        found = run.value(rows[0], CORNERS[0])
+        if found is None:
+            raise DatasheetError(f"the run gives no {cell}{AREA}")
+        body.append([f"``{cell}``", f"{found[0]:,.0f}"])
+        total += found[0]
+    body.append(["Sum", f"{total:,.0f}"])
+    picture = output.parent / "layout.png"
     if not picture.is_file():
         raise DatasheetError(f"{picture} is missing, run make layout-plot")
-    return {"area_um2": f"{found[0]:,.0f}", "layout_picture": picture.name}
+    return {"areas": list_table(["Cell", "Bounding box (um2)"], body, [40, 60]),
+            "layout_picture": picture.name}
 
 
 def power(run):

@@ -129,12 +129,12 @@ the limit on it is the time at which the signal sample closes.
 
 Every figure in this section comes from one sign-off run ({{run}}). Each
 cell is the worst value at its corner. The Netlist column says what the
-bench simulated. Where it reads "csa extracted", the charge amplifier core
-was simulated from its drawn layout, extracted with wire capacitance, and the
-other blocks from their schematics. The Status column is signoff's, which
-says "on the schematic" for such figures because not every block is drawn.
-A cell reads "n/a" at a corner at which the row is not held, and "not
-measured" where the run gave no figure.
+bench simulated. A cell named there as extracted was simulated from its
+drawn layout, extracted with wire capacitance and no wire resistance, and a
+cell named as schematic from its xschem netlist. Wiring between the cells is
+an estimate in the hand-written levels until the channel is assembled at
+pitch. The Status column is signoff's. A cell reads "n/a" at a corner at
+which the row is not held, and "not measured" where the run gave no figure.
 
 {{open_items}}
 
@@ -229,19 +229,25 @@ other nonlinearity.
 7 Layout
 ========
 
-The charge amplifier core (OTA, reset switch, feedback bank and the clock
-inverters of both switches) is drawn by a Magic script that places the
-PDK's device generators and wires them. Its bounding box is {{area_um2}} um2
-in the run ({{run}}). The other blocks are not drawn.
+Every leaf cell is drawn by its own Magic script in ``layout/`` that places
+the PDK's device generators and wires them. The csa script keeps a table of
+sizes that LVS holds to the schematics, and the other scripts read their
+sizes from the cell's netlist. The table gives the bounding box of each cell
+in the run ({{run}}).
+
+{{areas}}
+
+The picture shows, from the left, the cells in the order of the table.
 
 .. image:: {{layout_picture}}
-   :width: 80%
+   :width: 100%
 
-The OTA is a stack of four rows with the input pair at the top, next to the
-switches and the feedback bank. Each matched device is split into two units
-placed ABBA with dummies at the row ends. The feedback bank is a 4 x 4 array
-of 0.2 pF units with the high-gain unit and the three binning units in the
-centre and dummies around them.
+In the core the OTA is a stack of four rows with the input pair at the top,
+next to the switches and the feedback bank. Each matched device is split
+into two units placed ABBA with dummies at the row ends. The feedback bank is
+a 4 x 4 array of 0.2 pF units with the high-gain unit and the three binning
+units in the centre and dummies around them.
+
 
 8 Power
 =======

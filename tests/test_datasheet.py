@@ -51,7 +51,7 @@ def place(tmp_path, monkeypatch):
     for name in ("ptc.png", "linearity64.png"):
         (tmp_path / name).write_bytes(b"png")
     (tmp_path / "doc").mkdir()
-    (tmp_path / "doc" / "csa_layout.png").write_bytes(b"png")
+    (tmp_path / "doc" / "layout.png").write_bytes(b"png")
     return tmp_path
 
 
@@ -146,8 +146,10 @@ def test_noise_breakdown(place):
 
 def test_layout_power_and_records(place):
     text = generate(place)
-    assert "bounding box is 12,346 um2" in text
-    assert ".. image:: csa_layout.png" in text
+    areas = table_rows(text, "7 Layout\n========")
+    assert areas["``csa``"][1:] == ["12,346"]
+    assert areas["Sum"][1:] == ["12,346"]
+    assert ".. image:: layout.png" in text
     power = table_rows(text, "8 Power\n=======")
     assert power["Supply current over a half-scale row"][1:] == ["uA", "350", "n/a", "n/a", "n/a"]
     assert power["Supply current in reset after power-up"][2:] == ["350", "330", "320", "380"]
@@ -325,8 +327,8 @@ def test_missing_startup_log_fails(place, capsys):
 
 
 def test_missing_layout_picture_fails(place, capsys):
-    (place / "doc" / "csa_layout.png").unlink()
-    assert "csa_layout.png is missing" in errors(place, capsys)
+    (place / "doc" / "layout.png").unlink()
+    assert "layout.png is missing" in errors(place, capsys)
 
 
 # ============================================================================
@@ -390,3 +392,12 @@ def test_corners_other_than_the_tables_fail(tmp_path):
                                          (12345.0, "1.2e4"), (0.0123, "1.2e-2")])
 def test_extrapolated_figure_to_two_digits(value, text):
     assert datasheet.two_digits(value) == text
+
+
+def test_drawn_cell_without_its_area_fails(place, capsys):
+    config = place / "config.toml"
+    config.write_text(Path(CONFIG).read_text()
+                      + '\n[[cell]]\nname = "pixsel"\nlayout = "build/layout/pixsel.gds"\n')
+    code = datasheet.main(arguments(place, "--config", str(config)))
+    assert code == 1
+    assert "no row of the configuration gives pixsel.area_um2" in capsys.readouterr().err
