@@ -49,13 +49,14 @@ C {lab_pin.sym} 400 260 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 440 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 440 260 0 0 {name=l24 lab=vdd}
 T {10 uA from vbp into the vbnc generator.} 470 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=M7 l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 260 0 0 {name=M7 l=1u w=45u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 230 0 0 {name=l25 lab=vbnc}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} 860 290 0 0 {name=l27 lab=ncasc}
 C {lab_pin.sym} 860 260 0 0 {name=l28 lab=vss}
-T {Replica of the OTA NMOS cascode at its
-current density.} 890 190 0 0 0.2 0.2 {}
+T {Replica of the OTA NMOS cascode, drawn as three
+of its 15 um fingers. 0.22 uA/um against the
+cascode's 0.23 uA/um at tt.} 890 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M8 l=2u w=5.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l29 lab=ncasc}
 C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=vbnc}
@@ -64,28 +65,33 @@ C {lab_pin.sym} 1280 260 0 0 {name=l32 lab=vss}
 T {Triode device below the replica. Sets the sink Vds
 near 0.19 V at tt and 0.23 V at ss 105 C, tracking
 the sink Vdsat over temperature.} 1310 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M9 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=casc2}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vss}
-T {Cascode copy pulls 10 uA from the vbpc generator.} 50 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cascode copy pulls 20 uA from the vbpc generator.
+Two fingers each, the same as M2 (M9) and M1 (M10),
+so that the ratio holds exactly. The replica needs 20 uA to sit
+near the OTA's density in whole 7.5 um fingers.} 50 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=M10 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 0 {name=l37 lab=vbpc}
 C {lab_pin.sym} 400 520 0 0 {name=l38 lab=iref}
 C {lab_pin.sym} 440 550 0 0 {name=l39 lab=casc2}
 C {lab_pin.sym} 440 520 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M11 l=0.8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M11 l=0.8u w=22.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 550 0 0 {name=l41 lab=vbpc}
 C {lab_pin.sym} 820 520 0 0 {name=l42 lab=vbpc}
 C {lab_pin.sym} 860 490 0 0 {name=l43 lab=pcasc}
 C {lab_pin.sym} 860 520 0 0 {name=l44 lab=vdd}
-T {Replica of the OTA PMOS cascode at its
-current density.} 890 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=M12 l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Replica of the OTA PMOS cascode, drawn as three
+of its 7.5 um fingers. 0.89 uA/um against the
+cascode's 0.93 uA/um at tt.} 890 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=M12 l=2u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 550 0 0 {name=l45 lab=pcasc}
 C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=vbpc}
 C {lab_pin.sym} 1280 490 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1280 520 0 0 {name=l48 lab=vdd}
-T {Triode device above the replica. Leaves the
-vbp sources about 0.6 V of drain voltage.} 1310 450 0 0 0.2 0.2 {}
+T {Triode device above the replica, two of the former
+1.5 um device for 20 uA. Leaves the vbp sources about
+0.6 V of drain voltage.} 1310 450 0 0 0.2 0.2 {}

@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------------
+# bias.tcl  Bias block layout
+# ----------------------------------------------------------------------------
+
+source layout/draw.tcl
+
+# ============================================================================
+# Device sizes from the schematic
+# ============================================================================
+
+set devices [netlist_devices bias]
+
+# One unit of a device: nf of its fingers at the schematic's finger width.
+# PSP models a finger's width, so a device is never drawn narrower than the
+# schematic's w/ng (a 2 um finger split in two moves vbn by about 30 mV).
+proc unit {name {nf 1}} {
+    global devices
+    set ng [size_of $devices $name ng]
+    set w [expr {[size_of $devices $name w] / double($ng)}]
+    lassign [size_of $devices $name nets] drain gate source
+    return [list [size_of $devices $name model] $w [size_of $devices $name l] $nf $drain $source $gate]
+}
+
+proc fingers {name} {
+    global devices
+    return [size_of $devices $name ng]
+}
+
+# Dummy at the finger width and length of a device, tied to its rail
+proc dummy {name} {
+    lassign [unit $name] kind w l
+    set rail [expr {$kind eq "sg13_hv_pmos" ? "vdd" : "vss"}]
+    return [list $kind $w $l 1 $rail $rail dummy]
+}
+
+# Output fingers split evenly about the reference
+proc interleave {output middle} {
+    set n [fingers $output]
+    set left {}
+    set right {}
+    for {set k 0} {$k < $n} {incr k} {
+        if {$k < $n / 2} { lappend left [unit $output] } else { lappend right [unit $output] }
+    }
+    return [concat $left $middle $right]
+}
+
+load bias_build
+snap internal
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+# From the bottom: the vbn mirror (M2 reference, M3 and M9 copies), its
+# cascodes above it in the same order, the vbnc replica with its triode
+# device, and the PMOS row in one n-well on vdd. M10 stands over M9, M4
+# over M3, M1 over M2.
+set ya 6.0
+set yb 10.0
+set yc 27.5
+set yd 42.0
+set x0 0.3
+set gap 0.6
+
+set xend(a) [row a $x0 $ya $gap [concat \
+    [list [dummy M2]] \
+    [interleave M9 [list [unit M3] [unit M2]]] \
+    [list [dummy M2]]]]
+set xend(b) [row b $x0 $yb $gap [concat \
+    [list [dummy M1]] \
+    [interleave M10 [list [unit M4] [unit M1]]] \
+    [list [dummy M1]]]]
+
+# The replicas keep the finger width, length and orientation of the OTA
+# cascodes that they stand for, with end dummies as in the core.
+set xend(c) [row c $x0 $yc $gap [list \
+    [dummy M7] [unit M7 [fingers M7]] [dummy M7] \
+    [unit M8 [fingers M8]]]]
+set xend(d) [row d $x0 $yd $gap [list \
+    [dummy M5] [unit M5] [unit M6] [dummy M6] \
+    [dummy M11] [unit M11 [fingers M11]] [dummy M11] \
+    [unit M12 [fingers M12]]]]
+
+set right [expr {max($xend(a), $xend(b), $xend(c), $xend(d)) + 0.5}]
+
+lassign [unit M2] kind wa
+lassign [unit M1] kind wb
+lassign [unit M7] kind wc
+lassign [unit M5] kind w5
+lassign [unit M11] kind w11
+
+# ----------------------------------------------------------------------------
+# Taps and well
+# ----------------------------------------------------------------------------
+
+set ytop(c) [expr {$yc + $wc / 2.0}]
+set ybottom(d) [expr {$yd - $w11 / 2.0}]
+set ytop(d) [expr {$yd + $w11 / 2.0}]
+set ywell [expr {$ytop(c) + 1.5}]
+set yntap [expr {$ytop(d) + 0.7}]
+set ywelltop [expr {$yntap + 1.6}]
+set ytap(0) 0.0
+set ytap(1) [expr {$yb + 7.6}]
+set ytap(2) [expr {$ywelltop + 1.0}]
+
+foreach k {0 1 2} {
+    ptap -1.5 $ytap($k) $right [expr {$ytap($k) + 0.6}]
+}
+rect nwell -3.3 $ywell [expr {$right + 0.5}] $ywelltop
+ntap -2.5 $yntap [expr {$right - 0.5}] [expr {$yntap + 0.6}]
+
+# ============================================================================
+# Straps
+# ============================================================================
+
+# Metal4 columns on the left join the rows. Every strap that leaves its row
+# runs to its net's column at a height of its own.
+set col(vss)   -1.0
+set col(vdd)   -2.0
+set col(vbn)   -3.0
+set col(casc1) -4.0
+set col(casc2) -5.0
+set col(iref)  -6.0
+set col(vbp)   -7.0
+set col(vbpc)  -8.0
+set col(vbnc)  -9.0
+
+proc tocolumn {net y} {
+    global col taps
+    via $col($net) $y m3
+    lappend taps($net) $y
+}
+
+proc leave {rowname net y} {
+    global col
+    strap $rowname $net $y $col($net)
+    tocolumn $net $y
+}
+
+proc leavegate {rowname net y} {
+    global col
+    gatestrap $rowname $net $y $col($net)
+    tocolumn $net $y
+}
+
+# vbn mirror: sources in the fingers, drains below
+set below [expr {$ya - $wa / 2.0}]
+leave a vss $ya
+leavegate a vbn [expr {$below - 0.95}]
+leave a vbn [expr {$below - 1.75}]
+leave a casc1 [expr {$below - 2.55}]
+leave a casc2 [expr {$below - 3.35}]
+
+# Cascodes: dummies in the fingers, the rest above
+set above [expr {$yb + $wb / 2.0}]
+leave b vss $yb
+leavegate b iref [expr {$above + 0.95}]
+leave b iref [expr {$above + 1.75}]
+leave b vbp [expr {$above + 2.55}]
+leave b vbpc [expr {$above + 3.35}]
+leave b vbn [expr {$above + 4.15}]
+leave b casc1 [expr {$above + 4.95}]
+leave b casc2 [expr {$above + 5.75}]
+
+# vbnc replica and triode device, inside the fingers
+leavegate c vbnc [expr {$yc - $wc / 2.0 - 0.95}]
+leave c vss [expr {$yc - 2.0}]
+strap c ncasc $yc
+leave c vbnc [expr {$yc + 2.0}]
+
+# PMOS row
+leavegate d vbpc [expr {$ybottom(d) - 0.95}]
+leavegate d vbp [expr {$yd - $w5 / 2.0 - 0.95}]
+strap d pcasc [expr {$yd - 2.0}]
+leave d vbnc [expr {$yd - 1.2}]
+leave d vdd $yd
+leave d vbp [expr {$yd + 1.2}]
+leave d vbpc [expr {$yd + 2.5}]
+
+# ----------------------------------------------------------------------------
+# Rails and metal4 columns
+# ----------------------------------------------------------------------------
+
+foreach k {0 1 2} {
+    set y [expr {$ytap($k) + 0.3}]
+    stack $col(vss) $y m1 m3
+    tocolumn vss $y
+}
+set y [expr {$yntap + 0.3}]
+stack $col(vdd) $y m1 m3
+tocolumn vdd $y
+
+foreach net [array names col] {
+    vwire m4 $col($net) [tcl::mathfunc::min {*}$taps($net)] [tcl::mathfunc::max {*}$taps($net)] 0.5
+}
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+foreach net {iref vbn vbnc vbp vbpc vdd vss} {
+    pin $net m4 $col($net) [lindex $taps($net) 0]
+}
+
+# ============================================================================
+# Output
+# ============================================================================
+
+write_cell bias
+quit -noprompt
