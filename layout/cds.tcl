@@ -138,19 +138,29 @@ proc stripeto {x y} {
     via $x $y m2
 }
 
+# Clear space between the facing stripes of neighbours, and from a PMOS stripe
+# to the n-well edge. Positions follow each device's length, so that another
+# switch size in the schematic redraws the row.
+set nwgap  3.07
+set pgap   2.12
+set nwedge 1.16
+
 foreach {side sw psw pinv ninv clock} {r MNR MPR MPIR MNIR shr s MNS MPS MPIS MNIS shs} {
-    set xn [expr {$xexit(r) + [halfpitch [size_of $devices $sw l]]}]
-    set xp [expr {$xn - 4.0}]
-    set xpi [expr {$xp - 3.0}]
-    set xni [expr {$xpi - 4.0}]
+    foreach name [list $sw $psw $pinv $ninv] {
+        set h($name) [halfpitch [size_of $devices $name l]]
+    }
+    set xn [expr {$xexit(r) + $h($sw)}]
+    set xp [expr {$xn - $h($sw) - $nwgap - $h($psw)}]
+    set xpi [expr {$xp - $h($psw) - $pgap - $h($pinv)}]
+    set xni [expr {$xpi - $h($pinv) - $nwgap - $h($ninv)}]
     place $side $sw $xn
     place $side $psw $xp
     place $side $pinv $xpi
     place $side $ninv $xni
 
     # n-well on vdd with its tap above the PMOS
-    set wl [mirror $side [expr {$xpi - 1.6}]]
-    set wr [mirror $side [expr {$xp + 1.6}]]
+    set wl [mirror $side [expr {$xpi - $h($pinv) - $nwedge}]]
+    set wr [mirror $side [expr {$xp + $h($psw) + $nwedge}]]
     rect nwell [expr {min($wl, $wr)}] [expr {$yrow - 2.0}] [expr {max($wl, $wr)}] 9.2
     set tl [mirror $side [expr {$xpi - 0.3}]]
     set tr [mirror $side [expr {$xp + 0.3}]]
@@ -161,7 +171,7 @@ foreach {side sw psw pinv ninv clock} {r MNR MPR MPIR MNIR shr s MNS MPS MPIS MN
     set xvdd($side) [at $pinv inner]
 
     # inverter source to a p-tap column beside it
-    set xtap [mirror $side [expr {$xni - 2.5}]]
+    set xtap [mirror $side [expr {$xni - $h($ninv) - 2.01}]]
     ptap [expr {$xtap - 0.3}] 0.0 [expr {$xtap + 0.3}] [expr {$yrow + 1.0}]
     hwire m2 $yrow [at $ninv outer] $xtap 0.3
     via $xtap $yrow m1
