@@ -67,15 +67,13 @@ else
 
   * Followers and their loads at the ADC inputs
   * Taken across both inputs, where the bias line's noise on the two loads
-  * cancels. The summary argument keeps each device's spectrum.
+  * cancels. The summary argument keeps each device's spectrum, and the
+  * whole plot is written because an extracted buf renumbers its devices.
+  * The post script sums every device inside xbuf.
   noise v(adc_r, adc_s) iph0 dec 20 10 1g 1
   setplot noise3
-  let follower_r = onoise_n.xbuf.xmfr.nsg13_hv_pmos
-  let load_r = onoise_n.xbuf.xmlr.nsg13_hv_pmos
-  let follower_s = onoise_n.xbuf.xmfs.nsg13_hv_pmos
-  let load_s = onoise_n.xbuf.xmls.nsg13_hv_pmos
-  let followers = sqrt(follower_r^2 + load_r^2 + follower_s^2 + load_s^2)
-  wrdata followers.txt followers
+  set filetype=binary
+  write followers.raw
 end
 .endc
 

@@ -166,6 +166,13 @@ def range_gains(rows, output):
 # Block benches and fit
 # ============================================================================
 
+def follower_spectrum(path):
+    """Frequency and density of every device inside buf, from a noise plot's raw file"""
+    names, values = noise.read_raw(path)
+    frequency, density, _ = noise.instance_density(names, values, "xbuf")
+    return frequency, density
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None or not text.strip():
@@ -178,11 +185,11 @@ def block_parameters(folder):
     temp = environment_number("SIGNOFF_TEMP")
 
     capacitance = decks.run_deck("amp_cap", folder, expect=["cf_hg", "cin_hg", "cf_bin", "cin_bin"])
-    bus = decks.run_deck("bus", folder, expect=["q_row", "c_bus", "c_one", "c_four"])
+    bus = decks.run_deck("bus", folder, expect=["q_row", "c_bus", "c_one", "c_four", "pd_share"])
     gain = decks.run_deck("amp_gain", folder)
     hold = decks.run_deck("hold", folder, expect=["c_hold"])
     adc = decks.run_deck("followers", folder, expect=["c_adc"],
-                         files=["followers_dc.txt", "followers_noise.txt"])
+                         files=["followers_dc.txt", "followers_noise.raw"])
     decks.run_deck("amp_step", folder, files=["step.txt"])
     decks.run_deck("amp_noise", folder, files=["noise_hg.txt", "noise_bin.txt"])
 
@@ -236,6 +243,7 @@ def block_parameters(folder):
         "SLEW_V_US":     step_hg["slew_v_us"],
         "V_RESET_PED":   reset_level - vref,
         "Q_ROW":         bus["q_row"],
+        "PD_SHARE":      bus["pd_share"],
         "HOLD_GAIN_R":   side["r"]["gain"],
         "HOLD_OFFSET_R": side["r"]["offset"],
         "HOLD_GAIN_S":   side["s"]["gain"],
@@ -244,8 +252,7 @@ def block_parameters(folder):
     }
 
     # Noise estimate
-    followers_noise = read_wrdata(folder / "followers_noise.txt", 1)
-    followers_noise = (followers_noise[0], followers_noise[1][0])
+    followers_noise = follower_spectrum(folder / "followers_noise.raw")
     terms = {}
     for name, c_feedback, pixels in [("hg", parameters["CF_HG"], 1),
                                      ("bin", parameters["CF_BIN"], 4)]:
@@ -282,10 +289,10 @@ def body():
     (folder / "rows_stimulus.inc").write_text(stimulus(rows))
     decks.run_deck("channel_rows", folder, files=["channel_rows.txt"])
     transistor, waves = read_rows(folder / "channel_rows.txt", len(rows))
-    decks.run_deck("channel_noise", folder, files=["onoise.txt", "followers.txt"])
+    decks.run_deck("channel_noise", folder, files=["onoise.txt", "followers.raw"])
     spectrum = read_wrdata(folder / "onoise.txt", 1)
-    followers = read_wrdata(folder / "followers.txt", 1)
-    channel_noise = noise.estimate(spectrum[0], spectrum[1][0], (followers[0], followers[1][0]),
+    channel_noise = noise.estimate(spectrum[0], spectrum[1][0],
+                                   follower_spectrum(folder / "followers.raw"),
                                    temp_c=environment_number("SIGNOFF_TEMP"))
 
     # Model on the same rows, noise left out as the transistor transient has none

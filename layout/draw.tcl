@@ -53,15 +53,22 @@ proc pin {name layer x y} {
 # Device cells and rows
 # ============================================================================
 
-# One generator cell for each size, placed by its centre. Both gate ends
-# get a poly contact bar on metal1 and no labels.
-proc devcell {kind w l nf} {
+# One generator cell for each size, placed by its centre. The gate gets a
+# poly contact bar on metal1 at both ends, or on one side only (top or
+# bottom), so that a gate line on the other side passes with nothing of this
+# gate beside it. No labels.
+proc devcell {kind w l nf {side both}} {
     global cells
     set key "$kind $w $l $nf"
+    if {$side ne "both"} { append key " $side" }
     if {![info exists cells($key)]} {
         set p [sg13g2::${kind}_defaults]
         foreach {k v} [list w $w l $l nf $nf conn_gates 1 viagate 0 doports 0] {
             dict set p $k $v
+        }
+        if {$side ne "both"} {
+            dict set p topc [expr {$side eq "top"}]
+            dict set p botc [expr {$side eq "bottom"}]
         }
         box 0 0 0 0
         magic::gencell sg13g2::$kind scratch {*}$p
@@ -72,18 +79,19 @@ proc devcell {kind w l nf} {
     return $cells($key)
 }
 
-# A unit is {kind w l nf drain source gate}; gate "dummy" shorts every
-# terminal of the unit together in metal1. Units are packed left to right
-# from x with their centres on y. Stripe and gate positions are kept per
-# row and net for the straps.
+# A unit is {kind w l nf drain source gate ?side?}; gate "dummy" shorts every
+# terminal of the unit together in metal1 and has bars at both ends. Units
+# are packed left to right from x with their centres on y. Stripe and gate
+# positions are kept per row and net for the straps.
 proc row {name x y gap units} {
     global stripes gates
     foreach unit $units {
-        lassign $unit kind w l nf drain source gate
+        lassign $unit kind w l nf drain source gate side
+        if {$side eq "" || $gate eq "dummy"} { set side both }
         set pitch [expr {$l + 0.38}]
         set half [expr {$nf * $pitch / 2.0 + 0.15}]
         set xc [expr {$x + $half}]
-        getcell [devcell $kind $w $l $nf] child 0 0 parent [ongrid $xc]um [ongrid $y]um
+        getcell [devcell $kind $w $l $nf $side] child 0 0 parent [ongrid $xc]um [ongrid $y]um
         set top [expr {$y + $w / 2.0 - 0.03}]
         set bottom [expr {$y - $w / 2.0 + 0.03}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -94,7 +102,9 @@ proc row {name x y gap units} {
             rect m1 [expr {$xc - $half}] [expr {$y - $w / 2.0 - 0.3}] \
                     [expr {$xc + $half}] [expr {$y + $w / 2.0 + 0.3}]
         } else {
-            lappend gates($name,$gate) [list $xc [expr {$y - $w / 2.0 - 0.22}] [expr {$y + $w / 2.0 + 0.22}]]
+            # a bar on one side only sits 0.1 um closer to the diffusion
+            set reach [expr {$side eq "both" ? 0.22 : 0.12}]
+            lappend gates($name,$gate) [list $xc [expr {$y - $w / 2.0 - $reach}] [expr {$y + $w / 2.0 + $reach}]]
         }
         set x [expr {$xc + $half + $gap}]
     }

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy import constants
@@ -58,6 +59,102 @@ def check_spectrum(frequency, density):
     if np.any(density < 0):
         raise InputError(
             f"negative noise density {density[density < 0][0]:.4g} V/sqrt(Hz)")
+
+
+# ============================================================================
+# Device spectra from an ngspice raw file
+# ============================================================================
+
+def read_raw(path):
+    """Names and values of the first real plot of an ngspice raw file, binary or ASCII.
+
+    Returns (names, values) with one column of values a variable.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    data = path.read_bytes()
+    header = {}
+    names = []
+    offset = 0
+    while True:
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise InputError(f"{path}: no Binary: or Values: section")
+        line = data[offset:end].decode("latin-1").rstrip("\r")
+        offset = end + 1
+        if line.startswith("Variables:"):
+            count = int(header.get("No. Variables", "0") or 0)
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                words = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                if len(words) < 3:
+                    raise InputError(f"{path}: unreadable variable line '{' '.join(words)}'")
+                names.append(words[1])
+            continue
+        if line in ("Binary:", "Values:"):
+            kind = line
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+
+    if header.get("Flags", "").split()[:1] != ["real"]:
+        raise InputError(f"{path}: the plot is not real ({header.get('Flags', 'no flags')})")
+    try:
+        variables = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise InputError(f"{path}: no variable or point count") from None
+    if variables != len(names) or variables < 2 or points < 1:
+        raise InputError(f"{path}: {len(names)} variables named for {variables}")
+
+    if kind == "Binary:":
+        size = variables * points * 8
+        if len(data) - offset < size:
+            raise InputError(f"{path}: {len(data) - offset} bytes of values for {size}")
+        values = np.frombuffer(data, dtype="<f8", count=variables * points, offset=offset)
+    else:
+        words = data[offset:].decode("latin-1").split()
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise InputError(f"{path}: a value is no number") from None
+        if len(numbers) != points * (variables + 1):
+            raise InputError(f"{path}: {len(numbers)} numbers for {points} points")
+        values = np.array(numbers).reshape(points, variables + 1)[:, 1:]
+    values = np.array(values, dtype=float).reshape(points, variables)
+    if not np.all(np.isfinite(values)):
+        raise InputError(f"{path}: NaN or infinite value")
+    return names, values
+
+
+def instance_density(names, values, instance):
+    """Frequency and the quadrature sum of every device's output noise inside an instance.
+
+    ngspice names a device's total output density onoise_n.PATH.nMODEL and its
+    parts onoise_n.PATH.nMODEL_PART. Device names inside an extracted cell are
+    renumbered, so devices are found by the instance path, not by name.
+    """
+    if not names or names[0].lower() != "frequency":
+        raise InputError("the raw file's first variable is not frequency")
+    prefix = f"onoise_n.{instance.lower()}."
+    groups = {}
+    for column, name in enumerate(names):
+        lower = name.lower()
+        if lower.startswith(prefix):
+            device, _, source = lower.rpartition(".")
+            groups.setdefault(device, []).append((source, column))
+    if not groups:
+        raise InputError(f"no device noise inside {instance}")
+
+    power = np.zeros(values.shape[0])
+    for device, sources in sorted(groups.items()):
+        total, column = min(sources, key=lambda item: len(item[0]))
+        if not all(source.startswith(total) for source, _ in sources):
+            raise InputError(f"{device}: no total among {', '.join(sorted(s for s, _ in sources))}")
+        power += values[:, column] ** 2
+    return values[:, 0], np.sqrt(power), sorted(groups)
 
 
 # ============================================================================
@@ -140,9 +237,15 @@ def body(argv):
                     "with CDS weighting, the followers' density at the ADC inputs and "
                     "the kT/C sampling terms.")
     parser.add_argument("file", help="wrdata file: frequency, output density in V/sqrt(Hz)")
-    parser.add_argument("--followers", required=True,
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--followers",
                         help="wrdata file: frequency, density of the followers and their "
                              "loads across the ADC inputs in V/sqrt(Hz)")
+    source.add_argument("--followers-raw",
+                        help="ngspice raw file of the noise plot across the ADC inputs, "
+                             "whose device spectra inside --instance are summed")
+    parser.add_argument("--instance", default="xbuf",
+                        help="instance that holds the followers and loads (xbuf)")
     parser.add_argument("--temp", type=quantity,
                         help="temperature in C (default SIGNOFF_TEMP, else 27)")
     parser.add_argument("--cds-time", type=quantity, default=2.1e-6,
@@ -161,8 +264,14 @@ def body(argv):
 
     temp_c = args.temp if args.temp is not None else default_temp()
     frequency, (density,) = read_wrdata(resolve(args.file), 1)
-    followers = read_wrdata(resolve(args.followers), 1)
-    followers = (followers[0], followers[1][0])
+    if args.followers_raw is not None:
+        names, values = read_raw(resolve(args.followers_raw))
+        frequency_f, density_f, devices = instance_density(names, values, args.instance)
+        followers = (frequency_f, density_f)
+        print(f"# followers: {len(devices)} devices inside {args.instance}")
+    else:
+        followers = read_wrdata(resolve(args.followers), 1)
+        followers = (followers[0], followers[1][0])
     figures = estimate(frequency, density, followers, temp_c=temp_c, interval=args.cds_time,
                        c_feedback=args.cf, c_hold=args.c_hold, c_adc=args.c_adc,
                        c_photodiode=args.c_pd, c_sample=args.c_pd_sample, gain=args.gain)

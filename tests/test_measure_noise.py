@@ -296,3 +296,90 @@ def test_wrong_column_count_fails(followers_file):
     result, _ = run_cli("noise_columns.txt", followers=followers_file)
     assert result.returncode == 1
     assert "3 columns, expected 2" in result.stderr
+
+
+# ============================================================================
+# Device spectra from a raw file
+# ============================================================================
+
+# Two devices inside xbuf at 6 and 8 nV/sqrt(Hz) sum to the 10 nV/sqrt(Hz) of
+# the white followers above. Their parts and a device inside xcds must not
+# count.
+RAW_VECTORS = {
+    "onoise_n.xbuf.x0.nsg13_hv_pmos":         6e-9,
+    "onoise_n.xbuf.x0.nsg13_hv_pmos_flicker": 5e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos":         8e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos_idid":    7e-9,
+    "onoise_n.xcds.x3.nsg13_hv_nmos":         90e-9,
+}
+
+
+def raw_file(path, vectors=RAW_VECTORS, binary=True, flags="real", points=71, cut=0):
+    frequency = np.geomspace(10.0, 1e8, points)
+    names = ["frequency", *vectors]
+    columns = np.column_stack([frequency] + [np.full(points, value) for value in vectors.values()])
+    header = ["Title: case", "Date: none", "Plotname: Noise Spectral Density Curves",
+              f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {points}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    if binary:
+        body = columns.astype("<f8").tobytes()
+        path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    else:
+        lines = []
+        for point, row in enumerate(columns):
+            lines.append(f" {point}\t{row[0]:.9e}")
+            lines += [f"\t{value:.9e}" for value in row[1:]]
+        path.write_text("\n".join(header) + "\nValues:\n" + "\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_instance_density_known(tmp_path, binary):
+    names, values = noise.read_raw(raw_file(tmp_path / "followers.raw", binary=binary))
+    frequency, density, devices = noise.instance_density(names, values, "xbuf")
+    assert frequency == pytest.approx(np.geomspace(10.0, 1e8, 71))
+    assert density == pytest.approx(np.full(71, 10e-9), rel=1e-9)
+    assert devices == ["onoise_n.xbuf.x0", "onoise_n.xbuf.x1"]
+
+
+def test_instance_density_in_either_order(tmp_path):
+    vectors = dict(reversed(list(RAW_VECTORS.items())))
+    names, values = noise.read_raw(raw_file(tmp_path / "followers.raw", vectors=vectors))
+    _, density, _ = noise.instance_density(names, values, "xbuf")
+    assert density == pytest.approx(np.full(71, 10e-9), rel=1e-9)
+
+
+def test_instance_density_of_another_instance(tmp_path):
+    names, values = noise.read_raw(raw_file(tmp_path / "followers.raw"))
+    _, density, _ = noise.instance_density(names, values, "xcds")
+    assert density == pytest.approx(np.full(71, 90e-9), rel=1e-9)
+
+
+def test_instance_without_devices_fails(tmp_path):
+    names, values = noise.read_raw(raw_file(tmp_path / "followers.raw"))
+    with pytest.raises(InputError, match="no device noise inside xcsa"):
+        noise.instance_density(names, values, "xcsa")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"cut": 8}, "bytes of values"),
+    ({"flags": "complex"}, "not real"),
+])
+def test_garbled_raw_fails(tmp_path, change, message):
+    with pytest.raises(InputError, match=message):
+        noise.read_raw(raw_file(tmp_path / "followers.raw", **change))
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(InputError, match="no such file"):
+        noise.read_raw(tmp_path / "none.raw")
+
+
+def test_command_line_with_raw_followers(tmp_path):
+    raw_file(tmp_path / "followers.raw")
+    (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
+    result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
+                                 "followers.raw", folder=tmp_path, temp="27")
+    assert result.returncode == 0, result.stderr
+    assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)

@@ -34,16 +34,14 @@ echo "c_adc = $&c_adc"
 
 * Followers and their loads across the ADC inputs
 * Taken across both inputs, where the bias line's noise on the two loads
-* cancels. The summary argument keeps each device's spectrum.
+* cancels. The summary argument keeps each device's spectrum, and the whole
+* plot is written because an extracted buf renumbers its devices. The model
+* bench sums every device inside xbuf.
 alter vin acmag = 1
 noise v(adc_r, adc_s) vin dec 20 10 1g 1
 setplot previous
-let follower_r = onoise_n.xbuf.xmfr.nsg13_hv_pmos
-let load_r = onoise_n.xbuf.xmlr.nsg13_hv_pmos
-let follower_s = onoise_n.xbuf.xmfs.nsg13_hv_pmos
-let load_s = onoise_n.xbuf.xmls.nsg13_hv_pmos
-let followers = sqrt(follower_r^2 + load_r^2 + follower_s^2 + load_s^2)
-wrdata followers_noise.txt followers
+set filetype=binary
+write followers_noise.raw
 .endc
 
 .end
