@@ -23,7 +23,7 @@ PARAMETERS = [
     "VREF", "CF_HG", "CF_BIN", "C_IN_HG", "C_IN_BIN", "C_BUS", "C_PD",
     "A_PEAK", "V_PEAK", "V_SPAN", "V_KNEE_LOW", "W_KNEE_LOW", "V_KNEE_HIGH", "W_KNEE_HIGH",
     "V_OUT_MIN", "V_OUT_MAX", "TAU_NS_HG", "TAU_NS_BIN", "SLEW_V_US", "V_RESET_PED", "Q_ROW",
-    "HOLD_GAIN_R", "HOLD_OFFSET_R", "HOLD_GAIN_S", "HOLD_OFFSET_S",
+    "PD_SHARE", "HOLD_GAIN_R", "HOLD_OFFSET_R", "HOLD_GAIN_S", "HOLD_OFFSET_S",
     "FOL_SHIFT", "FOL_GAIN", "FOL_CURV", "NOISE_E_HG", "NOISE_E_BIN",
 ]
 
@@ -64,6 +64,9 @@ def check_parameters(parameters):
     for name in ["C_IN_HG", "C_IN_BIN", "NOISE_E_HG", "NOISE_E_BIN"]:
         if parameters[name] < 0:
             raise InputError(f"model parameter {name} = {parameters[name]:g} must not be negative")
+    if not 0.0 <= parameters["PD_SHARE"] < 0.1:
+        raise InputError(f"model parameter PD_SHARE = {parameters['PD_SHARE']:g} must lie in "
+                         "0 to 0.1")
     if parameters["V_OUT_MIN"] >= parameters["V_OUT_MAX"]:
         raise InputError("model parameter V_OUT_MIN must lie below V_OUT_MAX")
 

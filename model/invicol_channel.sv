@@ -34,6 +34,10 @@ module invicol_channel #(
     parameter real    V_RESET_PED   = 0.0,       // V, output after the reset switch opens
     parameter real    Q_ROW         = 0.0,       // C, into the bus at each address edge
 
+    // Share of a pixel's charge that crosses to the bus through its coupling
+    // to the column while its row is off, and is lost to the next reset
+    parameter real    PD_SHARE      = 0.0,
+
     // Hold stage, held = out + offset + (gain - 1) (out - VREF)
     parameter real    HOLD_GAIN_R   = 1.0,
     parameter real    HOLD_OFFSET_R = 0.0,       // V
@@ -201,8 +205,8 @@ module invicol_channel #(
         #0.001;
         if (!rst) begin
             addressed = row[0] + row[1] + row[2] + row[3];
-            q         = (row[0] ? q0 : 0.0) + (row[1] ? q1 : 0.0)
-                      + (row[2] ? q2 : 0.0) + (row[3] ? q3 : 0.0);
+            q         = (1.0 - PD_SHARE) * ((row[0] ? q0 : 0.0) + (row[1] ? q1 : 0.0)
+                                         + (row[2] ? q2 : 0.0) + (row[3] ? q3 : 0.0));
             cf        = bin ? CF_BIN : CF_HG;
             noise_e   = bin ? NOISE_E_BIN : NOISE_E_HG;
             q         = q + addressed * Q_ROW + noise_e * ELECTRON * normal();

@@ -21,7 +21,7 @@ IDEAL = {
     "C_BUS": 4.0e-12, "C_PD": 0.15e-12, "A_PEAK": 1e12, "V_PEAK": 1.2, "V_SPAN": 1e3,
     "V_KNEE_LOW": -50.0, "W_KNEE_LOW": 1.0, "V_KNEE_HIGH": 50.0, "W_KNEE_HIGH": 1.0,
     "V_OUT_MIN": 0.2, "V_OUT_MAX": 2.4, "TAU_NS_HG": 10.0, "TAU_NS_BIN": 10.0,
-    "SLEW_V_US": 1000.0, "V_RESET_PED": 0.0, "Q_ROW": 0.0,
+    "SLEW_V_US": 1000.0, "V_RESET_PED": 0.0, "Q_ROW": 0.0, "PD_SHARE": 0.0,
     "HOLD_GAIN_R": 1.0, "HOLD_OFFSET_R": 0.0, "HOLD_GAIN_S": 1.0, "HOLD_OFFSET_S": 0.0,
     "FOL_SHIFT": 2.8, "FOL_GAIN": 1.0, "FOL_CURV": 0.0, "NOISE_E_HG": 0.0, "NOISE_E_BIN": 0.0,
 }
@@ -161,3 +161,13 @@ def test_missing_simulator_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(InputError, match="iverilog is not on PATH"):
         simulate.run_rows(IDEAL, simulate.single_rows([0.0], 0))
+
+
+def test_pixel_share_lost_before_the_transfer():
+    output = signal(dict(IDEAL, PD_SHARE=0.01), [0.12e-12, 0.24e-12])
+    assert output == pytest.approx([0.594, 1.188], abs=1e-6)
+
+
+def test_pixel_share_out_of_range_fails():
+    with pytest.raises(InputError, match="PD_SHARE"):
+        simulate.run_rows(dict(IDEAL, PD_SHARE=-0.01), simulate.single_rows([0.0], 0))

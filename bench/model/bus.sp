@@ -30,15 +30,25 @@ rrow1 row1_src row1 1k
 rrow2 row2_src row2 1k
 rrow3 row3_src row3 1k
 
+* Full-scale photocurrent into pixel 0 after its second read, row off
+* The share of it that crosses to the bus through the pixel's coupling to the
+* column arrives while the amplifier integrates the previous row, and is lost
+* to the next reset.
+iph0 vdet pd0 pwl(0 0 6.2u 0 6.21u 0.8u 6.5u 0.8u 6.51u 0)
+
 .control
 set num_threads=1
 
 * Charge of one address edge, to the end of the signal sample
-tran 2n 5.8u 0 10n
+tran 2n 7.0u 0 10n
 meas tran q_before find v(qmeter) at=3.79u
 meas tran q_after  find v(qmeter) at=5.8u
 let q_row = (q_after - q_before) * 1e-12
 echo "q_row = $&q_row"
+meas tran q_quiet find v(qmeter) at=6.15u
+meas tran q_lit   find v(qmeter) at=7.0u
+let pd_share = (q_lit - q_quiet) * 1e-12 / 0.24e-12
+echo "pd_share = $&pd_share"
 let level = v(row0_src)[0]
 set row_high = "$&level"
 
