@@ -303,3 +303,121 @@ either cascode leaves saturation. A term in the square of the distance from
 the best level was added to 1/A, which brings the error to 5.9% at tt. The
 conversion gain of the model moved by under 0.01%, because the charge lost to
 finite gain is only 0.2% at full scale.
+
+6 Leaf cell layouts
+===================
+
+The entries below were seen while ``pixsel``, ``bias``, ``cds`` and ``buf``
+were drawn, in ``signoff run`` of each cell's own configuration and in single
+channel benches (``signoff sim``) with the cell extracted, on the trees of
+the commits that added each cell.
+
+6.1 Hold block n-well short of its tap
+--------------------------------------
+
+The first ``cds`` layout failed NW.e1: the n-well of the PMOS switches and
+inverters enclosed its tap by 0.5 um, against 0.62 um. The well now reaches
+9.2 um, above the tap strip.
+
+6.2 Metal1 of the narrow PMOS switches below its area
+-----------------------------------------------------
+
+The 0.3 um PMOS halves of the sample switches left metal1 stripes of
+0.063 um2, against the 0.09 um2 of M1.d. Each stripe of a device under
+0.5 um wide is now widened away from the gate.
+
+6.3 Hold unit side off the grid
+-------------------------------
+
+A trial of the ``cds`` script with 2 pF holds took a unit side of 12.905 um,
+which put the unit centres off the 5 nm grid and left a metal2 sliver (M2.a).
+The side is now rounded to 10 nm, and the trial then passed DRC and LVS.
+
+6.4 Memory figure read as lacking its prefix
+--------------------------------------------
+
+With the holds apart, ``cds_memory`` printed 0.0012 mV at ff_cold, which
+signoff judged a figure that seemed to lack its unit's prefix. The bench
+lists ``delta_mv`` as printed as it is, with the reason beside it.
+
+6.5 Replica currents off by finger width
+----------------------------------------
+
+The first ``bias`` resize built the vbpc copy from one 3 um finger for 15 uA
+into a 15 um replica. It gave 14.0 uA, because the model's current does not
+scale exactly with finger width, and vbpc moved by +25 mV at tt and +42 mV at
+ss -40 C. The copies are now built from fingers identical to the reference
+devices, two of M2 and M1, which gives exactly 20 uA. Splitting M1 and M2
+into two 1 um fingers for interdigitation likewise moved vbn by -30 mV at tt
+and -48 mV at ff -40 C, so the single-finger mirror devices M1 to M6 stay at
+their schematic widths, side by side between end dummies.
+
+6.6 Weak signal-sample fault could not be extracted
+---------------------------------------------------
+
+With ``cds`` drawn, the planted ``weak_signal_sample`` fault lengthened the
+signal switch to 12 um in the netlist, and the layout script placed it at
+the fixed offsets of the 0.5 and 0.6 um devices. The devices overlapped,
+extraction found in, shs, outs and vdd shorted, and the fault check failed
+with no figure (``signoff run --only faults``). The switch row is now placed
+from each device's length, the normal layout is unchanged (no shape differs
+in an XOR of the two GDS files), and the patched copy extracts.
+
+6.7 Buffer substrate tie left open
+----------------------------------
+
+The p-tap riser of the first ``buf`` layout ended on the vss strap without a
+metal2 to metal3 via, and the extraction showed an untied substrate node.
+LVS could not see it, because no device of the cell uses the substrate as a
+terminal. The via was added.
+
+6.8 Held levels coupled through the buffer
+------------------------------------------
+
+The first ``buf`` layout ran inr under the signal-side units and the vr and
+vs straps across the other side's units, which gave 0.78 fF from inr to ins
+and vs. A copy of the ``cds_memory`` bench with this buffer as the load read
+a dark row after a full-scale row 1.07 mV off, against 0.00004 mV with the
+buffer's schematic. The follower units now have their gate bar on one side
+only, a vss guard on metal2 and metal3 separates the signal units from inr,
+the output straps stay local and the loads sit above on metal4 risers. The
+coupling is now 0.039 fF and the same bench reads 0.053 mV. No row of CI
+holds this case yet, and it stays listed here.
+
+6.9 One-sided gate bars closer to the diffusion
+-----------------------------------------------
+
+A gate bar drawn on one side only sits 0.1 um closer to the diffusion than
+a bar at both ends, so the gate tabs of the follower units missed their bars
+by 15 nm. LVS found the gates open and DRC reported M1.b. The generator's
+well also reaches further on the side without a bar, which left an NW.b
+notch. The tabs now follow the bar's position, and the wells reach 0.92 um
+past the diffusion.
+
+6.10 Output label beside its strap
+----------------------------------
+
+The vs label of the first ``buf`` layout sat off its strap, so the port was
+an isolated node and LVS failed. The label was moved onto the strap.
+
+6.11 Follower noise read by device name
+---------------------------------------
+
+With ``buf`` extracted, the ``noise`` bench could not run, because it read
+the follower spectra as onoise_n.xbuf.xmfr and the like, and the extraction
+numbers the devices of the cell. The bench and the model's follower bench
+now write the whole noise plot, and the post script sums the spectrum of
+every device inside xbuf. On the schematic this gives the same follower
+term as before (99.02 e- at tt), and with every cell extracted 96.47 e-.
+
+6.12 Model short of the pixel's coupling to the column
+------------------------------------------------------
+
+With ``pixsel`` extracted, the transistor channel's charge transfer fell by
+0.06 points in high gain and 0.06 in binning, and model_transfer read 0.058
+against its 0.05 at tt. About 0.09 fF couples the pixel node to the column
+in the drawn switch, so part of a pixel's charge crosses to the bus while
+its row is off, while the amplifier integrates the row before, and the next
+reset clears it. The model now carries that share (PD_SHARE), measured by
+the ``bus`` block bench from a full-scale photocurrent into a pixel whose row
+is off.
