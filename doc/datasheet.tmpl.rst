@@ -195,7 +195,11 @@ cap bcs corners the feedback capacitance is about 10% below 0.2 pF, so these
 totals are about 10% high there. The model bench makes the same estimate
 from its own block benches, referred through the feedback capacitance that
 it measures at each corner, and sections 4.2 and 4.3 give it for both
-ranges. Its high-gain figure is the rms of the model's noise draw.
+ranges. The model draws that figure once a row, and the model bench holds
+the rms of 4,000 dark rows of the model against the noise bench's estimate
+on the transistors (row model_noise). The dynamic range of the model is its
+full-scale step over its noise figure carried to the output, so no sampling
+error of the draws enters it.
 
 The table gives each term at each corner, from the noise bench of the run
 ({{run}}), which simulated {{noise_source}}.
@@ -247,6 +251,26 @@ next to the switches and the feedback bank. Each matched device is split
 into two units placed ABBA with dummies at the row ends. The feedback bank is
 a 4 x 4 array of 0.2 pF units with the high-gain unit and the three binning
 units in the centre and dummies around them.
+
+In ``cds`` each hold is its own block of about 0.25 pF units, 2 x 2 for
+1 pF, inside a ring of dummy units with both plates on vss. A vss shield of
+TopMetal1 and TopMetal2 stands between the two blocks, and outr and outs
+leave from the core columns beside it and never cross. The unit count
+follows the hold size in the schematic. The two sample switches and their
+clock inverters are mirrored about the shield's axis, with the clocks and the
+input below the switch row and the held levels rising above it.
+
+In ``buf`` each follower is split into two units placed ABBA, each in an
+n-well on its own source, with end dummies, and the two loads likewise in
+one n-well on vdd above them. The follower units carry their gate bar on one
+side only, so that inr runs below the row and ins above it, with a vss guard
+between them.
+
+In ``bias`` each mirror's reference and output devices share a row with end
+dummies. The vbnc and vbpc generators are replicas of the OTA's NMOS and
+PMOS cascodes with the cascodes' lengths, finger widths and orientation.
+``pixsel`` is one address switch with its p-tap, drawn as the column's unit
+cell, with col, row and vss running through so that stacked cells join.
 
 
 8 Power
