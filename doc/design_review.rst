@@ -13,7 +13,11 @@ Before design work the plan was reviewed against the specification by
 working concrete cases through it at the worst corners with real loads.
 Findings R1 to R13 came from that review, and a second reading of the plan
 added R14. A review of the benches and measurement code after the corners
-were first run added R15 to R19, and the noise margin added R20. Each
+were first run added R15 to R19, and the noise margin added R20. The review
+of the extension and of the built specification added R21 to R32, of which
+the drawn channel answers R23, R25, R26 and R28 to R32. R21, R22 and R27
+(the noise floor and supply rejection) and R24 (the third range) belong to
+later work and are not in this table yet. Each
 finding below gives its failing case, its severity, the fix now in the
 design, and the bench or test that covers it in CI with its result. The
 results are those of the runs named in section 3.
@@ -235,6 +239,83 @@ The table lists each finding with the run that covers it.
        terms are 686 e- (amplifier and bus), 122 e- (followers), 128 e-
        (hold), 90 e- (ADC) and 175 e- for each photodiode sample. Row
        settle_hg: 0.91 to 1.13 us.
+   * - R23
+     - Holds interleaved in one common-centroid array would couple the held
+       reset level to the moving signal level: at 3 fF a dark row after a
+       full-scale row reads about 3.6 mV off (about 4,500 e-).
+     - Serious
+     - ``cds`` draws each hold as its own block in its own dummy ring, with
+       a vss shield between the blocks, and outr and outs routed apart with
+       no crossing. ``signoff/cds.toml`` holds a row on the extracted cell
+       alone, and the layout fault ``cds_outputs_alongside`` runs the two
+       outputs side by side for about 36 um.
+     - Row cds_memory of ``signoff/cds.toml``: @@R23@@
+   * - R25
+     - model_gain could not see charge loss or settling: a gain law of 1e12
+       gave 0.069% at tt, better than the fitted model's 0.118%, and three
+       times the settling time constant also passed.
+     - Serious
+     - The model bench also compares the model with the transistor channel
+       on charge transfer at full scale, on settling to 0.1% and on the
+       noise estimate, each a row at every corner (model_transfer at most
+       0.05 points, model_settle and model_noise at most 15%). The gain law
+       broken to a constant 1e12 is the planted fault
+       ``model_gain_law_ideal``.
+     - Rows model_transfer, model_settle and model_noise at every corner:
+       @@R25@@
+   * - R26
+     - The planted fault of the untrimmed high-gain unit changed the layout
+       alone, so LVS of the core failed on it.
+     - Minor
+     - The fault ``hg_unit_at_binning_size`` copies the binning unit's
+       11.49 um into the high-gain unit in the schematic and in the layout
+       alike, so DRC and LVS pass and only the model's range ratio moves.
+     - Row range_ratio in the fault check: @@R26@@
+   * - R28
+     - The model's dynamic range came from 400 seeded draws, whose rms was
+       0.955 of the model's noise figure, so it read 0.4 dB high at ss_hot.
+     - Minor
+     - The dynamic range is the model's full-scale step over its noise
+       figure carried to the output through its conversion gain, with no
+       draw.
+     - pytest cases of ``fitting.dynamic_range_from_noise_db``: 1.2 V over
+       600 e- at 0.8 uV/e- gives 67.96 dB, twice the noise loses 6.02 dB,
+       and a zero or negative input fails. Row dr_hg_stretch: @@R28@@
+   * - R29
+     - The photon-transfer full well sits at 130% of full scale, where the
+       gain law is extrapolated and no transistor run checks the model, and
+       the datasheet gave it to seven digits.
+     - Minor
+     - The datasheet calls it an extrapolation and gives it to two digits.
+     - pytest cases of the datasheet's rounding (1,970,347 e- reads 2.0e6)
+       and the datasheet's photon-transfer table.
+   * - R30
+     - The closing sentence of this review rested on a run before the core
+       was drawn.
+     - Minor
+     - Section 3 gives the figures of the latest CI run and names it.
+     - Reading section 3.
+   * - R31
+     - A missing figure, an ngspice error line and a garbled figure line in
+       the fit's deck runner, and a one-row shift in its row reader and in
+       the dark row it picks, passed every test.
+     - Minor
+     - A figure line whose value is no finite number now fails.
+     - pytest cases of ``fit.decks`` on small decks in ``tests/cases/decks``
+       (a missing figure, an error line with exit 0, a garbled value and a
+       missing file each fail) and of ``fit.bench`` (each row read in its
+       own window, the second dark row of each range as reference, the
+       full-scale rows and the transfer and settling of known waveforms).
+   * - R32
+     - The layout script of the core kept its own size table while the
+       Makefile said that it drew at the schematic's sizes, and the README
+       gave 11.3 fF where the rest said 11.4 fF.
+     - Minor
+     - The core's script keeps its table, which LVS holds to the
+       schematics, and the Makefile says so. The scripts of the other four
+       cells read their sizes from the cell's netlist. The README gives
+       11.4 fF.
+     - LVS of every drawn cell in its own configuration: @@R32@@
 
 3 Results
 =========

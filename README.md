@@ -171,50 +171,71 @@ applied to a copy of the project, and requires that its row fails there.
 |---|---|---|
 | Signal-sample switch of the CDS stage weakened to NMOS 0.15u/12u and PMOS 0.3u/12u | `weak_signal_sample.patch` | settle_hg |
 | Summing-node spur drawn 19 um alongside the rstd riser in the core layout (DRC and LVS still pass) | `summing_node_beside_clock.patch` | reset_pedestal |
-| High-gain feedback unit drawn 11.49 um square like the binning units, without its trim for the wiring | `hg_unit_untrimmed.patch` | range_ratio, through the model bench |
+| High-gain feedback unit copied from the binning units at 11.49 um square in schematic and layout alike, without its trim for the wiring (DRC and LVS pass) | `hg_unit_at_binning_size.patch` | range_ratio, through the model bench |
+| Model's open-loop gain law replaced by a constant gain of 1e12 | `model_gain_law_ideal.patch` | model_transfer |
+| Held outputs outr and outs run side by side for about 36 um in the CDS layout (DRC and LVS still pass), in `signoff/cds.toml` | `cds_outputs_alongside.patch` | cds_memory |
 
 ## 6 Layout
 
-The charge amplifier core (`csa`: OTA, reset switch, feedback bank and the
-clock inverters of both switches) is drawn by `layout/csa.tcl`, a Magic
-script that places the kit's device generators and wires them by hand.
-`make layout` writes the GDS and `make layout-plot` draws the picture below
-from it. The core measures 15,720 um2 (csa.area_um2).
+Every leaf cell is drawn by its own Magic script in `layout/`, which places
+the kit's device generators and wires them, with the drawing procedures that
+they share in `layout/draw.tcl`. `make layout` writes the five GDS files and
+`make layout-plot` draws the picture below from them (from the left: bias,
+buf, cds, csa, pixsel). The csa script keeps its own table of sizes, which
+LVS holds to the schematics. The other four read every size from the cell's
+netlist, so a change of size in a schematic redraws them. Each drawn cell
+has its own configuration in `signoff/`, of kind analog, with zero DRC
+errors in the kit's deck, an LVS match against its schematic and one row on
+the cell alone with its own loads. The table below gives each cell's area
+and row.
 
-![csa layout](doc/csa_layout.png)
+@@AREAS@@
 
-The OTA is a stack of four rows, from the bottom: NMOS sinks, NMOS cascodes,
-the PMOS sources and cascodes in one n-well, and the input pair with its
-tail. Each matched device is split into two units placed ABBA, with a dummy
-at each end of the row, and each row has its own tap strip. The pair sits at
-the top, so that its summing-node gates face the switches and the feedback
-bank and are two rows away from out. The 4 pF load capacitor stands to the
-right of the stack.
+![Layouts of the five cells](doc/layout.png)
 
-The feedback bank is a 4 x 4 array of 0.2 pF units. The high-gain unit and
-the three binning units form the 2 x 2 core, and the twelve dummies around
-them have both plates on vss. One unit against three has no exact common
-centroid on a square grid, so the core is kept compact. The reset switch and
-the bank's T-switches sit below the array in an n-well on vref. Their drains
-and sources rise to the in, inner and fb straps, while their gates drop to
-the clock straps and the drivers below, so that the summing node and the
-clocks leave on opposite sides.
+The core's OTA is a stack of four rows, from the bottom: NMOS sinks, NMOS
+cascodes, the PMOS sources and cascodes in one n-well, and the input pair
+with its tail. Each matched device is split into two units placed ABBA, with
+a dummy at each end of the row, and each row has its own tap strip. The pair
+sits at the top, so that its summing-node gates face the switches and the
+feedback bank and are two rows away from out. The 4 pF load capacitor stands
+to the right of the stack. The feedback bank is a 4 x 4 array of 0.2 pF
+units. The high-gain unit and the three binning units form the 2 x 2 core,
+and the twelve dummies around them have both plates on vss. The reset switch
+and the bank's T-switches sit below the array in an n-well on vref, with
+their drains and sources rising to the summing-node straps and their gates
+dropping to the clock straps, so that the summing node and the clocks leave
+on opposite sides.
 
-Extraction of commit d559388 (`signoff extract signoff/csa.toml csa`) gives
-44.5 fF from in to every other net, of which 0.86 fF is to rstb and 0.75 fF
-to rstd. In high gain 11.3 fF of it (5.8 fF to the binning
-plates and 5.6 fF to fb) adds to the feedback capacitance. The high-gain
-unit is therefore drawn 11.16 um square (0.1886 pF) on the centre of its
-grid place, so that its feedback is 0.2 pF with the wiring, while the three
-binning units stay at 11.49 um. Every bench of `signoff/invicol.toml` but
-`hold` simulates the extracted core with wire capacitance and no wire
-resistance, and section 2 gives its figures.
+Extraction of the core gives about 11.4 fF of wiring from in to the nets
+that sit on fb in high gain (the binning plates and fb), which adds to the
+feedback capacitance. The high-gain unit is therefore drawn 11.16 um square
+(0.1886 pF), so that its feedback is 0.2 pF with the wiring, while the three
+binning units stay at 11.49 um.
 
-`signoff/csa.toml` judges the core alone: zero DRC errors in the kit's deck,
-an LVS match against the schematic and the OTA's open-loop gain at 0.40 V of
-output with ideal bias sources at the levels of the bias cell. In the CI
-run of commit ed81b2d it passed all three, with the least gain 73.8 dB at
-ff_cold.
+In `cds` each hold is its own block of about 0.25 pF units inside a ring of
+dummy units with both plates on vss, and a vss shield separates the two
+blocks, because coupling from outs would move the held reset level while
+the signal level swings. outr and outs leave from the core columns beside
+the shield and never cross. The unit count follows the hold size in the
+schematic. The sample switches and their clock inverters are mirrored about
+the shield's axis, with the clocks and the input below the switch row.
+
+In `buf` each follower is split into two units placed ABBA, each in an
+n-well on its own source, with end dummies, and the two loads likewise in
+one n-well on vdd above. The follower units carry their gate bar on one side
+only, so that inr runs below the row and ins above it with a vss guard
+between. In `bias` each mirror's devices share a row between end dummies,
+and the vbnc and vbpc generators are replicas of the OTA's cascodes at their
+finger widths (three 15 um and three 7.5 um fingers). `pixsel` is the
+column's unit cell, with col, row and vss running through so that stacked
+cells join.
+
+Every bench of `signoff/invicol.toml` simulates the drawn cells that it
+uses from their extraction, with wire capacitance and no wire resistance.
+The wiring between the cells (bias lines, held levels, outputs and pixel
+nodes) is not drawn yet and stays as estimates of kit cparasitic in
+`netlist/channel.spice` and `netlist/column.spice`.
 
 ## 7 Real-number model
 
@@ -225,7 +246,9 @@ output falls by s, where Cf s + (Cin + Cbus + n Cpd + Cf) Vx(s) = Q and
 Vx(s) is the integral of dv/A(v) over the fall, with the open-loop gain A
 taken against the output level. The fall is held inside the swing, settles
 with a slew limit and a time constant, and each address edge adds the
-switch's own charge, which sets the dark level. The hold stage adds an
+switch's own charge, which sets the dark level. The share of a pixel's
+charge that couples to the column while its row is off is lost to the next
+reset. The hold stage adds an
 offset and a gain error, and the followers a quadratic transfer. Noise is a
 seeded draw of the noise estimate's rms, once a row, as input charge. It is
 an estimate from .noise and kT/C terms, because ngspice has no periodic
@@ -240,11 +263,25 @@ its step response and output noise on the bus, the bus and pixels, the hold
 stage with its followers, and the followers with the ADC model. It fits the
 model's parameters from these alone (`fit/fitting.py`), then runs the model
 and the transistor channel (`bench/model/channel_rows.sp`) on the same
-twelve rows, two dark and four signal rows in each range. It prints the
-worse of the two ranges' conversion-gain errors (`gain_err_pct`), the ratio
-of the two conversion gains, and the high-gain dynamic range on the model
-(`dr_hg_db`), full scale over the rms of 400 dark rows. `make model-params
-CORNER=tt` leaves the fitted parameters in `build/model/tt/params.json`.
+twelve rows, two dark and four signal rows in each range, and runs the
+channel's noise bench on the transistors. Conversion gain alone cannot show
+whether the model carries charge loss or settling, because the whole
+transistor loss is about 0.3%, so the model is compared with the transistors
+on four figures, each a row at every corner.
+
+| Row | Figure | Limit |
+|---|---|---|
+| model_gain | Conversion gain, relative error, worse range | 1% |
+| model_transfer | Charge transfer of the full-scale row, from the probe charge on the transistors and from the charge that crosses into the amplifier in the model, difference in percentage points, worse range | 0.05 |
+| model_settle | Amplifier output settled to 0.1% of its step on the high-gain full-scale row, read alike from the transistor waveform and the model's output every 5 ns, relative error | 15% |
+| model_noise | rms of 4,000 dark rows of the model against the noise bench's estimate on the transistors, high gain, relative error | 15% |
+
+The bench also prints the ratio of the two conversion gains (range_ratio)
+and the high-gain dynamic range on the model (`dr_hg_db`), the full-scale
+step over the model's noise figure carried to the output through its
+conversion gain, so that no sampling error of the draws enters it. `make
+model-params CORNER=tt` leaves the fitted parameters in
+`build/model/tt/params.json`.
 
 Two records run on the model, outside CI, and are committed with the commit
 of their run. `make ptc` sweeps each range from dark to 150% of full scale
@@ -255,7 +292,10 @@ noise, the full well and the dynamic range (`doc/records/ptc.json`,
 each range with the model's noise off, and gives the INL over 10 to 90% of
 the swing from the best-fit line (`doc/records/linearity64.json`,
 `doc/linearity64.png`). Both fit the model at tt first, from the tree at
-hand. The datasheet gives their figures.
+hand, and their scripts sit beside the model (`model/ptc.py`,
+`model/linearity64.py`). The full well lies past full scale, where the gain
+law is extrapolated and no transistor run checks it, so the datasheet gives
+it to two digits as an extrapolation. The datasheet gives their figures.
 
 ## 8 Design notes
 
