@@ -65,9 +65,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
-# Picture of the five layouts, with KLayout's Python module
+# Picture of the five layouts in name order, with KLayout's Python module
 layout-plot: $(LAYOUTS)
-	$(PYTHON_EXE) layout/plot.py --out doc/layout.png $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py --out doc/layout.png $(sort $(LAYOUTS))
 
 # ============================================================================
 # Python environment and tests

@@ -249,7 +249,9 @@ The table lists each finding with the run that covers it.
        no crossing. ``signoff/cds.toml`` holds a row on the extracted cell
        alone, and the layout fault ``cds_outputs_alongside`` runs the two
        outputs side by side for about 36 um.
-     - Row cds_memory of ``signoff/cds.toml``: @@R23@@
+     - Row cds_memory of ``signoff/cds.toml``: met at every corner, at most 0.0012 mV at ff_cold against
+       0.1 mV on the extracted cell. With the planted fault it reads 8.9
+       to 9.9 mV and fails.
    * - R25
      - model_gain could not see charge loss or settling: a gain law of 1e12
        gave 0.069% at tt, better than the fitted model's 0.118%, and three
@@ -262,7 +264,11 @@ The table lists each finding with the run that covers it.
        broken to a constant 1e12 is the planted fault
        ``model_gain_law_ideal``.
      - Rows model_transfer, model_settle and model_noise at every corner:
-       @@R25@@
+       met, model_transfer 0.005 to 0.011 points, model_settle 2.3 to
+       3.1% and model_noise 0.9 to 9.6% (the noise bench refers its terms
+       through the nominal 0.2 pF, which is 10% above the feedback at cap
+       bcs). With the planted fault model_transfer reads 0.16 to 0.28
+       points and fails.
    * - R26
      - The planted fault of the untrimmed high-gain unit changed the layout
        alone, so LVS of the core failed on it.
@@ -270,7 +276,10 @@ The table lists each finding with the run that covers it.
      - The fault ``hg_unit_at_binning_size`` copies the binning unit's
        11.49 um into the high-gain unit in the schematic and in the layout
        alike, so DRC and LVS pass and only the model's range ratio moves.
-     - Row range_ratio in the fault check: @@R26@@
+     - Row range_ratio in the fault check: 3.82 to 3.84 with the fault, against 3.976
+       to 3.998 on the design, so the row fails. ``signoff/csa.toml`` is
+       not rerun on the fault, but the patch changes the schematic and the
+       layout alike.
    * - R28
      - The model's dynamic range came from 400 seeded draws, whose rms was
        0.955 of the model's noise figure, so it read 0.4 dB high at ss_hot.
@@ -280,7 +289,7 @@ The table lists each finding with the run that covers it.
        draw.
      - pytest cases of ``fitting.dynamic_range_from_noise_db``: 1.2 V over
        600 e- at 0.8 uV/e- gives 67.96 dB, twice the noise loses 6.02 dB,
-       and a zero or negative input fails. Row dr_hg_stretch: @@R28@@
+       and a zero or negative input fails. Row dr_hg_stretch: 67.62 dB at tt and 66.71 dB at ss_hot.
    * - R29
      - The photon-transfer full well sits at 130% of full scale, where the
        gain law is extrapolated and no transistor run checks the model, and
@@ -315,25 +324,24 @@ The table lists each finding with the run that covers it.
        schematics, and the Makefile says so. The scripts of the other four
        cells read their sizes from the cell's netlist. The README gives
        11.4 fF.
-     - LVS of every drawn cell in its own configuration: @@R32@@
+     - LVS of every drawn cell in its own configuration: a match for each of the five cells.
 
 3 Results
 =========
 
-The results of R1 to R14 are those of the CI run of commit 03f6519 (2026-12-23,
-``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model row open),
-read from its sign-off report and its bench logs. Every finding holds in the
-design as built, and every serious finding is covered by a row that runs in
-CI. The one budget line that the design misses is the amplifier and bus noise
-of R13, 824 e- against 560 e-, which still leaves the total under the
-specification's 1,000 e-.
-
-The results of R15 to R20 are those of the CI run of commit 0720e14
-(2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF OPEN with only the model
-row open), read from its sign-off report and its bench logs. In that run
-every bench but ``hold`` simulated the charge amplifier core from its drawn
-and extracted layout, and the other blocks from their schematics. Both
-planted faults of R15 and of the layout were caught by the run's fault
-check. The follower term of R18, 91 to 122 e-, and the amplifier term of
-R20, 554 to 686 e-, are above their lines in the noise budget (40 and
-560 e-), and the total stays under 800 e- at every corner.
+The results of R1 to R14 in the table are those of the CI run of commit
+03f6519 and those of R15 to R20 of the CI run of commit 0720e14, the runs
+that closed them, before the core was drawn. The results of R23 to R32 and
+the figures below are those of the latest CI run, of commit 3573eab
+(2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF PASS on all six
+configurations), read from its sign-off reports and its bench logs. Every
+finding of the table holds in that run. In it every bench simulated each leaf cell that it uses from its drawn and
+extracted layout. Every row of the specification is met at every locked
+corner: transfer_hg 99.65 to 99.78%, transfer_bin 99.85 to 99.89%,
+settle_hg 0.91 to 1.14 us, phase margins of at least 74.05 degrees,
+noise_hg 605 to 754 e- rms (an estimate), offset 0.79 mV sigma, power
+1.20 mW and start-up within 9.97 us. The four planted faults of the channel
+and the layout fault of ``cds`` were caught by the run's fault checks. The
+amplifier and bus term of the noise estimate, 684 e- at ss_hot, is still
+above its 560 e- line in the noise budget, and the follower term, 118 e-,
+above its 40 e- line, while the total stays under 800 e- at every corner.
