@@ -278,12 +278,7 @@ foreach side {r s} {
     # exit over the bottom dummies, down to the metal4 riser
     set xe $xexit($side)
     rect m7 [expr {$xe - 1.0}] [expr {$yexit - 1.0}] [expr {$xe + 1.0}] $cy($side,1)
-    pad via6 $xe $yexit 0.95
-    pad m6 $xe $yexit 0.95
-    pad via5 $xe $yexit 0.31
-    pad m5 $xe $yexit 0.5
-    pad via4 $xe $yexit 0.1
-    pad m4 $xe $yexit 0.3
+    mimexit $xe $yexit
 }
 
 # ----------------------------------------------------------------------------

@@ -397,12 +397,7 @@ foreach {c net} {1 inner 2 in} {
     set xe $cx($c)
     rect m7 [expr {$xe - 1.0}] [expr {$yexit - 1.0}] [expr {$xe + 1.0}] $cy(1)
     pad m7 $xe $yexit 1.0
-    pad via6 $xe $yexit 0.95
-    pad m6 $xe $yexit 0.95
-    pad via5 $xe $yexit 0.31
-    pad m5 $xe $yexit 0.5
-    pad via4 $xe $yexit 0.1
-    pad m4 $xe $yexit 0.3
+    mimexit $xe $yexit
     vwire m4 $xe $yexit $y($net) 0.4
     via $xe $y($net) m3
 }

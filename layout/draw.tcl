@@ -160,6 +160,16 @@ proc ntap {x1 y1 x2 y2} {
 }
 
 
+# Stack from a TopMetal2 exit of a MIM array down to a metal4 pad at x y
+proc mimexit {x y} {
+    pad via6 $x $y 0.95
+    pad m6 $x $y 0.95
+    pad via5 $x $y 0.31
+    pad m5 $x $y 0.5
+    pad via4 $x $y 0.1
+    pad m4 $x $y 0.3
+}
+
 # cap_cmim generator cell of w by l, placed by its centre like devcell
 proc capcell {w l} {
     global cells
