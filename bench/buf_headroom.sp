@@ -12,8 +12,8 @@ vvdd vdd 0 {vdd}
 vvbp vbp 0 {vbp}
 
 * Both held levels at the top of the swing
-vinr inr 0 1.85
-vins ins 0 1.85
+vinr inr 0 {vref+0.05}
+vins ins 0 {vref+0.05}
 
 xbuf  inr ins vr vs vbp vdd 0 buf
 xwout vr vs 0 outwires

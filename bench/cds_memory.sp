@@ -18,14 +18,14 @@ vss  vss  0  0
 * ============================================================================
 
 * Rows every 5 us: dark, full scale, dark, dark. Inside each reset (0 to
-* 1.0 us of the row) the output sits at 1.80 V, then at its 1.85 V reset
-* level. The full-scale row falls to 0.40 V from the address edge at 1.8 us
+* 1.0 us of the row) the output sits at vref, then at its reset level 50 mV
+* above. The full-scale row falls by 1.45 V from the address edge at 1.8 us
 * with a 0.15 us time constant (0.1% in 1 us), and returns in the next reset.
-vbase base 0 pwl(0 1.80 1.0u 1.80 1.05u 1.85
-+                5.0u 1.85 5.05u 1.80 6.0u 1.80 6.05u 1.85
-+                10.0u 1.85 10.05u 1.80 11.0u 1.80 11.05u 1.85
-+                15.0u 1.85 15.05u 1.80 16.0u 1.80 16.05u 1.85
-+                20.0u 1.85 20.05u 1.80)
+vbase base 0 pwl(0 {vref} 1.0u {vref} 1.05u {vref+0.05}
++                5.0u {vref+0.05} 5.05u {vref} 6.0u {vref} 6.05u {vref+0.05}
++                10.0u {vref+0.05} 10.05u {vref} 11.0u {vref} 11.05u {vref+0.05}
++                15.0u {vref+0.05} 15.05u {vref} 16.0u {vref} 16.05u {vref+0.05}
++                20.0u {vref+0.05} 20.05u {vref})
 vrow  src  base exp(0 -1.45 6.8u 0.15u 10.0u 0.02u)
 rsrc  src  in   3k
 
