@@ -21,9 +21,10 @@ xbuf  outr outs vr vs vbp vdd 0 buf
 xwout  vr vs 0 outwires
 rdc   out in 100meg noisy=0
 
-* The open reset-sample capacitor has no DC path, and the operating point
-* fails with it. rpark holds it near vref and loads nothing in the band.
-rpark outr vref 1g noisy=0
+* An open hold capacitor has no DC path, and the operating point fails
+* with it. rpark holds each near vref and loads nothing in the band.
+rpark_r outr vref 1g noisy=0
+rpark_s outs vref 1g noisy=0
 
 * Transfer state
 * Row 0 on, reset off, signal sample tracking, high gain.

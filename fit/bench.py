@@ -22,6 +22,7 @@ METER_F     = 1e-12
 BAND        = 0.001
 NOISE_ROWS  = 4000
 NOISE_SEED  = 7
+NOISE_TERMS = ["amp", "follower", "hold", "adc", "pd"]
 
 
 # ============================================================================
@@ -258,8 +259,8 @@ def block_parameters(folder):
                                      ("bin", parameters["CF_BIN"], 4)]:
         frequency, (density,) = read_wrdata(folder / f"noise_{name}.txt", 1)
         terms[name] = fitting.noise_electrons(
-            (frequency, density), followers_noise, temp, c_feedback, hold["c_hold"],
-            adc["c_adc"], pixels * c_pd, parameters["FOL_GAIN"])
+            (frequency, density), followers_noise, temp, c_feedback,
+            (hold["c_hold"], hold["c_hold"]), adc["c_adc"], pixels * c_pd, parameters["FOL_GAIN"])
     parameters["NOISE_E_HG"] = terms["hg"]["qn_e"]
     parameters["NOISE_E_BIN"] = terms["bin"]["qn_e"]
 
@@ -289,11 +290,11 @@ def body():
     (folder / "rows_stimulus.inc").write_text(stimulus(rows))
     decks.run_deck("channel_rows", folder, files=["channel_rows.txt"])
     transistor, waves = read_rows(folder / "channel_rows.txt", len(rows))
-    decks.run_deck("channel_noise", folder, files=["onoise.txt", "followers.raw"])
-    spectrum = read_wrdata(folder / "onoise.txt", 1)
-    channel_noise = noise.estimate(spectrum[0], spectrum[1][0],
-                                   follower_spectrum(folder / "followers.raw"),
-                                   temp_c=environment_number("SIGNOFF_TEMP"))
+    decks.run_deck("channel_noise", folder,
+                   files=["onoise.txt", "followers.raw", "capacitances.txt"])
+    channel_noise = noise.channel_estimate(folder / "onoise.txt", folder / "followers.raw",
+                                           environment_number("SIGNOFF_TEMP"),
+                                           noise.read_capacitances(folder / "capacitances.txt"))
 
     # Model on the same rows, noise left out as the transistor transient has none
     quiet = dict(parameters, NOISE_E_HG=0.0, NOISE_E_BIN=0.0)
@@ -321,11 +322,17 @@ def body():
     time, amplifier, _ = waves
     settle_transistor = high_gain_settling(time, amplifier, edge)
 
-    # Noise: the model's draws against the channel's estimate, both high gain
+    # Noise: the model's draws against its own estimate, and the model's
+    # block decks against the channel noise deck term by term, high gain
     noisy = simulate.run_rows(parameters, simulate.single_rows([0.0] * NOISE_ROWS, 0),
                               seed=NOISE_SEED, workdir=folder)
     sigma = float(np.std(noisy[0] - noisy[1], ddof=1))
     noise_model_e = sigma / (gains_model["hg"] * 1e-6)
+    noise_errors = {"inject": relative_error_pct(noise_model_e, parameters["NOISE_E_HG"],
+                                                 "noise injection")}
+    for term in NOISE_TERMS:
+        noise_errors[term] = relative_error_pct(extra[f"qn_{term}_e_hg"],
+                                                channel_noise[f"qn_{term}_e"], f"noise {term}")
 
     # Dynamic range from the model's noise figure
     step = model[full] - model[dark]
@@ -344,9 +351,14 @@ def body():
         "settle_err_pct":      relative_error_pct(settle_model, settle_transistor, "settling"),
         "settle_model_us":     1e6 * settle_model,
         "settle_tr_us":        1e6 * settle_transistor,
-        "noise_err_pct":       relative_error_pct(noise_model_e, channel_noise["qn_e"], "noise"),
+        "noise_err_pct":       max(noise_errors.values()),
+        **{f"noise_err_{name}_pct": value for name, value in noise_errors.items()},
         "noise_model_e":       noise_model_e,
         "noise_tr_e":          channel_noise["qn_e"],
+        **{f"noise_tr_{term}_e": channel_noise[f"qn_{term}_e"] for term in NOISE_TERMS},
+        "noise_tr_cf_ff":      channel_noise["cf_ff"],
+        "noise_tr_c_hold_ff":  channel_noise["c_hold_r_ff"],
+        "noise_tr_c_pd_ff":    channel_noise["c_pd_ff"],
         "gain_hg_model_uv_e":  gains_model["hg"],
         "gain_hg_tr_uv_e":     gains_transistor["hg"],
         "gain_bin_model_uv_e": gains_model["bin"],

@@ -160,7 +160,11 @@ def fit_followers(level, output, vref, window=(0.4, 1.95)):
 
 def noise_electrons(spectrum, followers, temp_c, c_feedback, c_hold, c_adc, c_photodiode,
                     follower_gain, interval=2.1e-6):
-    """Input-referred noise estimate in electrons rms, with its terms"""
+    """Input-referred noise estimate in electrons rms, with its terms
+
+    `c_hold` is the reset and the signal hold, and `c_photodiode` the
+    capacitance of every photodiode read in the range.
+    """
     frequency, density = spectrum
     return estimate(frequency, density, followers, temp_c=temp_c, interval=interval,
                     c_feedback=c_feedback, c_hold=c_hold, c_adc=c_adc,

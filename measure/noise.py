@@ -158,19 +158,140 @@ def instance_density(names, values, instance):
 
 
 # ============================================================================
+# Breakdown by device
+# ============================================================================
+
+# Groups of the amplifier-output noise, by the instance path of each device.
+# Every device must fall in one group, so that a new block cannot go
+# uncounted.
+GROUPS = [
+    ("ota",    "OTA, reset switch and feedback bank",    ("onoise_n.xcsa.", "onoise_r.xcsa.")),
+    ("bias",   "Bias mirror",                            ("onoise_n.xbias.", "onoise_r.xbias.")),
+    ("bus",    "Bus wire resistor",                      ("onoise_n.xrbus.",)),
+    ("vref",   "vref source, 1 kohm (bench)",            ("onoise_rvref",)),
+    ("pixel",  "Photodiodes and address switches",       ("onoise_d.xpd", "onoise_n.xcolumn.")),
+    ("hold",   "Hold switches and capacitors",           ("onoise_n.xcds.", "onoise_r.xcds.")),
+    ("buf",    "Followers and their loads",              ("onoise_n.xbuf.", "onoise_r.xbuf.")),
+    ("adc",    "ADC model",                              ("onoise_n.xradc_", "onoise_r.xcadc_")),
+    ("clocks", "Clock sources, 1 kohm each (bench)",     ("onoise_rrst", "onoise_rshr", "onoise_rshs",
+                                                          "onoise_rbin", "onoise_rrow")),
+    ("probes", "Capacitance probes (bench)",             ("onoise_d.xpd_probe", "onoise_r.xadc_probe",
+                                                          "onoise_n.xadc_probe")),
+]
+FLICKER_PARTS = ("flicker", "1overf")
+SUMMARY_NAMES = ("frequency", "onoise_spectrum", "inoise_spectrum")
+
+
+def device_spectra(names, values):
+    """Frequency, and each device's flicker and white power density in V^2/Hz.
+
+    ngspice names a device's total output density onoise_X.PATH and its parts
+    onoise_X.PATH_PART. A part is told from a device by a listed name that
+    it extends with an underscore. Flicker names repeat in a real file, and
+    every repeat is a part of its own.
+    """
+    if not names or names[0].lower() != "frequency":
+        raise InputError("the raw file's first variable is not frequency")
+    lower = [name.lower() for name in names]
+    listed = set(lower)
+    totals, parts = {}, {}
+    for column, name in enumerate(lower):
+        if name in SUMMARY_NAMES:
+            continue
+        owner = None
+        for cut in range(len(name) - 1, 0, -1):
+            if name[cut] == "_" and name[:cut] in listed and name[:cut] not in SUMMARY_NAMES:
+                owner = name[:cut]
+                break
+        if owner is None:
+            if name in totals:
+                raise InputError(f"device {name} is listed twice")
+            totals[name] = column
+        else:
+            parts.setdefault(owner, []).append((name[len(owner) + 1:], column))
+    if not totals:
+        raise InputError("no device noise in the raw file")
+
+    spectra = {}
+    for device, column in totals.items():
+        if device not in parts:
+            raise InputError(f"{device}: no noise parts listed")
+        flicker = np.zeros(values.shape[0])
+        white = np.zeros(values.shape[0])
+        for part, part_column in parts[device]:
+            if part in FLICKER_PARTS:
+                flicker += values[:, part_column] ** 2
+            else:
+                white += values[:, part_column] ** 2
+        total = values[:, column] ** 2
+        if not np.allclose(flicker + white, total, rtol=1e-6, atol=1e-40):
+            raise InputError(f"{device}: the parts do not add up to the device's total")
+        spectra[device] = (flicker, white)
+    return values[:, 0], spectra
+
+
+def group_of(device):
+    for name, _, prefixes in GROUPS:
+        if device.startswith(prefixes):
+            return name
+    raise InputError(f"{device}: in no group of the breakdown")
+
+
+def breakdown(frequency, spectra, weight):
+    """Variance of each group in V^2, flicker and white apart.
+
+    `weight(frequency, power)` turns a power density into a variance, with
+    or without the CDS weighting.
+    """
+    check_spectrum(frequency, np.zeros_like(frequency))
+    power = {name: [np.zeros_like(frequency), np.zeros_like(frequency)] for name, _, _ in GROUPS}
+    for device, (flicker, white) in spectra.items():
+        group = power[group_of(device)]
+        group[0] += flicker
+        group[1] += white
+    return {name: (weight(frequency, np.sqrt(flicker)), weight(frequency, np.sqrt(white)))
+            for name, (flicker, white) in power.items()}
+
+
+# ============================================================================
 # Budget
 # ============================================================================
 
+def ktc_electrons(temp_c, c_feedback, c_hold, c_adc, c_photodiode, gain):
+    """kT/C terms in electrons rms, those at the amplifier output referred through Cf.
+
+    The photodiode's kT/C is frozen once a read, when the row switch opens,
+    and is counted once. Its noise while the switch is on is part of the
+    .noise run.
+    """
+    c_reset, c_signal = c_hold
+    for name, value in [("Cf", c_feedback), ("reset hold", c_reset), ("signal hold", c_signal),
+                        ("C_adc", c_adc), ("C_pd", c_photodiode), ("gain", gain)]:
+        if not (np.isfinite(value) and value > 0):
+            raise InputError(f"{name} {value:g} must be positive")
+    kelvin = temp_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise InputError(f"temperature {temp_c:g} C is below absolute zero")
+
+    kt = constants.k * kelvin
+    electrons = c_feedback / constants.e
+    return {
+        "qn_hold_e": math.sqrt(kt / c_reset + kt / c_signal) * electrons,
+        "qn_adc_e":  math.sqrt(2.0 * kt / c_adc) * electrons / gain,
+        "qn_pd_e":   math.sqrt(kt * c_photodiode) / constants.e,
+    }
+
+
 def estimate(frequency, density, followers, temp_c=27.0, interval=2.1e-6,
-             c_feedback=0.2e-12, c_hold=1e-12, c_adc=2e-12, c_photodiode=0.15e-12,
-             c_sample=None, gain=1.0):
+             c_feedback=0.2e-12, c_hold=(1e-12, 1e-12), c_adc=2e-12, c_photodiode=0.15e-12,
+             gain=1.0):
     """Noise terms in electrons rms, output terms referred through Cf.
 
     `followers` is the frequency and density of the followers and their loads
-    across the two ADC inputs. The ADC samples both inputs at once after the
-    holds have opened, so that term takes no CDS weighting. It and the ADC
-    capacitors sit behind the followers, so only those two terms are divided
-    by the follower gain.
+    across the two ADC inputs, with both holds open. The ADC samples both
+    inputs at once after the holds have opened, so that term takes no CDS
+    weighting. It and the ADC capacitors sit behind the followers, so only
+    those two terms are divided by the follower gain.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -181,39 +302,47 @@ def estimate(frequency, density, followers, temp_c=27.0, interval=2.1e-6,
         check_spectrum(follower_frequency, follower_density)
     except InputError as error:
         raise InputError(f"follower spectrum: {error}") from None
+    if not (np.isfinite(interval) and interval > 0):
+        raise InputError(f"interval {interval:g} must be positive")
 
-    if c_sample is None:
-        c_sample = c_photodiode
-    for name, value in [("interval", interval), ("Cf", c_feedback), ("C_hold", c_hold),
-                        ("C_adc", c_adc), ("C_pd", c_photodiode),
-                        ("C_pd at the sample", c_sample), ("gain", gain)]:
-        if not (np.isfinite(value) and value > 0):
-            raise InputError(f"{name} {value:g} must be positive")
-    kelvin = temp_c + ZERO_CELSIUS
-    if not kelvin > 0:
-        raise InputError(f"temperature {temp_c:g} C is below absolute zero")
-
-    kt = constants.k * kelvin
-    q = constants.e
-    electrons = c_feedback / q
-
-    ota = math.sqrt(cds_variance(frequency, density, interval)) * electrons
+    terms = ktc_electrons(temp_c, c_feedback, tuple(c_hold), c_adc, c_photodiode, gain)
+    electrons = c_feedback / constants.e
+    amplifier = math.sqrt(cds_variance(frequency, density, interval)) * electrons
     follower = math.sqrt(band_variance(follower_frequency, follower_density)) * electrons / gain
-    hold = math.sqrt(2.0 * kt / c_hold) * electrons
-    adc = math.sqrt(2.0 * kt / c_adc) * electrons / gain
-    reset = math.sqrt(kt * c_photodiode) / q
-    sample = math.sqrt(kt * c_sample) / q
-    total = math.sqrt(ota**2 + follower**2 + hold**2 + adc**2 + reset**2 + sample**2)
+    total = math.sqrt(amplifier**2 + follower**2 + sum(term**2 for term in terms.values()))
 
     return {
-        "qn_e":           total,
-        "qn_ota_e":       ota,
-        "qn_follower_e":  follower,
-        "qn_hold_e":      hold,
-        "qn_adc_e":       adc,
-        "qn_pd_reset_e":  reset,
-        "qn_pd_sample_e": sample,
+        "qn_e":          total,
+        "qn_amp_e":      amplifier,
+        "qn_follower_e": follower,
+        **terms,
     }
+
+
+def breakdown_electrons(amplifier_raw, follower_raw, interval, c_feedback, gain):
+    """Each group's term in electrons rms, flicker and thermal apart.
+
+    Groups at the amplifier output take the CDS weighting. Of the followers'
+    run, across the ADC inputs with both holds open and not weighted, only
+    the followers and their loads are taken, as in the estimate; the holds
+    and the ADC model there are its kT/C terms.
+    """
+    electrons = c_feedback / constants.e
+    figures = {}
+    frequency, spectra = device_spectra(*amplifier_raw)
+    weighted = breakdown(frequency, spectra, lambda f, d: cds_variance(f, d, interval))
+    for name, (flicker, white) in weighted.items():
+        if flicker + white == 0.0:
+            continue
+        figures[f"qn_amp_{name}_e"] = math.sqrt(flicker + white) * electrons
+        figures[f"qn_amp_{name}_flicker_e"] = math.sqrt(flicker) * electrons
+        figures[f"qn_amp_{name}_thermal_e"] = math.sqrt(white) * electrons
+
+    frequency, spectra = device_spectra(*follower_raw)
+    flicker, white = breakdown(frequency, spectra, band_variance)["buf"]
+    figures["qn_follower_flicker_e"] = math.sqrt(flicker) * electrons / gain
+    figures["qn_follower_thermal_e"] = math.sqrt(white) * electrons / gain
+    return figures
 
 
 # ============================================================================
@@ -230,6 +359,69 @@ def default_temp():
         raise InputError(f"SIGNOFF_TEMP='{text}' is not a temperature") from None
 
 
+CAPACITANCES = {
+    "cf":       "feedback capacitance seen by the signal charge",
+    "c_hold_r": "reset hold node with its switch open",
+    "c_hold_s": "signal hold node with its switch open",
+    "c_pd":     "photodiode at the reference level",
+    "c_adc":    "ADC model capacitor",
+    "fol_gain": "follower gain, signal side",
+}
+
+
+def read_capacitances(path):
+    """The noise deck's measurements at its corner, one name and value a line"""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in CAPACITANCES:
+            raise InputError(f"{path}: line {number} is not a known name and a value: '{line}'")
+        if words[0] in values:
+            raise InputError(f"{path}: {words[0]} given twice")
+        values[words[0]] = quantity(words[1])
+    missing = [name for name in CAPACITANCES if name not in values]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def channel_estimate(spectrum_path, follower_raw_path, temp_c, capacitances,
+                     amplifier_raw_path=None, instance="xbuf", interval=2.1e-6):
+    """The estimate of the channel noise deck from its files, with the breakdown
+    when the amplifier run's raw file is given."""
+    frequency, (density,) = read_wrdata(spectrum_path, 1)
+    follower_raw = read_raw(follower_raw_path)
+    frequency_f, density_f, _ = instance_density(*follower_raw, instance)
+    figures = estimate(frequency, density, (frequency_f, density_f), temp_c=temp_c,
+                       interval=interval, c_feedback=capacitances["cf"],
+                       c_hold=(capacitances["c_hold_r"], capacitances["c_hold_s"]),
+                       c_adc=capacitances["c_adc"], c_photodiode=capacitances["c_pd"],
+                       gain=capacitances["fol_gain"])
+    if amplifier_raw_path is not None:
+        parts = breakdown_electrons(read_raw(amplifier_raw_path), follower_raw, interval,
+                                    capacitances["cf"], capacitances["fol_gain"])
+        groups = [value for name, value in parts.items()
+                  if name.startswith("qn_amp_") and name.count("_") == 3]
+        summed = math.sqrt(sum(value**2 for value in groups))
+        if not math.isclose(summed, figures["qn_amp_e"], rel_tol=0.01):
+            raise InputError(f"the devices of the amplifier run add to {summed:.4g} e-, "
+                             f"not to its spectrum's {figures['qn_amp_e']:.4g} e-")
+        followers = math.hypot(parts["qn_follower_flicker_e"], parts["qn_follower_thermal_e"])
+        if not math.isclose(followers, figures["qn_follower_e"], rel_tol=1e-6):
+            raise InputError(f"the followers' parts add to {followers:.4g} e-, "
+                             f"not to their term's {figures['qn_follower_e']:.4g} e-")
+        figures.update(parts)
+    figures.update({f"{name}_ff" if name != "fol_gain" else name:
+                    (1e15 * value if name != "fol_gain" else value)
+                    for name, value in capacitances.items()})
+    return figures
+
+
 def body(argv):
     parser = argparse.ArgumentParser(
         prog="measure.noise",
@@ -244,37 +436,60 @@ def body(argv):
     source.add_argument("--followers-raw",
                         help="ngspice raw file of the noise plot across the ADC inputs, "
                              "whose device spectra inside --instance are summed")
+    parser.add_argument("--amplifier-raw",
+                        help="ngspice raw file of the amplifier-output noise plot with every "
+                             "device's spectrum, for the breakdown by group")
+    parser.add_argument("--capacitances",
+                        help="the deck's measured Cf, holds, photodiode, ADC capacitor and "
+                             "follower gain, one name and value a line; replaces the options")
     parser.add_argument("--instance", default="xbuf",
                         help="instance that holds the followers and loads (xbuf)")
     parser.add_argument("--temp", type=quantity,
                         help="temperature in C (default SIGNOFF_TEMP, else 27)")
     parser.add_argument("--cds-time", type=quantity, default=2.1e-6,
                         help="reset sample end to signal sample end in s (2.1u)")
-    parser.add_argument("--cf", type=quantity, default=0.2e-12, help="feedback capacitor (0.2p)")
-    parser.add_argument("--c-hold", type=quantity, default=1e-12, help="each hold capacitor (1p)")
-    parser.add_argument("--c-adc", type=quantity, default=2e-12,
-                        help="each ADC model capacitor (2p)")
-    parser.add_argument("--c-pd", type=quantity, default=0.15e-12,
-                        help="photodiode capacitance at reset (0.15p)")
-    parser.add_argument("--c-pd-sample", type=quantity,
-                        help="photodiode capacitance at the signal sample (default --c-pd)")
-    parser.add_argument("--gain", type=quantity, default=1.0,
+    parser.add_argument("--cf", type=quantity, help="feedback capacitor (0.2p)")
+    parser.add_argument("--c-hold", type=quantity,
+                        help="each hold capacitor, both alike (1p)")
+    parser.add_argument("--c-adc", type=quantity, help="each ADC model capacitor (2p)")
+    parser.add_argument("--c-pd", type=quantity,
+                        help="photodiode capacitance at the reference level (0.15p)")
+    parser.add_argument("--gain", type=quantity,
                         help="source-follower gain, refers the ADC term back (1)")
     args = parser.parse_args(argv)
 
-    temp_c = args.temp if args.temp is not None else default_temp()
-    frequency, (density,) = read_wrdata(resolve(args.file), 1)
-    if args.followers_raw is not None:
-        names, values = read_raw(resolve(args.followers_raw))
-        frequency_f, density_f, devices = instance_density(names, values, args.instance)
-        followers = (frequency_f, density_f)
-        print(f"# followers: {len(devices)} devices inside {args.instance}")
+    options = {"cf": args.cf, "c_hold": args.c_hold, "c_adc": args.c_adc,
+               "c_pd": args.c_pd, "fol_gain": args.gain}
+    if args.capacitances is not None:
+        given = [name for name, value in options.items() if value is not None]
+        if given:
+            raise InputError(f"--capacitances replaces {', '.join(given)}; give one or the other")
+        capacitances = read_capacitances(resolve(args.capacitances))
     else:
+        defaults = {"cf": 0.2e-12, "c_hold": 1e-12, "c_adc": 2e-12, "c_pd": 0.15e-12,
+                    "fol_gain": 1.0}
+        values = {name: defaults[name] if value is None else value
+                  for name, value in options.items()}
+        hold = values.pop("c_hold")
+        capacitances = dict(values, c_hold_r=hold, c_hold_s=hold)
+    if args.amplifier_raw is not None and args.followers_raw is None:
+        raise InputError("--amplifier-raw needs --followers-raw for the followers' breakdown")
+
+    temp_c = args.temp if args.temp is not None else default_temp()
+    if args.followers_raw is not None:
+        figures = channel_estimate(resolve(args.file), resolve(args.followers_raw), temp_c,
+                                   capacitances, amplifier_raw_path=(
+                                       None if args.amplifier_raw is None
+                                       else resolve(args.amplifier_raw)),
+                                   instance=args.instance, interval=args.cds_time)
+    else:
+        frequency, (density,) = read_wrdata(resolve(args.file), 1)
         followers = read_wrdata(resolve(args.followers), 1)
-        followers = (followers[0], followers[1][0])
-    figures = estimate(frequency, density, followers, temp_c=temp_c, interval=args.cds_time,
-                       c_feedback=args.cf, c_hold=args.c_hold, c_adc=args.c_adc,
-                       c_photodiode=args.c_pd, c_sample=args.c_pd_sample, gain=args.gain)
+        figures = estimate(frequency, density, (followers[0], followers[1][0]), temp_c=temp_c,
+                           interval=args.cds_time, c_feedback=capacitances["cf"],
+                           c_hold=(capacitances["c_hold_r"], capacitances["c_hold_s"]),
+                           c_adc=capacitances["c_adc"], c_photodiode=capacitances["c_pd"],
+                           gain=capacitances["fol_gain"])
 
     print(f"# estimate at {temp_c:g} C from .noise with CDS weighting, the followers "
           "at the ADC inputs and kT/C sampling terms, not a periodic noise analysis")

@@ -19,11 +19,17 @@ ELECTRON = 1.602176634e-19
 CDS_TIME = 2.1e-6
 CF       = 0.2e-12
 
-# kT/C terms in e- rms, typed from sqrt(2kT/C) Cf/q and sqrt(kT C_pd)/q
+# kT/C terms in e- rms, typed from sqrt(kT/C_r + kT/C_s) Cf/q with both holds
+# 1 pF, sqrt(2kT/C) Cf/q and sqrt(kT C_pd)/q
 KTC = {
-    27:  {"qn_hold_e": 113.644, "qn_adc_e": 80.358, "qn_pd_reset_e": 155.613},
-    105: {"qn_hold_e": 127.558, "qn_adc_e": 90.197, "qn_pd_reset_e": 174.666},
+    27:  {"qn_hold_e": 113.644, "qn_adc_e": 80.358, "qn_pd_e": 155.613},
+    105: {"qn_hold_e": 127.558, "qn_adc_e": 90.197, "qn_pd_e": 174.666},
 }
+
+# Hold term at 27 C with one hold halved, sqrt(kT/0.5p + kT/1p) Cf/q, and with
+# both halved
+HOLD_ONE_HALVED_E  = 139.185
+HOLD_BOTH_HALVED_E = 160.716
 
 # 20 nV/sqrt(Hz) from 1 Hz to 10 MHz: 4 S0 sin^2 integrates to 2 (F - f1) less
 # (sin 2 pi F T - sin 2 pi f1 T) / (pi T), which is 2e7 Hz here, so 89.44 uV.
@@ -145,7 +151,7 @@ def test_follower_term_and_gain():
     assert base["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
     halved = noise.estimate(frequency, density, white_followers(), temp_c=27, gain=0.5)
     assert halved["qn_follower_e"] == pytest.approx(2 * FOLLOWER_E, rel=1e-4)
-    assert halved["qn_ota_e"] == pytest.approx(base["qn_ota_e"], rel=1e-9)
+    assert halved["qn_amp_e"] == pytest.approx(base["qn_amp_e"], rel=1e-9)
 
 
 def test_bad_follower_spectrum_fails():
@@ -168,27 +174,65 @@ def test_ktc_terms(temp_c):
     figures = noise.estimate(frequency, density, white_followers(), temp_c=temp_c)
     for name, value in KTC[temp_c].items():
         assert figures[name] == pytest.approx(value, rel=1e-4)
-    assert figures["qn_pd_sample_e"] == pytest.approx(KTC[temp_c]["qn_pd_reset_e"], rel=1e-4)
-    assert figures["qn_ota_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
+    assert figures["qn_amp_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
     assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
 
     terms = [figures[name] for name in
-             ("qn_ota_e", "qn_follower_e", "qn_hold_e", "qn_adc_e", "qn_pd_reset_e",
-              "qn_pd_sample_e")]
+             ("qn_amp_e", "qn_follower_e", "qn_hold_e", "qn_adc_e", "qn_pd_e")]
     assert figures["qn_e"] == pytest.approx(math.sqrt(sum(term**2 for term in terms)), rel=1e-9)
+    assert set(figures) == {"qn_e", "qn_amp_e", "qn_follower_e", "qn_hold_e", "qn_adc_e",
+                            "qn_pd_e"}
+
+
+@pytest.mark.parametrize("holds, expected", [
+    ((0.5e-12, 1e-12), HOLD_ONE_HALVED_E),
+    ((1e-12, 0.5e-12), HOLD_ONE_HALVED_E),
+    ((0.5e-12, 0.5e-12), HOLD_BOTH_HALVED_E),
+    ((2e-12, 2e-12), KTC[27]["qn_hold_e"] / math.sqrt(2)),
+])
+def test_halved_hold_moves_hold_term(holds, expected):
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    base = noise.estimate(frequency, density, white_followers(), temp_c=27)
+    changed = noise.estimate(frequency, density, white_followers(), temp_c=27, c_hold=holds)
+    assert changed["qn_hold_e"] == pytest.approx(expected, rel=1e-4)
+    assert changed["qn_e"] != pytest.approx(base["qn_e"], rel=1e-4)
+    for name in ("qn_amp_e", "qn_follower_e", "qn_adc_e", "qn_pd_e"):
+        assert changed[name] == pytest.approx(base[name], rel=1e-12)
+
+
+def test_photodiode_counted_once():
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    figures = noise.estimate(frequency, density, white_followers(), temp_c=105,
+                             c_photodiode=0.6e-12)
+    assert figures["qn_pd_e"] == pytest.approx(2 * KTC[105]["qn_pd_e"], rel=1e-4)
+    others = [figures[name] for name in ("qn_amp_e", "qn_follower_e", "qn_hold_e", "qn_adc_e")]
+    assert figures["qn_e"] ** 2 == pytest.approx(
+        sum(term**2 for term in others) + figures["qn_pd_e"] ** 2, rel=1e-9)
 
 
 def test_options_scale_their_own_terms():
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
     base = noise.estimate(frequency, density, white_followers(), temp_c=105)
     changed = noise.estimate(frequency, density, white_followers(), temp_c=105, gain=0.8,
-                             c_sample=0.6e-12, c_feedback=0.4e-12)
+                             c_photodiode=0.6e-12, c_feedback=0.4e-12)
     assert changed["qn_follower_e"] == pytest.approx(base["qn_follower_e"] * 2 / 0.8, rel=1e-9)
     assert changed["qn_adc_e"] == pytest.approx(base["qn_adc_e"] * 2 / 0.8, rel=1e-9)
     assert changed["qn_hold_e"] == pytest.approx(base["qn_hold_e"] * 2, rel=1e-9)
-    assert changed["qn_ota_e"] == pytest.approx(base["qn_ota_e"] * 2, rel=1e-9)
-    assert changed["qn_pd_reset_e"] == pytest.approx(base["qn_pd_reset_e"], rel=1e-9)
-    assert changed["qn_pd_sample_e"] == pytest.approx(base["qn_pd_reset_e"] * 2, rel=1e-9)
+    assert changed["qn_amp_e"] == pytest.approx(base["qn_amp_e"] * 2, rel=1e-9)
+    assert changed["qn_pd_e"] == pytest.approx(base["qn_pd_e"] * 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"c_hold": (1e-12, 0.0)}, "signal hold 0 must be positive"),
+    ({"c_hold": (-1e-12, 1e-12)}, "reset hold -1e-12 must be positive"),
+    ({"c_feedback": float("nan")}, "Cf nan must be positive"),
+    ({"interval": 0.0}, "interval 0 must be positive"),
+    ({"temp_c": -300.0}, "below absolute zero"),
+])
+def test_bad_estimate_values_fail(change, message):
+    frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
+    with pytest.raises(InputError, match=message):
+        noise.estimate(frequency, density, white_followers(), **change)
 
 
 # ============================================================================
@@ -199,10 +243,10 @@ def test_command_line_takes_signoff_temp(followers_file):
     result, figures = run_cli("noise_white.txt", followers=followers_file, temp="105")
     assert result.returncode == 0, result.stderr
     assert figures["qn_hold_e"] == pytest.approx(KTC[105]["qn_hold_e"], rel=1e-4)
-    assert figures["qn_ota_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
+    assert figures["qn_amp_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
     assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
-    assert set(figures) == {"qn_e", "qn_ota_e", "qn_follower_e", "qn_hold_e", "qn_adc_e",
-                            "qn_pd_reset_e", "qn_pd_sample_e"}
+    assert set(figures) == {"qn_e", "qn_amp_e", "qn_follower_e", "qn_hold_e", "qn_adc_e",
+                            "qn_pd_e"}
     comments = [line for line in result.stdout.splitlines() if line.startswith("#")]
     assert len(comments) == 1 and "estimate" in comments[0]
 
@@ -211,7 +255,7 @@ def test_command_line_temp_option_wins(followers_file):
     result, figures = run_cli("noise_white.txt", "--temp", "27", followers=followers_file,
                               temp="105")
     assert result.returncode == 0, result.stderr
-    assert figures["qn_pd_reset_e"] == pytest.approx(KTC[27]["qn_pd_reset_e"], rel=1e-4)
+    assert figures["qn_pd_e"] == pytest.approx(KTC[27]["qn_pd_e"], rel=1e-4)
 
 
 def test_command_line_default_is_27_c(followers_file):
@@ -314,8 +358,9 @@ RAW_VECTORS = {
 }
 
 
-def raw_file(path, vectors=RAW_VECTORS, binary=True, flags="real", points=71, cut=0):
-    frequency = np.geomspace(10.0, 1e8, points)
+def raw_file(path, vectors=RAW_VECTORS, binary=True, flags="real", points=71, cut=0,
+             band=(10.0, 1e8)):
+    frequency = np.geomspace(*band, points)
     names = ["frequency", *vectors]
     columns = np.column_stack([frequency] + [np.full(points, value) for value in vectors.values()])
     header = ["Title: case", "Date: none", "Plotname: Noise Spectral Density Curves",
@@ -383,3 +428,198 @@ def test_command_line_with_raw_followers(tmp_path):
                                  "followers.raw", folder=tmp_path, temp="27")
     assert result.returncode == 0, result.stderr
     assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
+
+
+# ============================================================================
+# Measured capacitances
+# ============================================================================
+
+CAPACITANCE_TEXT = ("cf 1.81963E-13\nc_hold_r 9.62096E-13\nc_hold_s 9.58935E-13\n"
+                    "c_pd 1.54402E-13\nc_adc 1.80096E-12\nfol_gain 0.989658\n")
+
+
+def test_capacitances_read(tmp_path):
+    path = tmp_path / "capacitances.txt"
+    path.write_text(CAPACITANCE_TEXT)
+    values = noise.read_capacitances(path)
+    assert values == {"cf": 1.81963e-13, "c_hold_r": 9.62096e-13, "c_hold_s": 9.58935e-13,
+                      "c_pd": 1.54402e-13, "c_adc": 1.80096e-12, "fol_gain": 0.989658}
+
+
+@pytest.mark.parametrize("content, message", [
+    (None,                                                  "no such file"),
+    (CAPACITANCE_TEXT.replace("c_pd 1.54402E-13\n", ""),    "no c_pd"),
+    (CAPACITANCE_TEXT.replace("c_hold_s 9.58935E-13", "c_hold_s "), "line 3"),
+    (CAPACITANCE_TEXT + "cf 2e-13\n",                       "cf given twice"),
+    (CAPACITANCE_TEXT + "c_bus 4e-12\n",                    "line 7"),
+    (CAPACITANCE_TEXT.replace("0.989658", "O.989658"),      "not a number"),
+])
+def test_bad_capacitances_fail(tmp_path, content, message):
+    path = tmp_path / "capacitances.txt"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(InputError, match=message):
+        noise.read_capacitances(path)
+
+
+def test_command_line_takes_measured_capacitances(tmp_path):
+    raw_file(tmp_path / "followers.raw")
+    (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
+    (tmp_path / "capacitances.txt").write_text(CAPACITANCE_TEXT.replace("1.81963E-13", "4E-13"))
+    result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
+                                 "followers.raw", "--capacitances", "capacitances.txt",
+                                 folder=tmp_path, temp="27")
+    assert result.returncode == 0, result.stderr
+    assert figures["cf_ff"] == pytest.approx(400.0)
+    assert figures["c_hold_r_ff"] == pytest.approx(962.096)
+    assert figures["qn_amp_e"] == pytest.approx(2 * WHITE_OTA_E, rel=1e-4)
+    assert figures["qn_follower_e"] == pytest.approx(2 * FOLLOWER_E / 0.989658, rel=1e-4)
+    kt = 1.380649e-23 * 300.15
+    hold = math.sqrt(kt / 9.62096e-13 + kt / 9.58935e-13) * 4e-13 / ELECTRON
+    assert figures["qn_hold_e"] == pytest.approx(hold, rel=1e-5)
+    assert figures["qn_pd_e"] == pytest.approx(math.sqrt(kt * 1.54402e-13) / ELECTRON, rel=1e-5)
+
+
+def test_capacitances_and_options_together_fail(tmp_path):
+    raw_file(tmp_path / "followers.raw")
+    (tmp_path / "capacitances.txt").write_text(CAPACITANCE_TEXT)
+    (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
+    result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
+                                 "followers.raw", "--capacitances", "capacitances.txt",
+                                 "--cf", "0.2p", folder=tmp_path, temp="27")
+    assert result.returncode == 1
+    assert "--capacitances replaces cf" in result.stderr
+    assert figures == {}
+
+
+# ============================================================================
+# Breakdown by device
+# ============================================================================
+
+# One device in each of four groups, each with a flicker part (repeated, as
+# ngspice writes it) and a white part. Densities are flat, so the terms
+# scale from the 20 nV/sqrt(Hz) case above: 111.65 e- at 0.2 pF.
+BREAKDOWN_VECTORS = {
+    "onoise_n.xcsa.x0.nsg13_hv_nmos":                 20e-9 * math.sqrt(2),
+    "onoise_n.xcsa.x0.nsg13_hv_nmos_flicker":         20e-9,
+    "onoise_n.xcsa.x0.nsg13_hv_nmos_flicker#":        0.0,
+    "onoise_n.xcsa.x0.nsg13_hv_nmos_idid":            20e-9,
+    "onoise_rvref":                                   40e-9,
+    "onoise_rvref_1overf":                            0.0,
+    "onoise_rvref_thermal":                           40e-9,
+    "onoise_n.xrbus.nr1":                             10e-9,
+    "onoise_n.xrbus.nr1_body":                        6e-9,
+    "onoise_n.xrbus.nr1_end":                         8e-9,
+    "onoise_d.xpd0.d1":                               5e-9,
+    "onoise_d.xpd0.d1_1overf":                        3e-9,
+    "onoise_d.xpd0.d1_id":                            4e-9,
+}
+
+
+def breakdown_raw(path, vectors=BREAKDOWN_VECTORS, points=401):
+    """A raw file of flat spectra from 1 Hz to 10 MHz, '#' marking a repeated name"""
+    raw_file(path, vectors=vectors, points=points, band=(1.0, 1e7))
+    text = path.read_bytes()
+    return path.write_bytes(text.replace(b"_flicker#", b"_flicker"))
+
+
+def flat_electrons(density):
+    return WHITE_OTA_E * density / 20e-9
+
+
+def test_breakdown_known(tmp_path):
+    path = tmp_path / "amplifier.raw"
+    breakdown_raw(path)
+    names, values = noise.read_raw(path)
+    frequency, spectra = noise.device_spectra(names, values)
+    groups = noise.breakdown(frequency, spectra, lambda f, d: noise.cds_variance(f, d, CDS_TIME))
+    electrons = {name: (math.sqrt(flicker) * CF / ELECTRON, math.sqrt(white) * CF / ELECTRON)
+                 for name, (flicker, white) in groups.items()}
+    assert electrons["ota"][0] == pytest.approx(flat_electrons(20e-9), rel=1e-3)
+    assert electrons["ota"][1] == pytest.approx(flat_electrons(20e-9), rel=1e-3)
+    assert electrons["vref"] == pytest.approx((0.0, flat_electrons(40e-9)), rel=1e-3)
+    assert electrons["bus"] == pytest.approx((0.0, flat_electrons(10e-9)), rel=1e-3)
+    assert electrons["pixel"] == pytest.approx((flat_electrons(3e-9), flat_electrons(4e-9)),
+                                               rel=1e-3)
+    assert electrons["bias"] == (0.0, 0.0)
+
+
+def test_breakdown_groups_every_device_of_a_real_file():
+    names, values = noise.read_raw(CASES / "noise_amplifier_trimmed.raw")
+    frequency, spectra = noise.device_spectra(names, values)
+    assert sorted(noise.group_of(device) for device in spectra) == [
+        "bias", "bus", "clocks", "ota", "pixel", "pixel", "vref"]
+
+    # The real file repeats each MOS flicker name, and both columns count.
+    lower = [name.lower() for name in names]
+    flicker = [index for index, name in enumerate(lower)
+               if name == "onoise_n.xcsa.x0.nsg13_hv_nmos_flicker"]
+    assert len(flicker) == 2
+    expected = sum(values[:, index] ** 2 for index in flicker)
+    assert spectra["onoise_n.xcsa.x0.nsg13_hv_nmos"][0] == pytest.approx(expected, rel=1e-12)
+    total = values[:, lower.index("onoise_n.xcsa.x0.nsg13_hv_nmos")] ** 2
+    assert sum(spectra["onoise_n.xcsa.x0.nsg13_hv_nmos"]) == pytest.approx(total, rel=1e-6)
+    assert np.all(spectra["onoise_rvref"][0] == 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"onoise_n.xnew.x0.nsg13_hv_nmos": 1e-9, "onoise_n.xnew.x0.nsg13_hv_nmos_idid": 1e-9},
+     "in no group"),
+    ({"onoise_n.xbias.x0.nsg13_hv_pmos": 1e-9}, "no noise parts"),
+    ({"onoise_n.xbias.x0.nsg13_hv_pmos": 2e-9, "onoise_n.xbias.x0.nsg13_hv_pmos_idid": 1e-9},
+     "do not add up"),
+])
+def test_bad_breakdown_fails(tmp_path, change, message):
+    path = tmp_path / "amplifier.raw"
+    breakdown_raw(path, vectors={**BREAKDOWN_VECTORS, **change})
+    names, values = noise.read_raw(path)
+    with pytest.raises(InputError, match=message):
+        frequency, spectra = noise.device_spectra(names, values)
+        noise.breakdown(frequency, spectra, noise.band_variance)
+
+
+# Followers whose parts add up: 6 and 8 nV/sqrt(Hz), 10 nV/sqrt(Hz) in all,
+# of which 8 nV/sqrt(Hz) is flicker
+FOLLOWER_VECTORS = {
+    "onoise_n.xbuf.x0.nsg13_hv_pmos":         6e-9,
+    "onoise_n.xbuf.x0.nsg13_hv_pmos_flicker": 0.0,
+    "onoise_n.xbuf.x0.nsg13_hv_pmos_idid":    6e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos":         8e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos_flicker": 8e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos_idid":    0.0,
+    "onoise_r.xcadc_r.r1":                    3e-9,
+    "onoise_r.xcadc_r.r1_thermal":            3e-9,
+}
+
+
+def breakdown_folder(folder, amplifier_density):
+    raw_file(folder / "followers.raw", vectors=FOLLOWER_VECTORS)
+    breakdown_raw(folder / "amplifier.raw")
+    frequency = np.geomspace(1.0, 1e7, 401)
+    (folder / "onoise.txt").write_text(
+        spectrum_text(frequency, np.full(frequency.size, amplifier_density)))
+
+
+def test_command_line_breakdown(tmp_path):
+    breakdown_folder(tmp_path, math.sqrt(2 * 20e-9**2 + 40e-9**2 + 10e-9**2 + 5e-9**2))
+    result, figures = run_module("measure.noise", "onoise.txt", "--followers-raw",
+                                 "followers.raw", "--amplifier-raw", "amplifier.raw",
+                                 folder=tmp_path, temp="27")
+    assert result.returncode == 0, result.stderr
+    assert figures["qn_amp_vref_e"] == pytest.approx(flat_electrons(40e-9), rel=1e-3)
+    assert figures["qn_amp_ota_flicker_e"] == pytest.approx(flat_electrons(20e-9), rel=1e-3)
+    assert figures["qn_amp_ota_thermal_e"] == pytest.approx(flat_electrons(20e-9), rel=1e-3)
+    assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
+    assert figures["qn_follower_flicker_e"] == pytest.approx(0.8 * FOLLOWER_E, rel=1e-4)
+    assert figures["qn_follower_thermal_e"] == pytest.approx(0.6 * FOLLOWER_E, rel=1e-4)
+    assert "qn_amp_bias_e" not in figures
+
+
+def test_command_line_breakdown_must_add_up(tmp_path):
+    breakdown_folder(tmp_path, 20e-9)
+    result, figures = run_module("measure.noise", "onoise.txt", "--followers-raw",
+                                 "followers.raw", "--amplifier-raw", "amplifier.raw",
+                                 folder=tmp_path, temp="27")
+    assert result.returncode == 1
+    assert "the devices of the amplifier run add to" in result.stderr
+    assert figures == {}

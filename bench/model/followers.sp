@@ -14,8 +14,15 @@ xbias iref vbn vbnc vbp vbpc vdd 0 bias
 xwbias vbn vbnc vbp vbpc vdd 0 biaswires
 
 * Both held levels from one source
-vin inr 0 dc {vref} ac 0
-vins ins inr 0
+* The gates sit on the hold stage with both switches open, as at the ADC
+* sample. rset joins each hold to the source for the sweep and is opened to
+* 1 Gohm for the noise run, where the gates float on their holds.
+vin in 0 dc {vref}
+xcds in 0 0 inr ins vdd 0 cds
+xwhold inr ins 0 holdwires
+rset_r in inr 1 noisy=0
+rset_s in ins 1 noisy=0
+ihold_s 0 ins dc 0 ac 0
 xbuf inr ins vr vs vbp vdd 0 buf
 xwout  vr vs 0 outwires
 
@@ -37,8 +44,11 @@ echo "c_adc = $&c_adc"
 * cancels. The summary argument keeps each device's spectrum, and the whole
 * plot is written because an extracted buf renumbers its devices. The model
 * bench sums every device inside xbuf.
-alter vin acmag = 1
-noise v(adc_r, adc_s) vin dec 20 10 1g 1
+alter rset_r = 1g
+alter rset_s = 1g
+op
+alter @ihold_s[acmag] = 1
+noise v(adc_r, adc_s) ihold_s dec 20 10 1g 1
 setplot previous
 set filetype=binary
 write followers_noise.raw
