@@ -43,12 +43,32 @@ PRINTED = {
 
 NOISE_BENCH = "noise"
 NOISE_TERMS = [
-    ("qn_ota_e",       "Amplifier and bus, .noise with CDS weighting"),
-    ("qn_follower_e",  "Source followers and their loads, across the ADC inputs"),
-    ("qn_hold_e",      "Hold capacitors, kT/C of both samples"),
-    ("qn_adc_e",       "ADC model capacitors, kT/C"),
-    ("qn_pd_reset_e",  "Photodiode at reset, kT/C"),
-    ("qn_pd_sample_e", "Photodiode at the signal sample, kT/C"),
+    ("qn_amp_e",      "Amplifier output, every device in .noise with CDS weighting"),
+    ("qn_follower_e", "Source followers and their loads, both holds open"),
+    ("qn_hold_e",     "Hold capacitors, kT/C of the two measured holds"),
+    ("qn_adc_e",      "ADC model capacitors, kT/C"),
+    ("qn_pd_e",       "Photodiode, kT/C frozen as the row switch opens"),
+]
+NOISE_GROUPS = [
+    ("qn_amp_ota",   "OTA, reset switch and feedback bank"),
+    ("qn_amp_bias",  "Bias mirror"),
+    ("qn_amp_bus",   "Bus wire resistor"),
+    ("qn_amp_vref",  "vref source, 1 kohm (bench)"),
+    ("qn_amp_pixel", "Photodiodes and address switches"),
+    ("qn_amp_hold",  "Hold switches and capacitors"),
+    ("qn_amp_buf",   "Followers, at the amplifier output"),
+    ("qn_amp_adc",   "ADC model, at the amplifier output"),
+    ("qn_amp_clocks", "Clock sources, 1 kohm each (bench)"),
+    ("qn_follower",  "Followers and their loads, at the ADC inputs"),
+]
+NOISE_BREAKDOWN_CORNERS = ["tt", "ss_hot"]
+NOISE_MEASURED = [
+    ("cf_ff",       "Feedback capacitance seen by the signal charge", "fF"),
+    ("c_hold_r_ff", "Reset hold node, switch open",                    "fF"),
+    ("c_hold_s_ff", "Signal hold node, switch open",                   "fF"),
+    ("c_pd_ff",     "Photodiode at the reference level",               "fF"),
+    ("c_adc_ff",    "ADC model capacitor",                             "fF"),
+    ("fol_gain",    "Follower gain, signal side",                      ""),
 ]
 
 CHANNEL_PINS = {
@@ -474,18 +494,22 @@ def open_items(run):
 # Noise, layout and power
 # ============================================================================
 
+def single_figure(found, name, bench, corner):
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise DatasheetError(f"the {bench} bench printed {name} {len(values)} times at {corner}")
+    return values[0]
+
+
 def noise(run):
-    names = [name for name, _ in NOISE_TERMS] + ["qn_e"]
-    columns = {}
+    names = [name for name, _ in NOISE_TERMS] + ["qn_e"] + [name for name, _, _ in NOISE_MEASURED]
+    columns, printed = {}, {}
     for corner in CORNERS:
         found = run.printed(NOISE_BENCH, corner)
         if found is None:
             raise DatasheetError(f"no log of the {NOISE_BENCH} bench at {corner}")
-        for name in names:
-            if len(found.get(name, [])) != 1:
-                raise DatasheetError(f"the {NOISE_BENCH} bench printed {name} "
-                                     f"{len(found.get(name, []))} times at {corner}")
-        terms = {name: found[name][0] for name in names}
+        printed[corner] = found
+        terms = {name: single_figure(found, name, NOISE_BENCH, corner) for name in names}
         total = math.sqrt(sum(terms[name] ** 2 for name, _ in NOISE_TERMS))
         if not math.isclose(total, terms["qn_e"], rel_tol=1e-4):
             raise DatasheetError(f"the noise terms at {corner} add to {total:.6g} e-, "
@@ -501,8 +525,30 @@ def noise(run):
             for name, about in NOISE_TERMS]
     body.append(["Total, in quadrature", *(table.number(columns[corner]["qn_e"])
                                            for corner in CORNERS)])
+    measured = [[about, unit, *(table.number(columns[corner][name]) for corner in CORNERS)]
+                for name, about, unit in NOISE_MEASURED]
+
+    groups = []
+    for name, about in NOISE_GROUPS:
+        cells = []
+        for corner in NOISE_BREAKDOWN_CORNERS:
+            found = printed[corner]
+            if name != "qn_follower" and f"{name}_e" not in found:
+                cells += ["0", "0", "0"]
+                continue
+            for part in ("flicker", "thermal"):
+                cells.append(table.number(single_figure(found, f"{name}_{part}_e", NOISE_BENCH,
+                                                        corner)))
+            cells.append(table.number(single_figure(found, f"{name}_e", NOISE_BENCH, corner)))
+        groups.append([about, *cells])
+    header = ["Source (e- rms)"] + [f"{corner} {part}" for corner in NOISE_BREAKDOWN_CORNERS
+                                    for part in ("flicker", "thermal", "total")]
+
     worst = max(CORNERS, key=lambda corner: columns[corner]["qn_e"])
     return {"noise": list_table(["Term (e- rms)", *CORNERS], body, [44, 14, 14, 14, 14]),
+            "noise_measured": list_table(["Quantity", "Unit", *CORNERS], measured,
+                                         [40, 6, 12, 12, 12, 12]),
+            "noise_groups": list_table(header, groups, [34, 9, 9, 9, 9, 9, 9]),
             "noise_worst_corner": worst,
             "noise_worst_e": table.number(columns[worst]["qn_e"]),
             "noise_source": in_words(figure_source(run, f"{NOISE_BENCH}.qn_e"))}

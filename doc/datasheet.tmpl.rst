@@ -186,28 +186,52 @@ ranges. The offset is the sigma of the fixed-seed mismatch samples at tt.
 ngspice has no periodic noise analysis, so the input-referred noise is an
 estimate and not a simulation of the clocked channel. A .noise run in the
 transfer state is weighted by the CDS transfer function at the amplifier
-output. The followers are integrated across the two ADC inputs with no CDS
-weighting, because the ADC samples both at once. kT/C terms are added for
-the hold capacitors, the ADC model capacitors and the photodiode at reset
-and at the signal sample. The output terms are referred to the input through
-the 0.2 pF feedback capacitor, and all terms are added in quadrature. At the
-cap bcs corners the feedback capacitance is about 10% below 0.2 pF, so these
-totals are about 10% high there. The model bench makes the same estimate
-from its own block benches, referred through the feedback capacitance that
-it measures at each corner, and sections 4.2 and 4.3 give it for both
-ranges. The model draws that figure once a row, and the model bench holds
-the rms of 4,000 dark rows of the model against the noise bench's estimate
-on the transistors (row model_noise). The dynamic range of the model is its
-full-scale step over its noise figure carried to the output, so no sampling
-error of the draws enters it.
+output. The followers are integrated across the two ADC inputs with both
+hold switches open, as at the ADC sample, with no CDS weighting, because the
+ADC samples both inputs at once. kT/C terms are added for the two holds, the
+ADC model capacitors and the photodiode. The photodiode's kT/C is frozen
+once a read, when the row switch opens, and is counted once. Its noise while
+the switch is on is part of the .noise run. All terms are added in
+quadrature.
 
-The table gives each term at each corner, from the noise bench of the run
-({{run}}), which simulated {{noise_source}}.
+Every capacitance that a term uses is measured by the noise bench at its
+corner. The feedback capacitance is read from the charge-to-output
+admittance at 20 kHz, each hold node from an injected current with both
+switches open, and the photodiode and the ADC capacitor from copies driven
+by their own sources. The terms at the amplifier output are referred to the
+input through the measured feedback, and the terms behind the followers
+through the measured follower gain as well. The table below gives these
+measurements.
+
+{{noise_measured}}
+
+The next table gives each term at each corner, from the noise bench of the
+run ({{run}}), which simulated {{noise_source}}.
 
 {{noise}}
 
 The largest total, {{noise_worst_e}} e- rms at {{noise_worst_corner}}, is the
 noise row of section 4.4.
+
+The amplifier-output term is split by device below, at tt and ss_hot, with
+flicker noise apart from thermal noise. Shot noise of the junctions and
+gate currents is counted with the thermal noise. The vref source is the
+bench's 1 kohm, which in an array is common to every column, so its noise
+is row noise and is given on its own line. The followers' line is the
+follower term of the table above.
+
+{{noise_groups}}
+
+The model bench makes the same estimate from its own block benches, with the
+capacitances that it measures at each corner, and sections 4.2 and 4.3 give
+it for both ranges. The model draws that figure once a row. Row model_noise
+holds the rms of 4,000 dark rows of the model against the model's own
+figure, and each term of the model's estimate against the same term of the
+noise bench. Both are estimates made by one function, so the row checks the
+model's noise injection and the agreement of the two decks, not the
+estimate itself. The dynamic range of the model is its full-scale step over
+its noise figure carried to the output, so no sampling error of the draws
+enters it.
 
 6 Records
 =========

@@ -138,10 +138,20 @@ def test_binning_and_common_cells(place):
 
 def test_noise_breakdown(place):
     text = generate(place)
-    rows = table_rows(text, "5 Noise estimate\n================")
-    assert rows["Amplifier and bus, .noise with CDS weighting"][1:] == ["560", "700", "580", "540"]
-    assert rows["Total, in quadrature"][1:] == ["624", "752.2", "642", "606.1"]
-    assert "752.2 e- rms at ss_hot" in text
+    rows = table_rows(text, "The next table gives each term at each corner")
+    assert rows["Amplifier output, every device in .noise with CDS weighting"][1:] == [
+        "560.2", "622.6", "518.8", "502.9"]
+    assert rows["Total, in quadrature"][1:] == ["606", "673.1", "555.1", "540.2"]
+    assert "673.1 e- rms at ss_hot" in text
+    measured = table_rows(text, "through the measured follower gain as well.")
+    assert measured["Feedback capacitance seen by the signal charge"][1:] == [
+        "fF", "200.5", "182", "182", "181.8"]
+    assert measured["Reset hold node, switch open"][2:4] == ["1059", "962.1"]
+    groups = table_rows(text, "is given on its own line.")
+    assert groups["vref source, 1 kohm (bench)"][1:] == ["0", "219.7", "219.7", "0", "232.4",
+                                                         "232.4"]
+    assert groups["OTA, reset switch and feedback bank"][4] == "301.2"
+    assert groups["Followers and their loads, at the ADC inputs"][6] == "111"
 
 
 def test_layout_power_and_records(place):
@@ -317,7 +327,7 @@ def test_missing_noise_log_fails(place, capsys):
 
 def test_noise_terms_that_do_not_add_up_fail(place, capsys):
     path = place / "report" / "spec" / "noise" / "tt" / "post.log"
-    path.write_text(path.read_text().replace("qn_hold_e = 120", "qn_hold_e = 240"))
+    path.write_text(path.read_text().replace("qn_hold_e = 110.818", "qn_hold_e = 221.636"))
     assert "the noise terms at tt add to" in errors(place, capsys)
 
 

@@ -7,7 +7,7 @@
 | INL, binning | at most 0.5 | 0.014 | % FS | ff_cold | 0.011 | 0.014 | met on the schematic |
 | Phase margin, high gain | at least 60 | 89.4 | deg | ss_hot | 89.4 | 89.9 | met on the schematic |
 | Phase margin, binning | at least 60 | 89.3 | deg | ss_hot | 89.3 | 90.1 | met on the schematic |
-| Noise, high gain (estimate) | at most 1000 | 752.2 | e- rms | ss_hot | 606.14 | 752.2 | met on the schematic |
+| Noise, high gain (estimate) | at most 1000 | 673.09 | e- rms | ss_hot | 540.18 | 673.09 | met on the schematic |
 | Offset sigma | at most 2 | 0.8 | mV | tt, sigma of 3 samples | 0.8 | 0.8 | met on the schematic |
 | Power | at most 2.5 | 1.155 | mW | tt | 1.155 | 1.155 | met on the schematic |
 | Reset pedestal | at least -30, at most 30 | -12 | mV | ff_cold | -12 | 6 | met on the schematic |
