@@ -70,7 +70,8 @@ foreach side {r s} {
 }
 set top [expr {max($y1(r), $y1(s)) + 0.6}]
 
-# Each hold leaves its block from the core column next to the shield
+# Each hold leaves its block from the core column next to the shield, down
+# to its switch and up to the top edge, where buf joins it
 set xexit(r) $cx(r,$cols(r))
 set xexit(s) $cx(s,1)
 
@@ -279,6 +280,9 @@ foreach side {r s} {
     set xe $xexit($side)
     rect m7 [expr {$xe - 1.0}] [expr {$yexit - 1.0}] [expr {$xe + 1.0}] $cy($side,1)
     mimexit $xe $yexit
+
+    # exit over the top dummies to the edge that faces buf
+    rect m7 [expr {$xe - 1.0}] $cy($side,1) [expr {$xe + 1.0}] $top
 }
 
 # ----------------------------------------------------------------------------
@@ -302,8 +306,8 @@ pad via5 $xaxis [expr {$ybottom + 0.8}] 0.31
 # ============================================================================
 
 pin in   m3 $xaxis $yin
-pin outr m4 $xexit(r) [expr {$yrise + 0.8}]
-pin outs m4 $xexit(s) [expr {$yrise + 0.8}]
+pin outr m7 $xexit(r) [expr {$top - 0.5}]
+pin outs m7 $xexit(s) [expr {$top - 0.5}]
 pin vdd  m3 $xaxis $yvdd
 pin vss  m1 $xaxis 0.3
 

@@ -11,12 +11,14 @@ supply, hence the rated lengths.} -20 -400 0 0 0.25 0.25 {}
 T {Switches: N 1u/0.6u carries most of the range (2 to 6 kohm).
 P 0.3u/0.5u, the kit's narrowest, only has to carry the top, where
 the NMOS has little overdrive at ss, 3.0 V (25 kohm at 1.85 V, 105 C,
-so 28 ns with 1 pF and the source). Its width is set by GIDL into a
-0.40 V held level, about 3 pA at ff 105 C, 3.6 V (0.15 mV in 50 us).
+so 56 ns with 2 pF and the source, 0.5 us of reset sample is nine of
+them). Its width is set by GIDL into a 0.40 V held level, about 3 pA
+at ff 105 C, 3.6 V (0.08 mV in 50 us on 2 pF).
 Reset and signal paths are identical device for device so that the
 clock charge cancels in outr - outs.} 380 -400 0 0 0.25 0.25 {}
-T {Hold: cap_cmim 25.8u x 25.8u = 1.00 pF.
-kT/C 73 uV rms at 105 C.} 780 120 0 0 0.25 0.25 {}
+T {Hold: cap_cmim 36.5u x 36.5u = 2.00 pF, for a kT/C of
+51 uV rms at 105 C. Larger holds load the amplifier while the
+signal hold tracks, which the settling margin allows.} 780 120 0 0 0.25 0.25 {}
 C {ipin.sym} -180 -160 0 0 {name=p1 lab=in}
 C {ipin.sym} -180 -130 0 0 {name=p2 lab=shr}
 C {ipin.sym} -180 -100 0 0 {name=p3 lab=shs}
@@ -64,9 +66,9 @@ C {lab_pin.sym} 620 -30 0 0 {name=l29 lab=in}
 C {lab_pin.sym} 580 0 0 0 {name=l30 lab=shs}
 C {lab_pin.sym} 620 30 0 0 {name=l31 lab=outs}
 C {lab_pin.sym} 620 0 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CR model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CR model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=outr}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CS model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CS model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l35 lab=outs}
 C {lab_pin.sym} 1000 30 0 0 {name=l36 lab=vss}
