@@ -6,6 +6,8 @@
 * holds, so charge and voltage tolerances are tightened here.
 .option abstol=1e-14 vntol=1e-7 chgtol=1e-18
 
+.include ../netlist/channel.spice
+
 * ============================================================================
 * Supplies
 * ============================================================================
@@ -49,13 +51,13 @@ rshs  shs_src shs     1k
 
 xcds in shr shs outr outs vdd vss cds
 
-* Wire to the follower and the follower gate, biased as in buf
-xwr  outr vss cparasitic c=5f
-xws  outs vss cparasitic c=5f
+* Wires to the followers, with their estimated coupling, and the follower
+* gates, biased as in buf
+xwhold outr outs vss holdwires
 xmfr vss outr vr vr sg13_hv_pmos w=200u l=1u ng=5 m=1
 xmfs vss outs vs vs sg13_hv_pmos w=200u l=1u ng=5 m=1
-ifr  vdd  vr  60u
-ifs  vdd  vs  60u
+ifr  vdd  vr  80u
+ifs  vdd  vs  80u
 
 .save v(outr) v(outs)
 

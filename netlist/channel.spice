@@ -29,10 +29,16 @@ xvbp  vbp  vdd cparasitic c=20f
 xvbpc vbpc vdd cparasitic c=20f
 .ends biaswires
 
-* Held levels, about 50 um each to the follower gate
+* Held levels, about 50 um each to the follower gate. The held lines join
+* the cells at facing edges, one on each side of a vss shield, as they leave
+* cds and enter buf. Their coupling is taken as what Magic extracts between
+* the held nets of the two drawn cells: none in cds, whose exits are 47 um
+* apart with the shield between them (beyond the extractor's 8 um halo), and
+* 3.6 aF from inr to ins in buf.
 .subckt holdwires outr outs vss
-xoutr outr vss cparasitic c=5f
-xouts outs vss cparasitic c=5f
+xoutr  outr vss  cparasitic c=5f
+xouts  outs vss  cparasitic c=5f
+xcross outr outs cparasitic c=3.6a
 .ends holdwires
 
 * Buffered outputs, about 100 um each to the ADC input
