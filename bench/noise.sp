@@ -5,14 +5,11 @@
 .include transfer_state.inc
 
 * Capacitance probes
-* Copies of a photodiode at the reference level and of an ADC model capacitor,
-* each driven by its own source, so that their capacitance at the corner is
-* read from the source current. The hold probes inject into the held nodes
-* once both switches are open.
+* A copy of a photodiode at the reference level, driven by its own source, so
+* that its capacitance at the corner is read from the source current. The
+* hold probes inject into the held nodes once both switches are open.
 xpd_probe  pd_probe vdet dpantenna w=16.6u l=16.6u
 vpd_probe  pd_probe 0 dc {vref} ac 0
-xadc_probe adc_probe 0 cap_cmim w=36.46u l=36.46u
-vadc_probe adc_probe 0 dc 0 ac 0
 ihold_r 0 outr dc 0 ac 0
 ihold_s 0 outs dc 0 ac 0
 
@@ -29,19 +26,16 @@ let out_error = abs(v(out) - v(vref))
 if out_error gt 0.1
   echo "note: output at $&out_op_v V, away from vref, so no spectrum is written"
 else
-  * Feedback, photodiode, ADC capacitor and follower gain at 20 kHz
+  * Feedback, photodiode and follower gain at 20 kHz
   * The feedback is read from the imaginary part of the charge-to-output
   * admittance, which rdc and the loop's finite bandwidth leave unchanged to
   * first order.
   alter @vpd_probe[acmag] = 1
-  alter @vadc_probe[acmag] = 1
   ac lin 1 20k 20k
   let cf = -imag(1 / v(out)) / (2 * pi * 20k)
   let c_pd = -imag(i(vpd_probe)) / (2 * pi * 20k)
-  let c_adc = -imag(i(vadc_probe)) / (2 * pi * 20k)
   let fol_gain = real(v(adc_s) / v(outs))
   alter @vpd_probe[acmag] = 0
-  alter @vadc_probe[acmag] = 0
 
   * Amplifier output, every device's spectrum kept for the breakdown
   noise v(out) iph0 dec 20 10 1g 1
@@ -67,13 +61,13 @@ else
   echo "c_hold_r $&ac2.c_hold_r" >> capacitances.txt
   echo "c_hold_s $&c_hold_s" >> capacitances.txt
   echo "c_pd $&ac1.c_pd" >> capacitances.txt
-  echo "c_adc $&ac1.c_adc" >> capacitances.txt
   echo "fol_gain $&ac1.fol_gain" >> capacitances.txt
 
-  * Followers and their loads at the ADC inputs
+  * Followers, their loads and the ADC model at the ADC inputs
   * Taken across both inputs, where the bias line's noise on the two loads
-  * cancels. The post script sums every device inside xbuf, because an
-  * extracted buf renumbers its devices.
+  * cancels. This is the noise that the ADC capacitors freeze, so the ADC
+  * model gets no kT/C term of its own. The post script sums every device
+  * inside xbuf, because an extracted buf renumbers its devices.
   noise v(adc_r, adc_s) ihold_s dec 20 10 1g 1
   setplot noise3
   set filetype=binary

@@ -46,7 +46,7 @@ NOISE_TERMS = [
     ("qn_amp_e",      "Amplifier output, every device in .noise with CDS weighting"),
     ("qn_follower_e", "Source followers and their loads, both holds open"),
     ("qn_hold_e",     "Hold capacitors, kT/C of the two measured holds"),
-    ("qn_adc_e",      "ADC model capacitors, kT/C"),
+    ("qn_adc_e",      "ADC model resistors, both holds open"),
     ("qn_pd_e",       "Photodiode, kT/C frozen as the row switch opens"),
 ]
 NOISE_GROUPS = [
@@ -67,7 +67,6 @@ NOISE_MEASURED = [
     ("c_hold_r_ff", "Reset hold node, switch open",                    "fF"),
     ("c_hold_s_ff", "Signal hold node, switch open",                   "fF"),
     ("c_pd_ff",     "Photodiode at the reference level",               "fF"),
-    ("c_adc_ff",    "ADC model capacitor",                             "fF"),
     ("fol_gain",    "Follower gain, signal side",                      ""),
 ]
 

@@ -186,19 +186,19 @@ ranges. The offset is the sigma of the fixed-seed mismatch samples at tt.
 ngspice has no periodic noise analysis, so the input-referred noise is an
 estimate and not a simulation of the clocked channel. A .noise run in the
 transfer state is weighted by the CDS transfer function at the amplifier
-output. The followers are integrated across the two ADC inputs with both
-hold switches open, as at the ADC sample, with no CDS weighting, because the
-ADC samples both inputs at once. kT/C terms are added for the two holds, the
-ADC model capacitors and the photodiode. The photodiode's kT/C is frozen
-once a read, when the row switch opens, and is counted once. Its noise while
-the switch is on is part of the .noise run. All terms are added in
-quadrature.
+output. The followers and the ADC model's resistors are integrated across
+the two ADC inputs with both hold switches open, as at the ADC sample, with
+no CDS weighting, because the ADC samples both inputs at once. That is the
+noise that the ADC capacitors freeze, so they get no kT/C term of their own.
+kT/C terms are added for the two holds and the photodiode. The photodiode's
+kT/C is frozen once a read, when the row switch opens, and is counted once.
+Its noise while the switch is on is part of the .noise run. All terms are
+added in quadrature.
 
 Every capacitance that a term uses is measured by the noise bench at its
 corner. The feedback capacitance is read from the charge-to-output
 admittance at 20 kHz, each hold node from an injected current with both
-switches open, and the photodiode and the ADC capacitor from copies driven
-by their own sources. The terms at the amplifier output are referred to the
+switches open, and the photodiode from a copy driven by its own source. The terms at the amplifier output are referred to the
 input through the measured feedback, and the terms behind the followers
 through the measured follower gain as well. The table below gives these
 measurements.

@@ -167,11 +167,12 @@ def range_gains(rows, output):
 # Block benches and fit
 # ============================================================================
 
-def follower_spectrum(path):
-    """Frequency and density of every device inside buf, from a noise plot's raw file"""
+def follower_spectra(path):
+    """Frequency and density of every device inside buf, and of the ADC model,
+    from a noise plot's raw file"""
     names, values = noise.read_raw(path)
     frequency, density, _ = noise.instance_density(names, values, "xbuf")
-    return frequency, density
+    return (frequency, density), noise.group_density(names, values, "adc")
 
 
 def environment_number(name):
@@ -189,8 +190,7 @@ def block_parameters(folder):
     bus = decks.run_deck("bus", folder, expect=["q_row", "c_bus", "c_one", "c_four", "pd_share"])
     gain = decks.run_deck("amp_gain", folder)
     hold = decks.run_deck("hold", folder, expect=["c_hold"])
-    adc = decks.run_deck("followers", folder, expect=["c_adc"],
-                         files=["followers_dc.txt", "followers_noise.raw"])
+    decks.run_deck("followers", folder, files=["followers_dc.txt", "followers_noise.raw"])
     decks.run_deck("amp_step", folder, files=["step.txt"])
     decks.run_deck("amp_noise", folder, files=["noise_hg.txt", "noise_bin.txt"])
 
@@ -253,14 +253,14 @@ def block_parameters(folder):
     }
 
     # Noise estimate
-    followers_noise = follower_spectrum(folder / "followers_noise.raw")
+    followers_noise, adc_noise = follower_spectra(folder / "followers_noise.raw")
     terms = {}
     for name, c_feedback, pixels in [("hg", parameters["CF_HG"], 1),
                                      ("bin", parameters["CF_BIN"], 4)]:
         frequency, (density,) = read_wrdata(folder / f"noise_{name}.txt", 1)
         terms[name] = fitting.noise_electrons(
-            (frequency, density), followers_noise, temp, c_feedback,
-            (hold["c_hold"], hold["c_hold"]), adc["c_adc"], pixels * c_pd, parameters["FOL_GAIN"])
+            (frequency, density), followers_noise, adc_noise, temp, c_feedback,
+            (hold["c_hold"], hold["c_hold"]), pixels * c_pd, parameters["FOL_GAIN"])
     parameters["NOISE_E_HG"] = terms["hg"]["qn_e"]
     parameters["NOISE_E_BIN"] = terms["bin"]["qn_e"]
 

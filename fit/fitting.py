@@ -158,7 +158,7 @@ def fit_followers(level, output, vref, window=(0.4, 1.95)):
 # Noise estimate
 # ============================================================================
 
-def noise_electrons(spectrum, followers, temp_c, c_feedback, c_hold, c_adc, c_photodiode,
+def noise_electrons(spectrum, followers, adc, temp_c, c_feedback, c_hold, c_photodiode,
                     follower_gain, interval=2.1e-6):
     """Input-referred noise estimate in electrons rms, with its terms
 
@@ -166,9 +166,9 @@ def noise_electrons(spectrum, followers, temp_c, c_feedback, c_hold, c_adc, c_ph
     capacitance of every photodiode read in the range.
     """
     frequency, density = spectrum
-    return estimate(frequency, density, followers, temp_c=temp_c, interval=interval,
-                    c_feedback=c_feedback, c_hold=c_hold, c_adc=c_adc,
-                    c_photodiode=c_photodiode, gain=follower_gain)
+    return estimate(frequency, density, followers, adc, temp_c=temp_c, interval=interval,
+                    c_feedback=c_feedback, c_hold=c_hold, c_photodiode=c_photodiode,
+                    gain=follower_gain)
 
 
 # ============================================================================

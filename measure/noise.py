@@ -175,8 +175,7 @@ GROUPS = [
     ("adc",    "ADC model",                              ("onoise_n.xradc_", "onoise_r.xcadc_")),
     ("clocks", "Clock sources, 1 kohm each (bench)",     ("onoise_rrst", "onoise_rshr", "onoise_rshs",
                                                           "onoise_rbin", "onoise_rrow")),
-    ("probes", "Capacitance probes (bench)",             ("onoise_d.xpd_probe", "onoise_r.xadc_probe",
-                                                          "onoise_n.xadc_probe")),
+    ("probes", "Capacitance probe (bench)",              ("onoise_d.xpd_probe",)),
 ]
 FLICKER_PARTS = ("flicker", "1overf")
 SUMMARY_NAMES = ("frequency", "onoise_spectrum", "inoise_spectrum")
@@ -253,12 +252,24 @@ def breakdown(frequency, spectra, weight):
             for name, (flicker, white) in power.items()}
 
 
+def group_density(names, values, group):
+    """Frequency and the output density of one group of the breakdown"""
+    frequency, spectra = device_spectra(names, values)
+    power = np.zeros_like(frequency)
+    for device, (flicker, white) in spectra.items():
+        if group_of(device) == group:
+            power += flicker + white
+    if not np.any(power > 0):
+        raise InputError(f"no device noise in the group {group}")
+    return frequency, np.sqrt(power)
+
+
 # ============================================================================
 # Budget
 # ============================================================================
 
-def ktc_electrons(temp_c, c_feedback, c_hold, c_adc, c_photodiode, gain):
-    """kT/C terms in electrons rms, those at the amplifier output referred through Cf.
+def ktc_electrons(temp_c, c_feedback, c_hold, c_photodiode):
+    """kT/C terms in electrons rms, the holds' referred through Cf.
 
     The photodiode's kT/C is frozen once a read, when the row switch opens,
     and is counted once. Its noise while the switch is on is part of the
@@ -266,7 +277,7 @@ def ktc_electrons(temp_c, c_feedback, c_hold, c_adc, c_photodiode, gain):
     """
     c_reset, c_signal = c_hold
     for name, value in [("Cf", c_feedback), ("reset hold", c_reset), ("signal hold", c_signal),
-                        ("C_adc", c_adc), ("C_pd", c_photodiode), ("gain", gain)]:
+                        ("C_pd", c_photodiode)]:
         if not (np.isfinite(value) and value > 0):
             raise InputError(f"{name} {value:g} must be positive")
     kelvin = temp_c + ZERO_CELSIUS
@@ -277,45 +288,53 @@ def ktc_electrons(temp_c, c_feedback, c_hold, c_adc, c_photodiode, gain):
     electrons = c_feedback / constants.e
     return {
         "qn_hold_e": math.sqrt(kt / c_reset + kt / c_signal) * electrons,
-        "qn_adc_e":  math.sqrt(2.0 * kt / c_adc) * electrons / gain,
         "qn_pd_e":   math.sqrt(kt * c_photodiode) / constants.e,
     }
 
 
-def estimate(frequency, density, followers, temp_c=27.0, interval=2.1e-6,
-             c_feedback=0.2e-12, c_hold=(1e-12, 1e-12), c_adc=2e-12, c_photodiode=0.15e-12,
-             gain=1.0):
+def estimate(frequency, density, followers, adc, temp_c=27.0, interval=2.1e-6,
+             c_feedback=0.2e-12, c_hold=(1e-12, 1e-12), c_photodiode=0.15e-12, gain=1.0):
     """Noise terms in electrons rms, output terms referred through Cf.
 
-    `followers` is the frequency and density of the followers and their loads
-    across the two ADC inputs, with both holds open. The ADC samples both
-    inputs at once after the holds have opened, so that term takes no CDS
-    weighting. It and the ADC capacitors sit behind the followers, so only
-    those two terms are divided by the follower gain.
+    `followers` and `adc` are the frequency and density of the followers
+    with their loads, and of the ADC model's resistors, across the two ADC
+    inputs with both holds open. The ADC samples both inputs at once after
+    the holds have opened, so these terms take no CDS weighting. Together
+    they are the noise frozen on the ADC capacitors, so no kT/C term of those
+    capacitors is added. Both sit behind the followers and are divided by
+    the follower gain.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     check_spectrum(frequency, density)
-    follower_frequency, follower_density = (np.asarray(vector, dtype=float)
-                                            for vector in followers)
-    try:
-        check_spectrum(follower_frequency, follower_density)
-    except InputError as error:
-        raise InputError(f"follower spectrum: {error}") from None
+    behind = {}
+    for name, spectrum in (("follower", followers), ("ADC", adc)):
+        vectors = tuple(np.asarray(vector, dtype=float) for vector in spectrum)
+        try:
+            check_spectrum(*vectors)
+        except InputError as error:
+            raise InputError(f"{name} spectrum: {error}") from None
+        behind[name] = vectors
     if not (np.isfinite(interval) and interval > 0):
         raise InputError(f"interval {interval:g} must be positive")
+    if not (np.isfinite(gain) and gain > 0):
+        raise InputError(f"gain {gain:g} must be positive")
 
-    terms = ktc_electrons(temp_c, c_feedback, tuple(c_hold), c_adc, c_photodiode, gain)
+    terms = ktc_electrons(temp_c, c_feedback, tuple(c_hold), c_photodiode)
     electrons = c_feedback / constants.e
     amplifier = math.sqrt(cds_variance(frequency, density, interval)) * electrons
-    follower = math.sqrt(band_variance(follower_frequency, follower_density)) * electrons / gain
-    total = math.sqrt(amplifier**2 + follower**2 + sum(term**2 for term in terms.values()))
+    follower = math.sqrt(band_variance(*behind["follower"])) * electrons / gain
+    converter = math.sqrt(band_variance(*behind["ADC"])) * electrons / gain
+    total = math.sqrt(amplifier**2 + follower**2 + converter**2
+                      + sum(term**2 for term in terms.values()))
 
     return {
         "qn_e":          total,
         "qn_amp_e":      amplifier,
         "qn_follower_e": follower,
-        **terms,
+        "qn_hold_e":     terms["qn_hold_e"],
+        "qn_adc_e":      converter,
+        "qn_pd_e":       terms["qn_pd_e"],
     }
 
 
@@ -364,7 +383,6 @@ CAPACITANCES = {
     "c_hold_r": "reset hold node with its switch open",
     "c_hold_s": "signal hold node with its switch open",
     "c_pd":     "photodiode at the reference level",
-    "c_adc":    "ADC model capacitor",
     "fol_gain": "follower gain, signal side",
 }
 
@@ -397,11 +415,11 @@ def channel_estimate(spectrum_path, follower_raw_path, temp_c, capacitances,
     frequency, (density,) = read_wrdata(spectrum_path, 1)
     follower_raw = read_raw(follower_raw_path)
     frequency_f, density_f, _ = instance_density(*follower_raw, instance)
-    figures = estimate(frequency, density, (frequency_f, density_f), temp_c=temp_c,
+    figures = estimate(frequency, density, (frequency_f, density_f),
+                       group_density(*follower_raw, "adc"), temp_c=temp_c,
                        interval=interval, c_feedback=capacitances["cf"],
                        c_hold=(capacitances["c_hold_r"], capacitances["c_hold_s"]),
-                       c_adc=capacitances["c_adc"], c_photodiode=capacitances["c_pd"],
-                       gain=capacitances["fol_gain"])
+                       c_photodiode=capacitances["c_pd"], gain=capacitances["fol_gain"])
     if amplifier_raw_path is not None:
         parts = breakdown_electrons(read_raw(amplifier_raw_path), follower_raw, interval,
                                     capacitances["cf"], capacitances["fol_gain"])
@@ -436,11 +454,14 @@ def body(argv):
     source.add_argument("--followers-raw",
                         help="ngspice raw file of the noise plot across the ADC inputs, "
                              "whose device spectra inside --instance are summed")
+    parser.add_argument("--adc",
+                        help="wrdata file: frequency, density of the ADC model's resistors "
+                             "across the ADC inputs in V/sqrt(Hz), with --followers")
     parser.add_argument("--amplifier-raw",
                         help="ngspice raw file of the amplifier-output noise plot with every "
                              "device's spectrum, for the breakdown by group")
     parser.add_argument("--capacitances",
-                        help="the deck's measured Cf, holds, photodiode, ADC capacitor and "
+                        help="the deck's measured Cf, holds, photodiode and "
                              "follower gain, one name and value a line; replaces the options")
     parser.add_argument("--instance", default="xbuf",
                         help="instance that holds the followers and loads (xbuf)")
@@ -451,27 +472,26 @@ def body(argv):
     parser.add_argument("--cf", type=quantity, help="feedback capacitor (0.2p)")
     parser.add_argument("--c-hold", type=quantity,
                         help="each hold capacitor, both alike (1p)")
-    parser.add_argument("--c-adc", type=quantity, help="each ADC model capacitor (2p)")
     parser.add_argument("--c-pd", type=quantity,
                         help="photodiode capacitance at the reference level (0.15p)")
     parser.add_argument("--gain", type=quantity,
                         help="source-follower gain, refers the ADC term back (1)")
     args = parser.parse_args(argv)
 
-    options = {"cf": args.cf, "c_hold": args.c_hold, "c_adc": args.c_adc,
-               "c_pd": args.c_pd, "fol_gain": args.gain}
+    options = {"cf": args.cf, "c_hold": args.c_hold, "c_pd": args.c_pd, "fol_gain": args.gain}
     if args.capacitances is not None:
         given = [name for name, value in options.items() if value is not None]
         if given:
             raise InputError(f"--capacitances replaces {', '.join(given)}; give one or the other")
         capacitances = read_capacitances(resolve(args.capacitances))
     else:
-        defaults = {"cf": 0.2e-12, "c_hold": 1e-12, "c_adc": 2e-12, "c_pd": 0.15e-12,
-                    "fol_gain": 1.0}
+        defaults = {"cf": 0.2e-12, "c_hold": 1e-12, "c_pd": 0.15e-12, "fol_gain": 1.0}
         values = {name: defaults[name] if value is None else value
                   for name, value in options.items()}
         hold = values.pop("c_hold")
         capacitances = dict(values, c_hold_r=hold, c_hold_s=hold)
+    if args.adc is not None and args.followers_raw is not None:
+        raise InputError("--followers-raw holds the ADC model's density; --adc goes with --followers")
     if args.amplifier_raw is not None and args.followers_raw is None:
         raise InputError("--amplifier-raw needs --followers-raw for the followers' breakdown")
 
@@ -484,12 +504,15 @@ def body(argv):
                                    instance=args.instance, interval=args.cds_time)
     else:
         frequency, (density,) = read_wrdata(resolve(args.file), 1)
+        if args.adc is None:
+            raise InputError("--followers needs --adc, the ADC model's density beside it")
         followers = read_wrdata(resolve(args.followers), 1)
-        figures = estimate(frequency, density, (followers[0], followers[1][0]), temp_c=temp_c,
+        adc = read_wrdata(resolve(args.adc), 1)
+        figures = estimate(frequency, density, (followers[0], followers[1][0]),
+                           (adc[0], adc[1][0]), temp_c=temp_c,
                            interval=args.cds_time, c_feedback=capacitances["cf"],
                            c_hold=(capacitances["c_hold_r"], capacitances["c_hold_s"]),
-                           c_adc=capacitances["c_adc"], c_photodiode=capacitances["c_pd"],
-                           gain=capacitances["fol_gain"])
+                           c_photodiode=capacitances["c_pd"], gain=capacitances["fol_gain"])
 
     print(f"# estimate at {temp_c:g} C from .noise with CDS weighting, the followers "
           "at the ADC inputs and kT/C sampling terms, not a periodic noise analysis")

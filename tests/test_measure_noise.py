@@ -20,10 +20,10 @@ CDS_TIME = 2.1e-6
 CF       = 0.2e-12
 
 # kT/C terms in e- rms, typed from sqrt(kT/C_r + kT/C_s) Cf/q with both holds
-# 1 pF, sqrt(2kT/C) Cf/q and sqrt(kT C_pd)/q
+# 1 pF and sqrt(kT C_pd)/q
 KTC = {
-    27:  {"qn_hold_e": 113.644, "qn_adc_e": 80.358, "qn_pd_e": 155.613},
-    105: {"qn_hold_e": 127.558, "qn_adc_e": 90.197, "qn_pd_e": 174.666},
+    27:  {"qn_hold_e": 113.644, "qn_pd_e": 155.613},
+    105: {"qn_hold_e": 127.558, "qn_pd_e": 174.666},
 }
 
 # Hold term at 27 C with one hold halved, sqrt(kT/0.5p + kT/1p) Cf/q, and with
@@ -41,19 +41,30 @@ FOLLOWER_DENSITY = 10e-9
 FOLLOWER_E       = 124.830
 
 
+# ADC model: 5 nV/sqrt(Hz) over the same band is 50 uV rms, half the followers
+ADC_DENSITY = 5e-9
+ADC_E       = 62.415
+
+
 def white_followers(points=71):
     return np.geomspace(10.0, 1e8, points), np.full(points, FOLLOWER_DENSITY)
+
+
+def white_adc(points=71):
+    return np.geomspace(10.0, 1e8, points), np.full(points, ADC_DENSITY)
 
 
 @pytest.fixture
 def followers_file(tmp_path):
     path = tmp_path / "followers.txt"
     path.write_text(spectrum_text(*white_followers()))
+    (tmp_path / "adc.txt").write_text(spectrum_text(*white_adc()))
     return path
 
 
 def run_cli(*args, followers, folder=CASES, temp=None):
-    return run_module("measure.noise", *args, "--followers", str(followers), folder=folder, temp=temp)
+    return run_module("measure.noise", *args, "--followers", str(followers),
+                      "--adc", str(Path(followers).parent / "adc.txt"), folder=folder, temp=temp)
 
 
 def white_weighted(density, low, high, interval=CDS_TIME):
@@ -147,10 +158,13 @@ def test_follower_low_frequency_is_not_cancelled():
 
 def test_follower_term_and_gain():
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    base = noise.estimate(frequency, density, white_followers(), temp_c=27)
+    base = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=27)
     assert base["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
-    halved = noise.estimate(frequency, density, white_followers(), temp_c=27, gain=0.5)
+    assert base["qn_adc_e"] == pytest.approx(ADC_E, rel=1e-4)
+    halved = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=27,
+                            gain=0.5)
     assert halved["qn_follower_e"] == pytest.approx(2 * FOLLOWER_E, rel=1e-4)
+    assert halved["qn_adc_e"] == pytest.approx(2 * ADC_E, rel=1e-4)
     assert halved["qn_amp_e"] == pytest.approx(base["qn_amp_e"], rel=1e-9)
 
 
@@ -159,9 +173,11 @@ def test_bad_follower_spectrum_fails():
     follower_frequency, follower_density = white_followers()
     follower_density[3] = -1e-9
     with pytest.raises(InputError, match="follower spectrum: negative noise density"):
-        noise.estimate(frequency, density, (follower_frequency, follower_density))
+        noise.estimate(frequency, density, (follower_frequency, follower_density), white_adc())
     with pytest.raises(InputError, match="follower spectrum: 5 points"):
-        noise.estimate(frequency, density, white_followers(5))
+        noise.estimate(frequency, density, white_followers(5), white_adc())
+    with pytest.raises(InputError, match="ADC spectrum: 5 points"):
+        noise.estimate(frequency, density, white_followers(), white_adc(5))
 
 
 # ============================================================================
@@ -171,11 +187,12 @@ def test_bad_follower_spectrum_fails():
 @pytest.mark.parametrize("temp_c", [27, 105])
 def test_ktc_terms(temp_c):
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    figures = noise.estimate(frequency, density, white_followers(), temp_c=temp_c)
+    figures = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=temp_c)
     for name, value in KTC[temp_c].items():
         assert figures[name] == pytest.approx(value, rel=1e-4)
     assert figures["qn_amp_e"] == pytest.approx(WHITE_OTA_E, rel=1e-4)
     assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
+    assert figures["qn_adc_e"] == pytest.approx(ADC_E, rel=1e-4)
 
     terms = [figures[name] for name in
              ("qn_amp_e", "qn_follower_e", "qn_hold_e", "qn_adc_e", "qn_pd_e")]
@@ -192,8 +209,9 @@ def test_ktc_terms(temp_c):
 ])
 def test_halved_hold_moves_hold_term(holds, expected):
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    base = noise.estimate(frequency, density, white_followers(), temp_c=27)
-    changed = noise.estimate(frequency, density, white_followers(), temp_c=27, c_hold=holds)
+    base = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=27)
+    changed = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=27,
+                             c_hold=holds)
     assert changed["qn_hold_e"] == pytest.approx(expected, rel=1e-4)
     assert changed["qn_e"] != pytest.approx(base["qn_e"], rel=1e-4)
     for name in ("qn_amp_e", "qn_follower_e", "qn_adc_e", "qn_pd_e"):
@@ -202,7 +220,7 @@ def test_halved_hold_moves_hold_term(holds, expected):
 
 def test_photodiode_counted_once():
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    figures = noise.estimate(frequency, density, white_followers(), temp_c=105,
+    figures = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=105,
                              c_photodiode=0.6e-12)
     assert figures["qn_pd_e"] == pytest.approx(2 * KTC[105]["qn_pd_e"], rel=1e-4)
     others = [figures[name] for name in ("qn_amp_e", "qn_follower_e", "qn_hold_e", "qn_adc_e")]
@@ -212,9 +230,9 @@ def test_photodiode_counted_once():
 
 def test_options_scale_their_own_terms():
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
-    base = noise.estimate(frequency, density, white_followers(), temp_c=105)
-    changed = noise.estimate(frequency, density, white_followers(), temp_c=105, gain=0.8,
-                             c_photodiode=0.6e-12, c_feedback=0.4e-12)
+    base = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=105)
+    changed = noise.estimate(frequency, density, white_followers(), white_adc(), temp_c=105,
+                             gain=0.8, c_photodiode=0.6e-12, c_feedback=0.4e-12)
     assert changed["qn_follower_e"] == pytest.approx(base["qn_follower_e"] * 2 / 0.8, rel=1e-9)
     assert changed["qn_adc_e"] == pytest.approx(base["qn_adc_e"] * 2 / 0.8, rel=1e-9)
     assert changed["qn_hold_e"] == pytest.approx(base["qn_hold_e"] * 2, rel=1e-9)
@@ -228,11 +246,12 @@ def test_options_scale_their_own_terms():
     ({"c_feedback": float("nan")}, "Cf nan must be positive"),
     ({"interval": 0.0}, "interval 0 must be positive"),
     ({"temp_c": -300.0}, "below absolute zero"),
+    ({"gain": 0.0}, "gain 0 must be positive"),
 ])
 def test_bad_estimate_values_fail(change, message):
     frequency, (density,) = read_wrdata(CASES / "noise_white.txt", 1)
     with pytest.raises(InputError, match=message):
-        noise.estimate(frequency, density, white_followers(), **change)
+        noise.estimate(frequency, density, white_followers(), white_adc(), **change)
 
 
 # ============================================================================
@@ -261,7 +280,7 @@ def test_command_line_temp_option_wins(followers_file):
 def test_command_line_default_is_27_c(followers_file):
     result, figures = run_cli("noise_white.txt", followers=followers_file)
     assert result.returncode == 0, result.stderr
-    assert figures["qn_adc_e"] == pytest.approx(KTC[27]["qn_adc_e"], rel=1e-4)
+    assert figures["qn_adc_e"] == pytest.approx(ADC_E, rel=1e-4)
 
 
 def test_garbled_signoff_temp_fails(followers_file):
@@ -331,7 +350,7 @@ def test_bad_spectrum_fails(tmp_path, followers_file, content, message):
     if content is not None and message not in ("no data rows", "NaN", "not a number"):
         frequency, (density,) = read_wrdata(path, 1)
         with pytest.raises(InputError, match=message):
-            noise.estimate(frequency, density, white_followers())
+            noise.estimate(frequency, density, white_followers(), white_adc())
 
 
 def test_wrong_column_count_fails(followers_file):
@@ -355,6 +374,20 @@ RAW_VECTORS = {
     "onoise_n.xbuf.x1.nsg13_hv_pmos":         8e-9,
     "onoise_n.xbuf.x1.nsg13_hv_pmos_idid":    7e-9,
     "onoise_n.xcds.x3.nsg13_hv_nmos":         90e-9,
+}
+
+
+# Followers whose parts add up: 6 and 8 nV/sqrt(Hz), 10 nV/sqrt(Hz) in all,
+# of which 8 nV/sqrt(Hz) is flicker
+FOLLOWER_VECTORS = {
+    "onoise_n.xbuf.x0.nsg13_hv_pmos":         6e-9,
+    "onoise_n.xbuf.x0.nsg13_hv_pmos_flicker": 0.0,
+    "onoise_n.xbuf.x0.nsg13_hv_pmos_idid":    6e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos":         8e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos_flicker": 8e-9,
+    "onoise_n.xbuf.x1.nsg13_hv_pmos_idid":    0.0,
+    "onoise_r.xcadc_r.r1":                    3e-9,
+    "onoise_r.xcadc_r.r1_thermal":            3e-9,
 }
 
 
@@ -422,12 +455,24 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_command_line_with_raw_followers(tmp_path):
-    raw_file(tmp_path / "followers.raw")
+    raw_file(tmp_path / "followers.raw", vectors=FOLLOWER_VECTORS)
     (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
     result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
                                  "followers.raw", folder=tmp_path, temp="27")
     assert result.returncode == 0, result.stderr
     assert figures["qn_follower_e"] == pytest.approx(FOLLOWER_E, rel=1e-4)
+    assert figures["qn_adc_e"] == pytest.approx(0.3 * FOLLOWER_E, rel=1e-4)
+
+
+def test_command_line_raw_followers_without_adc_fails(tmp_path):
+    raw_file(tmp_path / "followers.raw",
+             vectors={name: value for name, value in FOLLOWER_VECTORS.items() if "cadc" not in name})
+    (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
+    result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
+                                 "followers.raw", folder=tmp_path, temp="27")
+    assert result.returncode == 1
+    assert "no device noise in the group adc" in result.stderr
+    assert figures == {}
 
 
 # ============================================================================
@@ -435,7 +480,7 @@ def test_command_line_with_raw_followers(tmp_path):
 # ============================================================================
 
 CAPACITANCE_TEXT = ("cf 1.81963E-13\nc_hold_r 9.62096E-13\nc_hold_s 9.58935E-13\n"
-                    "c_pd 1.54402E-13\nc_adc 1.80096E-12\nfol_gain 0.989658\n")
+                    "c_pd 1.54402E-13\nfol_gain 0.989658\n")
 
 
 def test_capacitances_read(tmp_path):
@@ -443,7 +488,7 @@ def test_capacitances_read(tmp_path):
     path.write_text(CAPACITANCE_TEXT)
     values = noise.read_capacitances(path)
     assert values == {"cf": 1.81963e-13, "c_hold_r": 9.62096e-13, "c_hold_s": 9.58935e-13,
-                      "c_pd": 1.54402e-13, "c_adc": 1.80096e-12, "fol_gain": 0.989658}
+                      "c_pd": 1.54402e-13, "fol_gain": 0.989658}
 
 
 @pytest.mark.parametrize("content, message", [
@@ -451,7 +496,7 @@ def test_capacitances_read(tmp_path):
     (CAPACITANCE_TEXT.replace("c_pd 1.54402E-13\n", ""),    "no c_pd"),
     (CAPACITANCE_TEXT.replace("c_hold_s 9.58935E-13", "c_hold_s "), "line 3"),
     (CAPACITANCE_TEXT + "cf 2e-13\n",                       "cf given twice"),
-    (CAPACITANCE_TEXT + "c_bus 4e-12\n",                    "line 7"),
+    (CAPACITANCE_TEXT + "c_bus 4e-12\n",                    "line 6"),
     (CAPACITANCE_TEXT.replace("0.989658", "O.989658"),      "not a number"),
 ])
 def test_bad_capacitances_fail(tmp_path, content, message):
@@ -463,7 +508,7 @@ def test_bad_capacitances_fail(tmp_path, content, message):
 
 
 def test_command_line_takes_measured_capacitances(tmp_path):
-    raw_file(tmp_path / "followers.raw")
+    raw_file(tmp_path / "followers.raw", vectors=FOLLOWER_VECTORS)
     (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
     (tmp_path / "capacitances.txt").write_text(CAPACITANCE_TEXT.replace("1.81963E-13", "4E-13"))
     result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
@@ -481,7 +526,7 @@ def test_command_line_takes_measured_capacitances(tmp_path):
 
 
 def test_capacitances_and_options_together_fail(tmp_path):
-    raw_file(tmp_path / "followers.raw")
+    raw_file(tmp_path / "followers.raw", vectors=FOLLOWER_VECTORS)
     (tmp_path / "capacitances.txt").write_text(CAPACITANCE_TEXT)
     (tmp_path / "noise_white.txt").write_text((CASES / "noise_white.txt").read_text())
     result, figures = run_module("measure.noise", "noise_white.txt", "--followers-raw",
@@ -578,20 +623,6 @@ def test_bad_breakdown_fails(tmp_path, change, message):
         noise.breakdown(frequency, spectra, noise.band_variance)
 
 
-# Followers whose parts add up: 6 and 8 nV/sqrt(Hz), 10 nV/sqrt(Hz) in all,
-# of which 8 nV/sqrt(Hz) is flicker
-FOLLOWER_VECTORS = {
-    "onoise_n.xbuf.x0.nsg13_hv_pmos":         6e-9,
-    "onoise_n.xbuf.x0.nsg13_hv_pmos_flicker": 0.0,
-    "onoise_n.xbuf.x0.nsg13_hv_pmos_idid":    6e-9,
-    "onoise_n.xbuf.x1.nsg13_hv_pmos":         8e-9,
-    "onoise_n.xbuf.x1.nsg13_hv_pmos_flicker": 8e-9,
-    "onoise_n.xbuf.x1.nsg13_hv_pmos_idid":    0.0,
-    "onoise_r.xcadc_r.r1":                    3e-9,
-    "onoise_r.xcadc_r.r1_thermal":            3e-9,
-}
-
-
 def breakdown_folder(folder, amplifier_density):
     raw_file(folder / "followers.raw", vectors=FOLLOWER_VECTORS)
     breakdown_raw(folder / "amplifier.raw")
@@ -622,4 +653,12 @@ def test_command_line_breakdown_must_add_up(tmp_path):
                                  folder=tmp_path, temp="27")
     assert result.returncode == 1
     assert "the devices of the amplifier run add to" in result.stderr
+    assert figures == {}
+
+
+def test_followers_text_without_adc_fails(followers_file):
+    result, figures = run_module("measure.noise", "noise_white.txt", "--followers",
+                                 str(followers_file), folder=CASES)
+    assert result.returncode == 1
+    assert "--followers needs --adc" in result.stderr
     assert figures == {}

@@ -34,12 +34,7 @@ set wr_singlescale
 dc vin 0.3 2.1 0.02
 wrdata followers_dc.txt v(vr) v(vs)
 
-* ADC input capacitance
-op
-let c_adc = @c.xcadc_r.c1[capacitance]
-echo "c_adc = $&c_adc"
-
-* Followers and their loads across the ADC inputs
+* Followers, their loads and the ADC model across the ADC inputs
 * Taken across both inputs, where the bias line's noise on the two loads
 * cancels. The summary argument keeps each device's spectrum, and the whole
 * plot is written because an extracted buf renumbers its devices. The model
