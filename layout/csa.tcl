@@ -20,9 +20,7 @@ set size(load)     {52     52}
 # Reset switch, feedback bank and clock drivers: one unit each
 #                    W      L     fingers
 set size(rst)      {20     0.5   2}
-set size(rstn)     {1      0.6   1}
 set size(rstdum)   {10     0.5   1}
-set size(rstdumn)  {0.5    0.6   1}
 set size(binp)     {6      0.5   1}
 set size(binn)     {2      0.6   1}
 set size(parkp)    {4      0.5   1}
@@ -212,9 +210,12 @@ stack $col(vdd) 50.0 m1 m3
 # Reset switch and feedback bank switches
 # ============================================================================
 
-# PMOS halves in an n-well on vref, NMOS halves beside them. Drains and
-# sources rise to fb, inner and in above the row. Gates drop to the clock
-# straps below, so clocks and the summing node leave on opposite sides.
+# PMOS devices in an n-well on vref, the bank's NMOS halves beside them.
+# Drains and sources rise to fb, inner and in above the row. Gates drop to
+# the clock straps below, so clocks and the summing node leave on opposite
+# sides. Every gate bar is drawn below the row only, because a bar above
+# would put rstb and selb, which sit at vdd while the amplifier integrates,
+# beside the risers of in.
 set yw 60.0
 lassign [single parkp] w1 l1 n1
 lassign [single binp] w2 l2 n2
@@ -222,20 +223,16 @@ lassign [single rstdum] w3 l3 n3
 lassign [single rst] w4 l4 n4
 set xsw -21.6
 set xw [row w $xsw $yw 0.8 [list \
-    [list sg13_hv_pmos $w1 $l1 $n1 fb inner sel] \
-    [list sg13_hv_pmos $w2 $l2 $n2 in inner selb] \
-    [list sg13_hv_pmos $w3 $l3 $n3 in in rstd] \
-    [list sg13_hv_pmos $w4 $l4 $n4 fb in rstb]]]
+    [list sg13_hv_pmos $w1 $l1 $n1 fb inner sel bottom] \
+    [list sg13_hv_pmos $w2 $l2 $n2 in inner selb bottom] \
+    [list sg13_hv_pmos $w3 $l3 $n3 in in rstd bottom] \
+    [list sg13_hv_pmos $w4 $l4 $n4 fb in rstb bottom]]]
 set wellright [expr {$xw + 0.2}]
-lassign [single rstn] w1 l1 n1
-lassign [single rstdumn] w2 l2 n2
 lassign [single binn] w3 l3 n3
 lassign [single parkn] w4 l4 n4
 row w [expr {$wellright + 1.5}] $yw 0.8 [list \
-    [list sg13_hv_nmos $w1 $l1 $n1 fb in rstd] \
-    [list sg13_hv_nmos $w2 $l2 $n2 in in rstb] \
-    [list sg13_hv_nmos $w3 $l3 $n3 in inner sel] \
-    [list sg13_hv_nmos $w4 $l4 $n4 fb inner selb]]
+    [list sg13_hv_nmos $w3 $l3 $n3 in inner sel bottom] \
+    [list sg13_hv_nmos $w4 $l4 $n4 fb inner selb bottom]]
 
 set xvref [expr {$xsw - 1.4}]
 rect nwell [expr {$xsw - 2.4}] 54.2 $wellright 65.8
@@ -251,7 +248,7 @@ set y(sel)    [expr {$y(i,gate) - 3.0}]
 set y(selb)   [expr {$y(i,gate) - 4.0}]
 strap w fb $y(fb) -20.0
 strap w inner $y(inner) -8.0
-strap w in $y(in)
+strap w in $y(in) -8.0
 
 # ============================================================================
 # Clock drivers

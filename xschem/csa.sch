@@ -33,7 +33,6 @@ C {lab_pin.sym} 320 -80 0 0 {name=l11 lab=fb}
 C {lab_pin.sym} 320 -60 0 0 {name=l12 lab=rstd}
 C {lab_pin.sym} 320 -40 0 0 {name=l13 lab=rstb}
 C {lab_pin.sym} 320 -20 0 0 {name=l14 lab=vref}
-C {lab_pin.sym} 320 0 0 0 {name=l15 lab=vss}
 C {fbbank.sym} 840 0 0 0 {name=x3}
 C {lab_pin.sym} 740 -100 0 0 {name=l16 lab=in}
 C {lab_pin.sym} 740 -80 0 0 {name=l17 lab=fb}
