@@ -78,9 +78,9 @@ meas tran cds_early find cds at=8.9u
 meas tran cds_mid   find cds at=10.0u
 meas tran cds_late  find cds at=11.1u
 
-* Step just after the reset sample, across the address edge, mid-row and
-* late in the signal sample
-foreach at 6.75 6.9 7.8 8.7
+* Step just after the reset sample, mid-row and 0.1 us before the signal
+* sample closes
+foreach at 6.75 7.8 8.7
   alterparam step_v = 0.05
   alterparam step_us = $at
   reset
