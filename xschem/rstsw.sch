@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clkb}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=nwell}
-T {PMOS 20 um: Ron 0.50 kohm at ss -40 C and 0.66 kohm
+T {PMOS 20 um: Ron 0.52 kohm at ss -40 C and 0.68 kohm
 at ss 105 C. L 0.5 um because the gate swings the
 full supply.} 50 -70 0 0 0.2 0.2 {}
 T {PMOS only, with no NMOS half. An NMOS half has no
