@@ -26,7 +26,7 @@ T {PMOS only, with no NMOS half. An NMOS half has no
 overdrive at 1.8 V at ss -40 C, and its charge dummy
 would sit at vdd on the summing node while the amplifier
 integrates, where it carried 4% of a supply step into
-the output.} 470 -200 0 0 0.2 0.2 {}
+the output.} 470 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l9 lab=in}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=clk}
