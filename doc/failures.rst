@@ -421,3 +421,95 @@ its row is off, while the amplifier integrates the row before, and the next
 reset clears it. The model now carries that share (PD_SHARE), measured by
 the ``bus`` block bench from a full-scale photocurrent into a pixel whose row
 is off.
+
+7 Noise floor and supply rejection
+==================================
+
+The entries below were seen while the noise estimate was corrected and the
+holds, followers, switches and amplifier were resized for the noise floor
+and the supply step. They come from single channel benches (``signoff
+sim``) with every cell extracted, on scratch copies of the decks where a
+path was broken apart, and from ``signoff run`` of the cells' own
+configurations.
+
+7.1 ADC term counted twice
+--------------------------
+
+The estimate added the followers' noise integrated across the ADC inputs
+and a kT/C term of the ADC capacitors, but the followers' noise is part of
+what those capacitors freeze. At ss_hot a standalone deck integrated 117.5 e-
+in all across the ADC inputs, where the estimate carried about 112 e- and
+95 e- for the same node. The ADC term is now the ADC model's resistors as
+they appear across the inputs in the followers' run (33 e- at ss_hot with
+the followers of 7.2).
+
+7.2 Follower noise unmoved by the follower's gm
+-----------------------------------------------
+
+With 2 pF holds the followers' term (both holds open, referred through
+0.2 pF) was 110.3 e- at ss_hot. Followers of 300u/1u on 72u/2u loads at
+79 uA brought it only to 107.9 e-, and in a standalone deck current from 58
+to 82 uA and width from 200 to 400 um moved it by 2% at most. The term is
+the follower's and load's noise integrated into the 2 pF ADC capacitor, and
+since 1/gm (about 1.3 kohm) is far above the 200 ohm ADC resistor, its band
+grows with gm, so it stays near its kT/C share whatever gm is. The longer
+load halved the loads' flicker noise (16.8 to 7.3 e-). A capacitor at each
+follower output (2 pF, about 2,700 um2 each) gave 82.6 e- on a scratch copy
+and was not taken. The term stays above its 80 e- budget line.
+
+7.3 Signal line coupled to the reset line in the redrawn buffer
+---------------------------------------------------------------
+
+In the first redraw of ``buf`` with both held inputs at its bottom edge,
+ins crossed the centre well on metal3 and picked up 0.157 fF to inr, about
+0.11 mV on a dark row after a full-scale row by hand estimate. A metal2
+strip under the line did not help, and raising the line by 1.55 um left
+0.106 fF. The crossing is now on metal5 over a vss plate of metal3, which
+gives 3.6 aF, the figure that ``holdwires`` carries.
+
+7.4 Trial shield shorted to the output
+--------------------------------------
+
+A metal2 vss strip drawn 0.2 um below the top of the follower row overlapped
+the generators' metal2 on the stripes, and extraction merged vss with vr.
+The strip was dropped.
+
+7.5 vss plate too close to the output strap
+-------------------------------------------
+
+The vss plate under the ins crossing (wider than 5 um, over 10 um of
+parallel run) sat 0.45 um from the vr strap, against 0.6 um (M3.f). It now
+sits 0.65 um away.
+
+7.6 Switch gates on vdd beside the summing node
+-----------------------------------------------
+
+The reset switch's NMOS dummy, whose gate sits at vdd on ``in`` while the
+amplifier integrates, and the upper gate bars of rstb and selb put 0.94 mV
+of a 50 mV supply step on the CDS output at tt. The dummy was removed and
+every switch gate bar is drawn below the switch row, which cut the in-rstb
+wiring from 0.86 to 0.59 fF and in-selb from 0.29 to 0.24 fF, and the share
+to 0.55 mV.
+
+7.7 Reset pedestal without the NMOS dummy
+-----------------------------------------
+
+With the NMOS dummy gone, the NMOS half's channel charge was no longer taken
+back, and the reset pedestal rose to 14.2 mV at tt and 19.0 mV at ff_cold.
+The NMOS half was removed too, since it is 19 to 29 kohm at 1.8 V at the ss
+corners. The PMOS alone gives 0.52 kohm at ss -40 C and 0.68 kohm at
+ss 105 C, and the pedestal is 4.8 to 6.5 mV.
+
+7.8 Input port short of its switch row
+--------------------------------------
+
+After the switch row was shortened, LVS of ``csa`` found port in without six
+source and drain terminals, because the in strap no longer reached the input
+pair's gate strap. The strap now extends to x = -8.0 um.
+
+7.9 Supply-rejection deck off its operating point
+-------------------------------------------------
+
+With the summing node's bench DC path at 10 Gohm, about 5 pA of junction
+leakage left the output 54 mV from vref in ``psrr``. The deck uses 2 Gohm,
+whose corner with the feedback is 400 Hz, well below 10 kHz.
