@@ -59,6 +59,9 @@ build/layout/csa.gds: xschem/csa.sch xschem/ota.sch xschem/rstsw.sch xschem/fbba
 build/layout/pixsel.gds build/layout/bias.gds build/layout/cds.gds build/layout/buf.gds: \
     build/layout/%.gds: build/netlist/%.spice
 
+# The bias replicas take their finger widths from the core's netlist.
+build/layout/bias.gds: build/netlist/csa.spice
+
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@

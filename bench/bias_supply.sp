@@ -12,15 +12,15 @@ xbias iref vbn vbnc vbp vbpc vdd_bias 0 bias
 * Loads as in the channel
 * The gates that each line drives in the OTA and the followers, with their
 * channels tied to the rail, and the 20 fF wire estimate of the channel.
-xgn   0 vbn  0 0 sg13_hv_nmos w=32u l=1u ng=2
-xgnc1 0 vbnc 0 0 sg13_hv_nmos w=120u l=1u ng=4
-xgnc2 0 vbnc 0 0 sg13_hv_nmos w=120u l=1u ng=4
-xgp1  vdd vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
-xgp2  vdd vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+xgn   0 vbn  0 0 sg13_hv_nmos w=165u l=4u ng=11
+xgnc1 0 vbnc 0 0 sg13_hv_nmos w=90u l=1u ng=6
+xgnc2 0 vbnc 0 0 sg13_hv_nmos w=90u l=1u ng=6
+xgp1  vdd vbp vdd vdd sg13_hv_pmos w=114u l=2u ng=12
+xgp2  vdd vbp vdd vdd sg13_hv_pmos w=114u l=2u ng=12
 xgp3  vdd vbp vdd vdd sg13_hv_pmos w=24u l=1u ng=1
 xgp4  vdd vbp vdd vdd sg13_hv_pmos w=24u l=1u ng=1
-xgpc1 vdd vbpc vdd vdd sg13_hv_pmos w=30u l=0.8u ng=2
-xgpc2 vdd vbpc vdd vdd sg13_hv_pmos w=30u l=0.8u ng=2
+xgpc1 vdd vbpc vdd vdd sg13_hv_pmos w=30u l=0.8u ng=4
+xgpc2 vdd vbpc vdd vdd sg13_hv_pmos w=30u l=0.8u ng=4
 xwvbn  vbn  0   cparasitic c=20f
 xwvbnc vbnc 0   cparasitic c=20f
 xwvbp  vbp  vdd cparasitic c=20f

@@ -26,11 +26,47 @@ proc fingers {name} {
     return [size_of $devices $name ng]
 }
 
-# Dummy at the finger width and length of a device, tied to its rail
-proc dummy {name} {
-    lassign [unit $name] kind w l
+# Finger width of a device of the core's OTA, from the core's netlist
+proc core_finger {name} {
+    set path build/netlist/csa.spice
+    if {![file readable $path]} { error "$path is missing: run make netlists first" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\n\.subckt ota [^\n]*\n(.*?)\n\.ends} $text -> body]} {
+        error "$path holds no subcircuit ota"
+    }
+    foreach line [split $body "\n"] {
+        if {[regexp -nocase "^x$name\\s" $line]
+                && [regexp {\sw=([0-9.]+)u} $line -> w] && [regexp {\sng=([0-9]+)} $line -> ng]} {
+            return [expr {$w / double($ng)}]
+        }
+    }
+    error "$path: no device $name in ota"
+}
+
+# A replica drawn at the finger width of the core device that it stands for,
+# with its own finger count. LVS against the bias schematic fails when the
+# schematic's w/ng has not followed the core.
+proc replica {name core} {
+    lassign [unit $name [fingers $name]] kind w l nf drain source gate
+    set w [core_finger $core]
+    set own [expr {[size_of $::devices $name w] / double($nf)}]
+    if {abs($own - $w) > 0.001} {
+        puts "warning: $name is drawn at the core's $core finger of $w um, its schematic says $own um"
+    }
+    return [list $kind $w $l $nf $drain $source $gate]
+}
+
+# Dummy at the finger width and length of a unit, tied to its rail
+proc dummy_of {unit} {
+    lassign $unit kind w l
     set rail [expr {$kind eq "sg13_hv_pmos" ? "vdd" : "vss"}]
     return [list $kind $w $l 1 $rail $rail dummy]
+}
+
+proc dummy {name} {
+    return [dummy_of [unit $name]]
 }
 
 # Output fingers split evenly about the reference
@@ -55,16 +91,16 @@ snap internal
 # cascodes above it in the same order, the vbnc replica with its triode
 # device, and the PMOS row in one n-well on vdd. M10 stands over M9, M4
 # over M3, M1 over M2.
-set ya 6.0
-set yb 10.0
-set yc 27.5
-set yd 42.0
+set ya 7.0
+set yb 12.0
+set yc 29.5
+set yd 44.0
 set x0 0.3
 set gap 0.6
 
 set xend(a) [row a $x0 $ya $gap [concat \
     [list [dummy M2]] \
-    [interleave M9 [list [unit M3] [unit M2]]] \
+    [interleave M9 [list [unit M3 [fingers M3]] [unit M2 [fingers M2]]]] \
     [list [dummy M2]]]]
 set xend(b) [row b $x0 $yb $gap [concat \
     [list [dummy M1]] \
@@ -73,21 +109,23 @@ set xend(b) [row b $x0 $yb $gap [concat \
 
 # The replicas keep the finger width, length and orientation of the OTA
 # cascodes that they stand for, with end dummies as in the core.
+set ncasc [replica M7 M8]
+set pcasc [replica M11 M6]
 set xend(c) [row c $x0 $yc $gap [list \
-    [dummy M7] [unit M7 [fingers M7]] [dummy M7] \
+    [dummy_of $ncasc] $ncasc [dummy_of $ncasc] \
     [unit M8 [fingers M8]]]]
 set xend(d) [row d $x0 $yd $gap [list \
     [dummy M5] [unit M5] [unit M6] [dummy M6] \
-    [dummy M11] [unit M11 [fingers M11]] [dummy M11] \
+    [dummy_of $pcasc] $pcasc [dummy_of $pcasc] \
     [unit M12 [fingers M12]]]]
 
 set right [expr {max($xend(a), $xend(b), $xend(c), $xend(d)) + 0.5}]
 
 lassign [unit M2] kind wa
 lassign [unit M1] kind wb
-lassign [unit M7] kind wc
+lassign $ncasc kind wc
 lassign [unit M5] kind w5
-lassign [unit M11] kind w11
+lassign $pcasc kind w11
 
 # ----------------------------------------------------------------------------
 # Taps and well

@@ -6,16 +6,18 @@
 # Device sizes, held to the schematics by LVS
 # ============================================================================
 
-# Matched devices are split into two units each (ABBA) of "unit" fingers, so
-# the drawn finger width is W / (2 unit). The tail is one unit.
-#                    W      L     ng   unit
-set size(pair)     {100    1.0   4    4}
-set size(tail)     {32     1.0   2    4}
-set size(source)   {40     1.0   4    2}
-set size(pcascode) {30     0.8   2    2}
-set size(ncascode) {120    1.0   4    4}
-set size(sink)     {120    1.25  4    4}
-set size(load)     {52     52}
+# Matched devices are split into two units each (ABBA) of ng/2 fingers, and
+# the tail is one unit, so the drawn finger width is W/ng as in the
+# schematic. The load capacitor is W by L.
+#                    W      L     ng   units
+set size(pair)     {300    1.0   24   2}
+set size(tail)     {165    4.0   11   1}
+set size(source)   {114    2.0   12   2}
+set size(pcascode) {30     0.5   4    2}
+set size(ncascode) {90     1.0   6    2}
+set size(sink)     {90     1.25  6    2}
+set size(load)     {82     68}
+set size(load2)    {30     30}
 
 # Reset switch, feedback bank and clock drivers: one unit each
 #                    W      L     fingers
@@ -36,8 +38,8 @@ source layout/draw.tcl
 
 proc mos {name} {
     global size
-    lassign $size($name) w l ng fingers
-    return [list [expr {$w / (2.0 * $fingers)}] $l $fingers]
+    lassign $size($name) w l ng units
+    return [list [expr {double($w) / $ng}] $l [expr {$ng / $units}]]
 }
 
 proc single {name} {
@@ -53,10 +55,13 @@ snap internal
 # OTA rows
 # ============================================================================
 
-# Rows from the bottom: sinks, NMOS cascodes, PMOS sources and cascodes in
-# one n-well, input pair with the tail. The pair sits at the top so that its
+# Rows from the bottom: sinks, NMOS cascodes with the tail, PMOS sources and
+# cascodes in one n-well, input pair. The pair sits at the top so that its
 # summing-node gates face the switches and the feedback bank, two rows away
-# from out.
+# from out. The tail has its gate bar on top, clear of the vbnc strap below
+# the row. The folding nodes take the inner stripes of the pair and the
+# PMOS sources, the smaller junction, because the fold pole sets the reset
+# loop's phase margin.
 set ys 10.0
 set yc 28.5
 set yp 44.0
@@ -73,23 +78,26 @@ set xend(s) [row s 0.3 $ys 0.6 [list \
 set ws $w
 
 lassign [mos ncascode] w l nf
+lassign [mos tail] wt lt nft
 set xend(c) [row c 0.3 $yc 0.6 [list \
     [list sg13_hv_nmos $w $l 1 vss vss dummy] \
     [list sg13_hv_nmos $w $l $nf mirror sink1 vbnc] \
     [list sg13_hv_nmos $w $l $nf out sink2 vbnc] \
     [list sg13_hv_nmos $w $l $nf out sink2 vbnc] \
     [list sg13_hv_nmos $w $l $nf mirror sink1 vbnc] \
-    [list sg13_hv_nmos $w $l 1 vss vss dummy]]]
-set wc $w
+    [list sg13_hv_nmos $w $l 1 vss vss dummy] \
+    [list sg13_hv_nmos $wt $lt $nft tail vss vbn top] \
+    [list sg13_hv_nmos $wt $lt 1 vss vss dummy]]]
+set wc [expr {max($w, $wt)}]
 
 lassign [mos source] w l nf
 lassign [mos pcascode] w2 l2 nf2
 set xend(p) [row p 0.3 $yp 0.6 [list \
     [list sg13_hv_pmos $w $l 1 vdd vdd dummy] \
-    [list sg13_hv_pmos $w $l $nf fold1 vdd vbp] \
-    [list sg13_hv_pmos $w $l $nf fold2 vdd vbp] \
-    [list sg13_hv_pmos $w $l $nf fold2 vdd vbp] \
-    [list sg13_hv_pmos $w $l $nf fold1 vdd vbp] \
+    [list sg13_hv_pmos $w $l $nf vdd fold1 vbp] \
+    [list sg13_hv_pmos $w $l $nf vdd fold2 vbp] \
+    [list sg13_hv_pmos $w $l $nf vdd fold2 vbp] \
+    [list sg13_hv_pmos $w $l $nf vdd fold1 vbp] \
     [list sg13_hv_pmos $w $l 1 vdd vdd dummy] \
     [list sg13_hv_pmos $w2 $l2 $nf2 mirror fold1 vbpc] \
     [list sg13_hv_pmos $w2 $l2 $nf2 out fold2 vbpc] \
@@ -99,17 +107,13 @@ set xend(p) [row p 0.3 $yp 0.6 [list \
 set wp [expr {max($w, $w2)}]
 
 lassign [mos pair] w l nf
-lassign $size(tail) wt lt ngt nft
-set wt [expr {double($wt) / $nft}]
 set xend(i) [row i 0.3 $yi 0.6 [list \
     [list sg13_hv_nmos $w $l 1 vss vss dummy] \
-    [list sg13_hv_nmos $w $l $nf fold1 tail vref] \
-    [list sg13_hv_nmos $w $l $nf fold2 tail in] \
-    [list sg13_hv_nmos $w $l $nf fold2 tail in] \
-    [list sg13_hv_nmos $w $l $nf fold1 tail vref] \
-    [list sg13_hv_nmos $w $l 1 vss vss dummy] \
-    [list sg13_hv_nmos $wt $lt $nft tail vss vbn] \
-    [list sg13_hv_nmos $wt $lt 1 vss vss dummy]]]
+    [list sg13_hv_nmos $w $l $nf tail fold1 vref] \
+    [list sg13_hv_nmos $w $l $nf tail fold2 in] \
+    [list sg13_hv_nmos $w $l $nf tail fold2 in] \
+    [list sg13_hv_nmos $w $l $nf tail fold1 vref] \
+    [list sg13_hv_nmos $w $l 1 vss vss dummy]]]
 set wi $w
 
 set right [expr {max($xend(s), $xend(c), $xend(p), $xend(i)) + 0.5}]
@@ -138,6 +142,7 @@ set col(fold1)  9.0
 set col(fold2)  11.0
 set col(out)    13.0
 set col(vdd)    15.0
+set col(tail)   17.0
 
 set y(s,sink1)  [expr {$ys + 4.0}]
 set y(s,sink2)  [expr {$ys + 1.0}]
@@ -153,13 +158,17 @@ set y(c,mirror) [expr {$yc + 4.5}]
 set y(c,out)    [expr {$yc + 1.5}]
 set y(c,sink1)  [expr {$yc - 1.5}]
 set y(c,sink2)  [expr {$yc - 4.5}]
+set y(c,tail)   $yc
 set y(c,gate)   [expr {$yc - $wc / 2.0 - 0.95}]
+set y(c,vbn)    [expr {$yc + $wc / 2.0 + 0.95}]
 strap c vss $y(c,vss) $col(vss)
 strap c mirror $y(c,mirror) $col(mirror)
 strap c out $y(c,out) $col(out)
 strap c sink1 $y(c,sink1) $col(sink1)
 strap c sink2 $y(c,sink2) $col(sink2)
+strap c tail $y(c,tail) $col(tail)
 gatestrap c vbnc $y(c,gate) [expr {$right + 1.0}]
+gatestrap c vbn $y(c,vbn) [expr {$right + 1.0}]
 
 set y(p,vdd)    [expr {$yp + 3.8}]
 set y(p,mirror) [expr {$yp + 2.6}]
@@ -182,11 +191,10 @@ set y(i,fold1)  [expr {$yi - 3.0}]
 set y(i,gate)   [expr {$yi - $wi / 2.0 - 0.95}]
 set y(in)       [expr {$yi + $wi / 2.0 + 0.95}]
 strap i fold2 $y(i,fold2) $col(fold2)
-strap i tail $y(i,tail)
+strap i tail $y(i,tail) $col(tail)
 strap i vss $y(i,vss) $col(vss)
 strap i fold1 $y(i,fold1) $col(fold1)
 gatestrap i vref $y(i,gate) -23.0
-gatestrap i vbn $y(i,gate) [expr {$right + 1.0}]
 gatestrap i in $y(in) -8.0
 
 # ----------------------------------------------------------------------------
@@ -200,6 +208,7 @@ foreach {net ylist} [list \
         fold1  [list $y(p,fold1) $y(i,fold1)] \
         fold2  [list $y(p,fold2) $y(i,fold2)] \
         out    [list $y(c,out) $y(p,out)] \
+        tail   [list $y(c,tail) $y(i,tail)] \
         vdd    [list $y(p,vdd) 50.0] \
         vss    [list 0.3 $y(s,vss) 19.0 $y(c,vss) 52.3 $y(i,vss)]] {
     vwire m4 $col($net) [tcl::mathfunc::min {*}$ylist] [tcl::mathfunc::max {*}$ylist] 0.5
@@ -416,6 +425,8 @@ vwire m4 $col(vss) $y(i,vss) $yring 0.5
 # Load capacitor
 # ============================================================================
 
+# The first capacitor lies over the OTA rows, its left edge clear of the in exit,
+# with its metal5 bottom plate on vss shielding the rows from out.
 lassign $size(load) lw ll
 set p [sg13g2::cap_cmim_defaults]
 foreach {k v} [list w $lw l $ll wmax 0 lmax 0 doports 0] { dict set p $k $v }
@@ -424,22 +435,32 @@ magic::gencell sg13g2::cap_cmim scratch {*}$p
 set load [instance list celldef scratch]
 select cell scratch
 delete
-set xl [expr {$right + 4.0 + $lw / 2.0 + 0.6}]
+set xl [expr {$cx(2) + 2.3 + $lw / 2.0 + 0.6}]
 set yl [expr {$ll / 2.0 + 0.6}]
 getcell $load child 0 0 parent [ongrid $xl]um [ongrid $yl]um
 
-# top plate (out) through a TopMetal1 tab to an island of metal5
-set xo [expr {$xl - $lw / 2.0 - 2.4}]
-rect m6 [expr {$xo - 0.82}] [expr {$y(c,out) - 0.82}] [expr {$xl - $lw / 2.0 + 1.0}] [expr {$y(c,out) + 0.82}]
+# top plate (out) through a TopMetal1 tab to an island of metal5 right of it
+set xo [expr {max($xl + $lw / 2.0 + 0.6, $right + 1.0) + 1.5}]
+rect m6 [expr {$xl + $lw / 2.0 - 1.0}] [expr {$y(c,out) - 0.82}] [expr {$xo + 0.82}] [expr {$y(c,out) + 0.82}]
 pad via5 $xo $y(c,out) 0.31
 pad m5 $xo $y(c,out) 0.5
 stack $xo $y(c,out) m3 m5
 hwire m3 $y(c,out) $col(out) $xo
 
-# bottom plate (vss) from its margin
-set xv [expr {$xl - $lw / 2.0 - 0.3}]
+# bottom plate (vss) down to the sink row's vss strap
+set xv [expr {$xl - $lw / 2.0 + 2.0}]
 stack $xv $y(s,vss) m3 m5
-hwire m3 $y(s,vss) $col(vss) $xv
+
+# The second capacitor stands right of the feedback bank, joined to the
+# first by its top plate on TopMetal1 and its bottom plate on metal5.
+lassign $size(load2) lw2 ll2
+set xl2 [expr {$cx(3) + $half + 3.3 + $lw2 / 2.0}]
+set yl2 [expr {$ll + 3.4 + $ll2 / 2.0}]
+getcell [capcell $lw2 $ll2] child 0 0 parent [ongrid $xl2]um [ongrid $yl2]um
+set xj [expr {$xl2 - $lw2 / 2.0 + 4.0}]
+rect m6 [expr {$xj - 2.0}] [expr {$ll - 1.0}] [expr {$xj + 2.0}] [expr {$yl2 - $ll2 / 2.0 + 1.0}]
+set xj [expr {$xl2 + $lw2 / 2.0 - 4.0}]
+rect m5 [expr {$xj - 2.0}] [expr {$ll}] [expr {$xj + 2.0}] [expr {$yl2 - $ll2 / 2.0}]
 
 # ============================================================================
 # Ports
@@ -449,7 +470,7 @@ pin in     m3 [expr {$cx(2) - 0.5}] $y(in)
 pin out    m3 [expr {$xo - 1.0}] $y(c,out)
 pin fb     m4 $xfb [expr {$yfb - 4.0}]
 pin vref   m3 $xvref [expr {$y(i,gate) + 1.0}]
-pin vbn    m3 [expr {$right + 1.0}] $y(i,gate)
+pin vbn    m3 [expr {$right + 1.0}] $y(c,vbn)
 pin vbnc   m3 [expr {$right + 1.0}] $y(c,gate)
 pin vbp    m3 0.0 $y(p,gate)
 pin vbpc   m3 [expr {$right + 1.0}] $y(p,gate)

@@ -18,19 +18,20 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vbn}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {Bench current into a stacked diode pair. M2 gives
-vbn, M1 is the cascode gate of the copies.} 50 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+vbn, M1 is the cascode gate of the copies. M1 2u/1u.} 50 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M2 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=vbn}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=casc1}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 860 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vss}
-T {Cascode copy of the bench current, so the
-vbp diode carries 10 uA at any supply.} 890 -70 0 0 0.2 0.2 {}
+T {M2 and M3 8u/4u: 32 um2 each keeps their flicker,
+which every copy on vbn and vbp carries, low. M3 is the
+cascode copy that feeds the vbp diode 10 uA at any supply.} 890 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=iref}
@@ -42,7 +43,8 @@ C {lab_pin.sym} -20 260 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l20 lab=vdd}
 T {vbp diode, 4 um by 1 um at 10 uA. Every PMOS
-source on vbp with L 1 um carries 10 uA per 4 um.} 50 190 0 0 0.2 0.2 {}
+source on vbp with L 1 um carries 10 uA per 4 um.
+The OTA's L 2 um sources carry about 9 uA per 8 um.} 50 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 290 0 0 {name=l21 lab=vbnc}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=vbp}
@@ -54,39 +56,40 @@ C {lab_pin.sym} 860 230 0 0 {name=l25 lab=vbnc}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} 860 290 0 0 {name=l27 lab=ncasc}
 C {lab_pin.sym} 860 260 0 0 {name=l28 lab=vss}
-T {Replica of the OTA NMOS cascode, drawn as three
-of its 15 um fingers. 0.22 uA/um against the
-cascode's 0.23 uA/um at tt.} 890 190 0 0 0.2 0.2 {}
+T {Replica of the OTA NMOS cascode, three of its
+15 um fingers, drawn at the finger width read from
+the core's netlist. 0.22 uA/um against the cascode's
+0.24 uA/um at ss 105 C.} 890 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M8 l=2u w=5.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l29 lab=ncasc}
 C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=vbnc}
 C {lab_pin.sym} 1280 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1280 260 0 0 {name=l32 lab=vss}
 T {Triode device below the replica. Sets the sink Vds
-near 0.19 V at tt and 0.23 V at ss 105 C, tracking
+near 0.19 V at tt and 0.22 V at ss 105 C, tracking
 the sink Vdsat over temperature.} 1310 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M9 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M9 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=casc2}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vss}
 T {Cascode copy pulls 20 uA from the vbpc generator.
-Two fingers each, the same as M2 (M9) and M1 (M10),
-so that the ratio holds exactly. The replica needs 20 uA to sit
-near the OTA's density in whole 7.5 um fingers.} 50 410 0 0 0.2 0.2 {}
+M9 is twice M2 (16u/4u) and M10 twice M1, so that
+the ratio holds exactly. The replica needs 20 uA
+in whole 7.5 um fingers.} 50 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=M10 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 0 {name=l37 lab=vbpc}
 C {lab_pin.sym} 400 520 0 0 {name=l38 lab=iref}
 C {lab_pin.sym} 440 550 0 0 {name=l39 lab=casc2}
 C {lab_pin.sym} 440 520 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M11 l=0.8u w=22.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M11 l=0.5u w=22.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 550 0 0 {name=l41 lab=vbpc}
 C {lab_pin.sym} 820 520 0 0 {name=l42 lab=vbpc}
 C {lab_pin.sym} 860 490 0 0 {name=l43 lab=pcasc}
 C {lab_pin.sym} 860 520 0 0 {name=l44 lab=vdd}
-T {Replica of the OTA PMOS cascode, drawn as three
-of its 7.5 um fingers. 0.89 uA/um against the
-cascode's 0.93 uA/um at tt.} 890 450 0 0 0.2 0.2 {}
+T {Replica of the OTA PMOS cascode, three of its
+7.5 um fingers at its 0.5 um length, drawn at the
+finger width read from the core's netlist.} 890 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=M12 l=2u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 550 0 0 {name=l45 lab=pcasc}
 C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=vbpc}
