@@ -32,7 +32,7 @@ set size(parkn)    {2      0.6   1}
 set size(drvn)     {1      0.6   1}
 set size(drvp)     {2      0.5   1}
 set size(unitcap)  {11.49  11.49}
-set size(hgcap)    {11.16  11.16}
+set size(hgcap)    {11.14  11.14}
 
 source layout/draw.tcl
 
@@ -351,7 +351,7 @@ foreach net {rstb rstd sel selb} {
 # on vss, so that its edges add no feedback capacitance. With one unit
 # against three no exact common centroid exists on the grid, so the core is
 # kept as compact as possible. The high-gain unit is drawn smaller on the
-# same centre, so that with the 11.4 fF that the summing-node wiring adds
+# same centre, so that with the 12 fF that the summing-node wiring adds
 # to fb and inner its feedback is 0.2 pF.
 lassign $size(unitcap) cw cl
 set pitch [expr {$cw + 1.5}]

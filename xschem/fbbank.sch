@@ -11,13 +11,13 @@ C {ipin.sym} -600 -240 0 0 {name=p3 lab=sel}
 C {ipin.sym} -600 -220 0 0 {name=p4 lab=selb}
 C {iopin.sym} -600 -200 0 0 {name=p5 lab=nwell}
 C {iopin.sym} -600 -180 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=11.16u l=11.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=11.14u l=11.14u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fb}
 T {PMOS n-wells on vref, as in the reset switch, so that
 no well junction leaks into the summing node.} 890 -200 0 0 0.2 0.2 {}
-T {11.16 um square, 0.1886 pF at cap typ. The drawn
-core adds 11.4 fF of wiring from in to fb and inner,
+T {11.14 um square, 0.1879 pF at cap typ. The drawn
+core adds about 12 fF of wiring from in to fb and inner,
 so high-gain feedback totals 0.2 pF. Bottom plate on fb.} 50 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C2 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=inner}
