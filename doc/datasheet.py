@@ -608,6 +608,36 @@ def power(run):
 
 
 # ============================================================================
+# Supply rejection
+# ============================================================================
+
+SUPPLY = [
+    ("supply_step", "step_pct",         "Step of the CDS output, dark row",        "% FS"),
+    ("supply_step", "step_out_mv",      "Amplifier output at the signal sample",   "mV"),
+    ("supply_step", "step_outr_mv",     "Held reset level",                        "mV"),
+    ("supply_step", "step_outs_mv",     "Held signal level",                       "mV"),
+    ("psrr",        "psrr_10k_db",      "Rejection at the CDS output, 10 kHz",     "dB"),
+    ("psrr",        "psrr_1m_db",       "Rejection at the CDS output, 1 MHz",      "dB"),
+    ("psrr",        "psrr_out_10k_db",  "Rejection at the amplifier output, 10 kHz", "dB"),
+    ("psrr",        "psrr_out_1m_db",   "Rejection at the amplifier output, 1 MHz",  "dB"),
+]
+
+
+def supply(run):
+    body = []
+    for bench, name, about, unit in SUPPLY:
+        cells = []
+        for corner in CORNERS:
+            found = run.printed(bench, corner)
+            if found is None:
+                raise DatasheetError(f"no log of the {bench} bench at {corner}")
+            cells.append(table.number(single_figure(found, name, bench, corner)))
+        body.append([about, unit, *cells])
+    return {"supply": list_table(["Quantity", "Unit", *CORNERS], body, [44, 6, 12, 12, 12, 12]),
+            "supply_source": in_words(run.sources.get("supply_step") or NOT_HELD)}
+
+
+# ============================================================================
 # Records
 # ============================================================================
 
@@ -801,6 +831,7 @@ def generate(args):
         values[f"record_{name}"] = record_block(args.records, name, args.output)
     values.update(layout(run, args.output))
     values.update(power(run))
+    values.update(supply(run))
     return banner(args.run.strip()) + "\n" + fill(args.template.read_text(), values)
 
 

@@ -308,3 +308,20 @@ supplies and are not counted. The table gives the supply currents from the
 run ({{run}}), which simulated {{power_source}}.
 
 {{power}}
+
+9 Supply rejection
+==================
+
+A step on vdd between the reset sample and the signal sample is not removed
+by the correlated double sampling, and in an array every column sees the
+same supply, so what passes is row noise. The ``supply_step`` bench reads a
+dark high-gain row twice, once with a steady supply and once with a 50 mV
+step of 10 ns edges at three instants between the samples, and gives the
+largest change of the CDS output in the ADC window with the shares of the
+amplifier output and of each held level. The clock sources stay at the
+corner's supply. The ``psrr`` bench gives the small-signal rejection from
+vdd in the transfer state, at the CDS output and at the amplifier output.
+The table gives both from the run ({{run}}), which simulated
+{{supply_source}}.
+
+{{supply}}

@@ -411,3 +411,21 @@ def test_drawn_cell_without_its_area_fails(place, capsys):
     code = datasheet.main(arguments(place, "--config", str(config)))
     assert code == 1
     assert "no row of the configuration gives pixsel.area_um2" in capsys.readouterr().err
+
+
+def test_supply_rejection(place):
+    rows = table_rows(generate(place), "9 Supply rejection\n==================")
+    assert rows["Step of the CDS output, dark row"][1:3] == ["% FS", "1.667"]
+    assert rows["Held reset level"][2] == "0.023"
+    assert rows["Rejection at the CDS output, 10 kHz"][3] == "7.121"
+
+
+def test_missing_supply_log_fails(place, capsys):
+    shutil.rmtree(place / "report" / "spec" / "psrr" / "ss_cold")
+    assert "no log of the psrr bench at ss_cold" in errors(place, capsys)
+
+
+def test_supply_figure_printed_twice_fails(place, capsys):
+    path = place / "report" / "spec" / "supply_step" / "tt" / "run.log"
+    path.write_text(path.read_text() + "step_pct = 0.05\n")
+    assert "the supply_step bench printed step_pct 2 times at tt" in errors(place, capsys)

@@ -69,6 +69,14 @@ name = "noise"
 deck = "tests/cases/datasheet/channel_deck.sp"
 
 [[bench]]
+name = "supply_step"
+deck = "tests/cases/datasheet/channel_deck.sp"
+
+[[bench]]
+name = "psrr"
+deck = "tests/cases/datasheet/channel_deck.sp"
+
+[[bench]]
 name = "offset"
 deck = "tests/cases/datasheet/channel_deck.sp"
 
