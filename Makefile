@@ -68,6 +68,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log" >&2; exit 1; }
 
+# Magic leaves out two layers of the core's rhigh resistor, which KLayout adds.
+build/layout/csa.gds: layout/csa.tcl layout/draw.tcl layout/resmarks.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/csa.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/csa.log" >&2; exit 1; }
+	klayout -b -r layout/resmarks.py -rd gds=$@ >> build/layout/csa.log 2>&1 || { rm -f $@; exit 1; }
+
 # Picture of the five layouts in name order, with KLayout's Python module
 layout-plot: $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py --out doc/layout.png $(sort $(LAYOUTS))

@@ -10,13 +10,12 @@ vvref vref 0 {vref}
 vvbn  vbn  0 {vbn}
 vvbnc vbnc 0 {vbnc}
 vvbp  vbp  0 {vbp}
-vvbpc vbpc 0 {vbpc}
 
 * Core in high gain with the reset switch open, fb joined to out as in the
 * channel
 vrst rst 0 0
 vbin bin 0 0
-xcsa in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
+xcsa in out out vref rst bin vbn vbnc vbp vdd 0 csa
 
 * Unity feedback with a level shift
 * The shift holds the output at 400 mV with the summing node near vref. vac

@@ -10,12 +10,11 @@ vvref vref 0 dc {vref} ac 1
 vvbn  vbn  0 {vbn}
 vvbnc vbnc 0 {vbnc}
 vvbp  vbp  0 {vbp}
-vvbpc vbpc 0 {vbpc}
 
 * Core as a follower at vref, reset switch open, high gain
 vrst rst 0 0
 vbin bin 0 0
-xcsa in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
+xcsa in out out vref rst bin vbn vbnc vbp vdd 0 csa
 vfb  out in 0
 
 * Input device alone

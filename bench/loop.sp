@@ -9,9 +9,9 @@
 * Channel, opened at the OTA output
 * The cells are placed as in the channel, except that out and fb are kept
 * apart for the injection.
-xcsa  in out fb vref rst bin vbn vbnc vbp vbpc vdd 0 csa
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xcsa  in out fb vref rst bin vbn vbnc vbp vdd 0 csa
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 xcds  fb shr shs outr outs vdd 0 cds
 xwhold outr outs 0 holdwires
 xbuf  outr outs vr vs vbp vdd 0 buf

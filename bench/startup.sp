@@ -44,13 +44,12 @@ iph1 vdet pd1 0
 iph2 vdet pd2 0
 iph3 vdet pd3 0
 
-.save i(vvdd) i(viref) v(vdd) v(vref) v(xchan.out) v(xchan.vbn) v(xchan.vbnc) v(xchan.vbp) v(xchan.vbpc)
+.save i(vvdd) i(viref) v(vdd) v(vref) v(xchan.out) v(xchan.vbn) v(xchan.vbnc) v(xchan.vbp)
 
 .control
 * Power-up from every node at 0 V, with no operating point
 tran 10n 60u 0 50n uic
 let drive_vbp = v(vdd) - v(xchan.vbp)
-let drive_vbpc = v(vdd) - v(xchan.vbpc)
 
 * Final values over the last microsecond
 meas tran supply_end avg i(vvdd) from=59u to=60u
@@ -58,7 +57,6 @@ meas tran out_end avg v(xchan.out) from=59u to=60u
 meas tran vbn_end avg v(xchan.vbn) from=59u to=60u
 meas tran vbnc_end avg v(xchan.vbnc) from=59u to=60u
 meas tran vbp_end avg drive_vbp from=59u to=60u
-meas tran vbpc_end avg drive_vbpc from=59u to=60u
 
 * Last time outside each band
 * Supply current within 5%, bias gate drives within 5 mV (about 5% of a
@@ -68,14 +66,12 @@ let late_out = vecmax((abs(v(xchan.out) - out_end) gt 10m) * time)
 let late_vbn = vecmax((abs(v(xchan.vbn) - vbn_end) gt 5m) * time)
 let late_vbnc = vecmax((abs(v(xchan.vbnc) - vbnc_end) gt 5m) * time)
 let late_vbp = vecmax((abs(drive_vbp - vbp_end) gt 5m) * time)
-let late_vbpc = vecmax((abs(drive_vbpc - vbpc_end) gt 5m) * time)
-let lates = vector(6)
+let lates = vector(5)
 let lates[0] = late_supply
 let lates[1] = late_out
 let lates[2] = late_vbn
 let lates[3] = late_vbnc
 let lates[4] = late_vbp
-let lates[5] = late_vbpc
 let late = vecmax(lates)
 let t_us = late * 1e6
 
@@ -102,7 +98,7 @@ if started eq 1
 else
   echo "note: the channel did not start, so t_us is not printed"
 end
-print late_supply late_out late_vbn late_vbnc late_vbp late_vbpc
+print late_supply late_out late_vbn late_vbnc late_vbp
 let supply_ua = -supply_end * 1e6
 meas tran iref_end avg i(viref) from=59u to=60u
 let iref_ua = iref_end * 1e6

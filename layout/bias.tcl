@@ -69,17 +69,6 @@ proc dummy {name} {
     return [dummy_of [unit $name]]
 }
 
-# Output fingers split evenly about the reference
-proc interleave {output middle} {
-    set n [fingers $output]
-    set left {}
-    set right {}
-    for {set k 0} {$k < $n} {incr k} {
-        if {$k < $n / 2} { lappend left [unit $output] } else { lappend right [unit $output] }
-    }
-    return [concat $left $middle $right]
-}
-
 load bias_build
 snap internal
 
@@ -87,10 +76,9 @@ snap internal
 # Rows
 # ============================================================================
 
-# From the bottom: the vbn mirror (M2 reference, M3 and M9 copies), its
-# cascodes above it in the same order, the vbnc replica with its triode
-# device, and the PMOS row in one n-well on vdd. M10 stands over M9, M4
-# over M3, M1 over M2.
+# From the bottom: the vbn mirror (M2 reference, M3 copy), its cascodes
+# above it in the same order, the vbnc replica with its triode device, and
+# the PMOS row in one n-well on vdd. M4 stands over M3, M1 over M2.
 set ya 7.0
 set yb 12.0
 set yc 29.5
@@ -98,26 +86,19 @@ set yd 44.0
 set x0 0.3
 set gap 0.6
 
-set xend(a) [row a $x0 $ya $gap [concat \
-    [list [dummy M2]] \
-    [interleave M9 [list [unit M3 [fingers M3]] [unit M2 [fingers M2]]]] \
-    [list [dummy M2]]]]
-set xend(b) [row b $x0 $yb $gap [concat \
-    [list [dummy M1]] \
-    [interleave M10 [list [unit M4] [unit M1]]] \
-    [list [dummy M1]]]]
+set xend(a) [row a $x0 $ya $gap [list \
+    [dummy M2] [unit M3 [fingers M3]] [unit M2 [fingers M2]] [dummy M2]]]
+set xend(b) [row b $x0 $yb $gap [list \
+    [dummy M1] [unit M4] [unit M1] [dummy M1]]]
 
-# The replicas keep the finger width, length and orientation of the OTA
-# cascodes that they stand for, with end dummies as in the core.
+# The replica keeps the finger width, length and orientation of the OTA
+# cascode that it stands for, with end dummies as in the core.
 set ncasc [replica M7 M8]
-set pcasc [replica M11 M6]
 set xend(c) [row c $x0 $yc $gap [list \
     [dummy_of $ncasc] $ncasc [dummy_of $ncasc] \
     [unit M8 [fingers M8]]]]
 set xend(d) [row d $x0 $yd $gap [list \
-    [dummy M5] [unit M5] [unit M6] [dummy M6] \
-    [dummy_of $pcasc] $pcasc [dummy_of $pcasc] \
-    [unit M12 [fingers M12]]]]
+    [dummy M5] [unit M5] [unit M6] [dummy M6]]]
 
 set right [expr {max($xend(a), $xend(b), $xend(c), $xend(d)) + 0.5}]
 
@@ -125,15 +106,13 @@ lassign [unit M2] kind wa
 lassign [unit M1] kind wb
 lassign $ncasc kind wc
 lassign [unit M5] kind w5
-lassign $pcasc kind w11
 
 # ----------------------------------------------------------------------------
 # Taps and well
 # ----------------------------------------------------------------------------
 
 set ytop(c) [expr {$yc + $wc / 2.0}]
-set ybottom(d) [expr {$yd - $w11 / 2.0}]
-set ytop(d) [expr {$yd + $w11 / 2.0}]
+set ytop(d) [expr {$yd + $w5 / 2.0}]
 set ywell [expr {$ytop(c) + 1.5}]
 set yntap [expr {$ytop(d) + 0.7}]
 set ywelltop [expr {$yntap + 1.6}]
@@ -157,11 +136,9 @@ set col(vss)   -1.0
 set col(vdd)   -2.0
 set col(vbn)   -3.0
 set col(casc1) -4.0
-set col(casc2) -5.0
-set col(iref)  -6.0
-set col(vbp)   -7.0
-set col(vbpc)  -8.0
-set col(vbnc)  -9.0
+set col(iref)  -5.0
+set col(vbp)   -6.0
+set col(vbnc)  -7.0
 
 proc tocolumn {net y} {
     global col taps
@@ -187,7 +164,6 @@ leave a vss $ya
 leavegate a vbn [expr {$below - 0.95}]
 leave a vbn [expr {$below - 1.75}]
 leave a casc1 [expr {$below - 2.55}]
-leave a casc2 [expr {$below - 3.35}]
 
 # Cascodes: dummies in the fingers, the rest above
 set above [expr {$yb + $wb / 2.0}]
@@ -195,10 +171,8 @@ leave b vss $yb
 leavegate b iref [expr {$above + 0.95}]
 leave b iref [expr {$above + 1.75}]
 leave b vbp [expr {$above + 2.55}]
-leave b vbpc [expr {$above + 3.35}]
-leave b vbn [expr {$above + 4.15}]
-leave b casc1 [expr {$above + 4.95}]
-leave b casc2 [expr {$above + 5.75}]
+leave b vbn [expr {$above + 3.35}]
+leave b casc1 [expr {$above + 4.15}]
 
 # vbnc replica and triode device, inside the fingers
 leavegate c vbnc [expr {$yc - $wc / 2.0 - 0.95}]
@@ -207,13 +181,10 @@ strap c ncasc $yc
 leave c vbnc [expr {$yc + 2.0}]
 
 # PMOS row
-leavegate d vbpc [expr {$ybottom(d) - 0.95}]
 leavegate d vbp [expr {$yd - $w5 / 2.0 - 0.95}]
-strap d pcasc [expr {$yd - 2.0}]
 leave d vbnc [expr {$yd - 1.2}]
 leave d vdd $yd
 leave d vbp [expr {$yd + 1.2}]
-leave d vbpc [expr {$yd + 2.5}]
 
 # ----------------------------------------------------------------------------
 # Rails and metal4 columns
@@ -236,7 +207,7 @@ foreach net [array names col] {
 # Ports
 # ============================================================================
 
-foreach net {iref vbn vbnc vbp vbpc vdd vss} {
+foreach net {iref vbn vbnc vbp vdd vss} {
     pin $net m4 $col($net) [lindex $taps($net) 0]
 }
 

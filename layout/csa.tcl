@@ -6,18 +6,23 @@
 # Device sizes, held to the schematics by LVS
 # ============================================================================
 
-# Matched devices are split into two units each (ABBA) of ng/2 fingers, and
-# the tail is one unit, so the drawn finger width is W/ng as in the
-# schematic. The load capacitor is W by L.
+# Matched devices are split into two units each (ABBA) of ng/2 fingers. The
+# tail and the PMOS cascodes are one unit each, so the drawn finger width is
+# W/ng as in the schematic. The load capacitor is W by L.
 #                    W      L     ng   units
 set size(pair)     {300    1.0   24   2}
 set size(tail)     {165    4.0   11   1}
 set size(source)   {114    2.0   12   2}
-set size(pcascode) {30     0.5   4    2}
+set size(pcascode) {30     0.5   4    1}
 set size(ncascode) {90     1.0   6    2}
 set size(sink)     {90     1.25  6    2}
 set size(load)     {82     68}
 set size(load2)    {30     30}
+
+# vbpc generator: sink on vbn and rhigh resistor from vref
+#                    W      L     fingers
+set size(vbsink)   {1.6    4.0   1}
+set size(vbres)    {0.5    31}
 
 # Reset switch, feedback bank and clock drivers: one unit each
 #                    W      L     fingers
@@ -53,8 +58,8 @@ snap internal
 # OTA rows
 # ============================================================================
 
-# Rows from the bottom: sinks, NMOS cascodes with the tail, PMOS sources and
-# cascodes in one n-well, input pair. The pair sits at the top so that its
+# Rows from the bottom: sinks, NMOS cascodes with the tail and the vbpc sink,
+# PMOS sources and cascodes, input pair. The pair sits at the top so that its
 # summing-node gates face the switches and the feedback bank, two rows away
 # from out. The tail has its gate bar on top, clear of the vbnc strap below
 # the row. The folding nodes take the inner stripes of the pair and the
@@ -85,23 +90,31 @@ set xend(c) [row c 0.3 $yc 0.6 [list \
     [list sg13_hv_nmos $w $l $nf mirror sink1 vbnc] \
     [list sg13_hv_nmos $w $l 1 vss vss dummy] \
     [list sg13_hv_nmos $wt $lt $nft tail vss vbn top] \
-    [list sg13_hv_nmos $wt $lt 1 vss vss dummy]]]
+    [list sg13_hv_nmos $wt $lt 1 vss vss dummy] \
+    [concat sg13_hv_nmos [single vbsink] vbpc vss vbn top]]]
 set wc [expr {max($w, $wt)}]
 
+# The sources sit in the n-well on vdd. Each cascode has an n-well of its
+# own on its source, the folding node, so that the folding nodes carry no
+# body effect from vdd. Their drains take the inner stripes, which keeps the
+# drain junction between the folding node and out or mirror small.
 lassign [mos source] w l nf
 lassign [mos pcascode] w2 l2 nf2
-set xend(p) [row p 0.3 $yp 0.6 [list \
+set wellgap 3.6
+set x [row p 0.3 $yp 0.6 [list \
     [list sg13_hv_pmos $w $l 1 vdd vdd dummy] \
     [list sg13_hv_pmos $w $l $nf vdd fold1 vbp] \
     [list sg13_hv_pmos $w $l $nf vdd fold2 vbp] \
     [list sg13_hv_pmos $w $l $nf vdd fold2 vbp] \
     [list sg13_hv_pmos $w $l $nf vdd fold1 vbp] \
-    [list sg13_hv_pmos $w $l 1 vdd vdd dummy] \
-    [list sg13_hv_pmos $w2 $l2 $nf2 mirror fold1 vbpc] \
-    [list sg13_hv_pmos $w2 $l2 $nf2 out fold2 vbpc] \
-    [list sg13_hv_pmos $w2 $l2 $nf2 out fold2 vbpc] \
-    [list sg13_hv_pmos $w2 $l2 $nf2 mirror fold1 vbpc] \
-    [list sg13_hv_pmos $w2 $l2 1 vdd vdd dummy]]]
+    [list sg13_hv_pmos $w $l 1 vdd vdd dummy]]]
+set xwell(vdd) [list 0.3 [expr {$x - 0.6}]]
+foreach {net drain} {fold1 mirror fold2 out} {
+    set x0 [expr {$x - 0.6 + $wellgap}]
+    set x [row p $x0 $yp 0.6 [list [list sg13_hv_pmos $w2 $l2 $nf2 $net $drain vbpc]]]
+    set xwell($net) [list $x0 [expr {$x - 0.6}]]
+}
+set xend(p) [expr {$x - 0.6}]
 set wp [expr {max($w, $w2)}]
 
 lassign [mos pair] w l nf
@@ -115,6 +128,8 @@ set xend(i) [row i 0.3 $yi 0.6 [list \
 set wi $w
 
 set right [expr {max($xend(s), $xend(c), $xend(p), $xend(i)) + 0.5}]
+set xres [expr {$right + 2.0}]
+set xvrefres [expr {$xres + 1.2}]
 
 # ----------------------------------------------------------------------------
 # Taps and wells
@@ -124,8 +139,11 @@ ptap 0.0 0.0 $right 0.6
 ptap 0.0 18.7 $right 19.3
 ptap -2.8 52.0 $right 52.6
 ptap -2.8 52.0 -2.2 66.0
-rect nwell -0.5 37.5 [expr {$right + 0.5}] 51.0
-ntap 0.5 49.7 [expr {$right - 0.5}] 50.3
+foreach net {vdd fold1 fold2} {
+    lassign $xwell($net) x0 x1
+    rect nwell [expr {$x0 - 0.8}] 37.5 [expr {$x1 + 0.8}] 51.0
+    ntap [expr {$x0 + 0.2}] 49.7 [expr {$x1 - 0.2}] 50.3
+}
 
 # ----------------------------------------------------------------------------
 # Straps inside the rows and on the gates
@@ -180,7 +198,15 @@ strap p fold2 $y(p,fold2) $col(fold2)
 strap p fold1 $y(p,fold1) $col(fold1)
 strap p out $y(p,out) $col(out)
 gatestrap p vbp $y(p,gate) 0.0
-gatestrap p vbpc $y(p,gate) [expr {$right + 1.0}]
+gatestrap p vbpc $y(p,gate) $xres
+strap c vbpc $y(p,gate)
+
+# On the sink's short stripes the generator's metal2 stops 0.1 um below the
+# stripe top, where each extension starts, so the two are joined.
+foreach net {vbpc vss} {
+    lassign [lindex $stripes(c,$net) end] xs0 bottom top
+    rect m2 [expr {$xs0 - 0.1}] [expr {$top - 0.3}] [expr {$xs0 + 0.1}] $top
+}
 
 set y(i,fold2)  [expr {$yi + 3.0}]
 set y(i,tail)   [expr {$yi + 0.0}]
@@ -192,7 +218,7 @@ strap i fold2 $y(i,fold2) $col(fold2)
 strap i tail $y(i,tail) $col(tail)
 strap i vss $y(i,vss) $col(vss)
 strap i fold1 $y(i,fold1) $col(fold1)
-gatestrap i vref $y(i,gate) -23.0
+gatestrap i vref $y(i,gate) [list -23.0 $xvrefres]
 gatestrap i in $y(in) -8.0
 
 # ----------------------------------------------------------------------------
@@ -214,6 +240,42 @@ foreach {net ylist} [list \
 }
 foreach yv {0.3 19.0 52.3} { stack $col(vss) $yv m1 m3 }
 stack $col(vdd) 50.0 m1 m3
+
+# Cascode well ties down to their folding-node straps
+foreach net {fold1 fold2} {
+    lassign $xwell($net) x0 x1
+    set xt [expr {($x0 + $x1) / 2.0}]
+    stack $xt 50.0 m1 m3
+    via $xt 50.0 m3
+    vwire m4 $xt $y(p,$net) 50.0 0.4
+    via $xt $y(p,$net) m3
+}
+
+# ----------------------------------------------------------------------------
+# vbpc resistor
+# ----------------------------------------------------------------------------
+
+# Upright right of the rows, its lower end on the vbpc strap and its upper
+# end reached from the vref strap by a metal4 riser. The generator centres
+# the resistor, with each end contact 0.24 um beyond its length.
+lassign $size(vbres) rw rl
+set p [sg13g2::rhigh_defaults]
+foreach {k v} [list w $rw l $rl guard 0 bar 0 doports 0] { dict set p $k $v }
+box 0 0 0 0
+magic::gencell sg13g2::rhigh scratch {*}$p
+set rescell [instance list celldef scratch]
+select cell scratch
+delete
+set yterm [expr {$rl / 2.0 + 0.24}]
+set yres [expr {$y(p,gate) + $yterm}]
+getcell $rescell child 0 0 parent [ongrid $xres]um [ongrid $yres]um
+via $xres $y(p,gate) m2
+set ytop [expr {$yres + $yterm}]
+via $xres $ytop m2
+hwire m3 $ytop $xres $xvrefres
+via $xvrefres $ytop m3
+vwire m4 $xvrefres $y(i,gate) $ytop 0.4
+via $xvrefres $y(i,gate) m3
 
 # ============================================================================
 # Reset switch and feedback bank switches
@@ -470,7 +532,6 @@ pin vref   m3 $xvref [expr {$y(i,gate) + 1.0}]
 pin vbn    m3 [expr {$right + 1.0}] $y(c,vbn)
 pin vbnc   m3 [expr {$right + 1.0}] $y(c,gate)
 pin vbp    m3 0.0 $y(p,gate)
-pin vbpc   m3 [expr {$right + 1.0}] $y(p,gate)
 pin vdd    m4 $col(vdd) [expr {$y(p,vdd) + 0.8}]
 pin vss    m4 $col(vss) 10.0
 

@@ -5,11 +5,11 @@
 * The amplifier's fb port is joined to out here. They are separate ports of
 * csa only so that the loop bench can break the loop at the OTA output.
 .subckt channel in vref iref rst bin shr shs vr vs vdd vss
-xcsa   in out out vref rst bin vbn vbnc vbp vbpc vdd vss csa
-xbias  iref vbn vbnc vbp vbpc vdd vss bias
+xcsa   in out out vref rst bin vbn vbnc vbp vdd vss csa
+xbias  iref vbn vbnc vbp vdd vss bias
 xcds   out shr shs outr outs vdd vss cds
 xbuf   outr outs vr vs vbp vdd vss buf
-xwbias vbn vbnc vbp vbpc vdd vss biaswires
+xwbias vbn vbnc vbp vdd vss biaswires
 xwhold outr outs vss holdwires
 xwout  vr vs vss outwires
 .ends channel
@@ -22,11 +22,10 @@ xwout  vr vs vss outwires
 * that join the cells themselves place these beside them.
 
 * Bias lines, about 200 um each to the amplifier and the buffers
-.subckt biaswires vbn vbnc vbp vbpc vdd vss
+.subckt biaswires vbn vbnc vbp vdd vss
 xvbn  vbn  vss cparasitic c=20f
 xvbnc vbnc vss cparasitic c=20f
 xvbp  vbp  vdd cparasitic c=20f
-xvbpc vbpc vdd cparasitic c=20f
 .ends biaswires
 
 * Held levels, about 50 um each to the follower gate. The held lines join

@@ -4,14 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {bias  bias currents and cascode gate voltages} -600 -400 0 0 0.4 0.4 {}
+T {bias  bias currents and NMOS cascode gate voltage} -600 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -280 0 0 {name=p1 lab=iref}
 C {opin.sym} -600 -260 0 0 {name=p2 lab=vbn}
 C {opin.sym} -600 -240 0 0 {name=p3 lab=vbnc}
 C {opin.sym} -600 -220 0 0 {name=p4 lab=vbp}
-C {opin.sym} -600 -200 0 0 {name=p5 lab=vbpc}
-C {iopin.sym} -600 -180 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -600 -160 0 0 {name=p7 lab=vss}
+C {iopin.sym} -600 -200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -180 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -68,33 +67,3 @@ C {lab_pin.sym} 1280 260 0 0 {name=l32 lab=vss}
 T {Triode device below the replica. Sets the sink Vds
 near 0.19 V at tt and 0.22 V at ss 105 C, tracking
 the sink Vdsat over temperature.} 1310 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M9 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l33 lab=casc2}
-C {lab_pin.sym} -20 520 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vss}
-T {Cascode copy pulls 20 uA from the vbpc generator.
-M9 is twice M2 (16u/4u) and M10 twice M1, so that
-the ratio holds exactly. The replica needs 20 uA
-in whole 7.5 um fingers.} 50 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=M10 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 0 {name=l37 lab=vbpc}
-C {lab_pin.sym} 400 520 0 0 {name=l38 lab=iref}
-C {lab_pin.sym} 440 550 0 0 {name=l39 lab=casc2}
-C {lab_pin.sym} 440 520 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M11 l=0.5u w=22.5u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 550 0 0 {name=l41 lab=vbpc}
-C {lab_pin.sym} 820 520 0 0 {name=l42 lab=vbpc}
-C {lab_pin.sym} 860 490 0 0 {name=l43 lab=pcasc}
-C {lab_pin.sym} 860 520 0 0 {name=l44 lab=vdd}
-T {Replica of the OTA PMOS cascode, three of its
-7.5 um fingers at its 0.5 um length, drawn at the
-finger width read from the core's netlist.} 890 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=M12 l=2u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 550 0 0 {name=l45 lab=pcasc}
-C {lab_pin.sym} 1240 520 0 0 {name=l46 lab=vbpc}
-C {lab_pin.sym} 1280 490 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1280 520 0 0 {name=l48 lab=vdd}
-T {Triode device above the replica, two of the former
-1.5 um device for 20 uA. Leaves the vbp sources about
-0.6 V of drain voltage.} 1310 450 0 0 0.2 0.2 {}

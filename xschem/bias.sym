@@ -17,8 +17,6 @@ B 5 57.5 -82.5 62.5 -77.5 {name=vbnc dir=out}
 T {vbnc} 50 -86 0 1 0.15 0.15 {}
 B 5 57.5 -62.5 62.5 -57.5 {name=vbp dir=out}
 T {vbp} 50 -66 0 1 0.15 0.15 {}
-B 5 57.5 -42.5 62.5 -37.5 {name=vbpc dir=out}
-T {vbpc} 50 -46 0 1 0.15 0.15 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vdd dir=inout}
 T {vdd} -90 -86 0 0 0.15 0.15 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vss dir=inout}

@@ -14,9 +14,8 @@ C {ipin.sym} -600 -180 0 0 {name=p6 lab=bin}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -600 -140 0 0 {name=p8 lab=vbnc}
 C {ipin.sym} -600 -120 0 0 {name=p9 lab=vbp}
-C {ipin.sym} -600 -100 0 0 {name=p10 lab=vbpc}
-C {iopin.sym} -600 -80 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -600 -60 0 0 {name=p12 lab=vss}
+C {iopin.sym} -600 -100 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -600 -80 0 0 {name=p11 lab=vss}
 C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 -100 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} -100 -80 0 0 {name=l2 lab=in}
@@ -82,3 +81,21 @@ C {lab_pin.sym} 1280 550 0 0 {name=l50 lab=sel}
 C {lab_pin.sym} 1240 520 0 0 {name=l51 lab=selb}
 C {lab_pin.sym} 1280 490 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1280 520 0 0 {name=l53 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN5 l=4u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l54 lab=vbpc}
+C {lab_pin.sym} -20 780 0 0 {name=l55 lab=vbn}
+C {lab_pin.sym} 20 810 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 20 780 0 0 {name=l57 lab=vss}
+T {vbpc sink, a fifth of the 8u/4u vbn diode: 2.0 uA
+at every corner, which vref supplies through R1. L 4 um as the
+diode, so that the copy tracks it.} 50 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 420 780 0 0 {name=R1 w=0.5u l=31u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 750 0 0 {name=l58 lab=vref}
+C {lab_pin.sym} 420 810 0 0 {name=l59 lab=vbpc}
+T {rhigh 0.5u/31u, about 100 kohm at tt: vbpc sits 0.2 V
+below vref, so the folding nodes rest near 2.33 V
+whatever the supply. The PMOS cascodes' Vsg falls with
+temperature and so does rhigh, which holds the folding
+nodes within 2.31 to 2.37 V over the corners. Noise on
+vbpc reaches in through the pair's gate-drain
+capacitance, but it stays far below the pair's own.} 470 710 0 0 0.2 0.2 {}

@@ -55,15 +55,18 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=M6 l=0.5u w=30u ng=4 m=1 model=
 C {lab_pin.sym} 440 290 0 0 {name=l21 lab=mirror}
 C {lab_pin.sym} 400 260 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 440 230 0 0 {name=l23 lab=fold1}
-C {lab_pin.sym} 440 260 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 440 260 0 0 {name=l24 lab=fold1}
 T {L 0.5 um, W 30 um: gm 0.21 mS at 22 uA puts the fold
 pole well above the reset crossover. Vdsat 0.19 V
-leaves the output 1.85 V at vdd 3.0 V.} 470 190 0 0 0.2 0.2 {}
+leaves the output 1.85 V at vdd 3.0 V. n-well on its
+own source: on vdd, body effect pulled the fold node
+along with a supply step, and the pair's gate-drain
+capacitance carried that into the summing node.} 470 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M7 l=0.5u w=30u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 290 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 820 260 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 860 230 0 0 {name=l27 lab=fold2}
-C {lab_pin.sym} 860 260 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 860 260 0 0 {name=l28 lab=fold2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M8 l=1u w=90u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 0 {name=l29 lab=mirror}
 C {lab_pin.sym} 1240 260 0 0 {name=l30 lab=vbnc}

@@ -11,8 +11,8 @@ vvdd  vdd  0 {vdd}
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 iref  vdd  iref 10u
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 
 * Amplifier with its output joined to the feedback bank, as in the channel
 * Both ends of the feedback are held by sources, at the middle of the swing,
@@ -21,7 +21,7 @@ vrst rst_src 0 0
 vbin bin_src 0 0
 rrst rst_src rst 1k
 rbin bin_src bin 1k
-xcsa in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
+xcsa in out out vref rst bin vbn vbnc vbp vdd 0 csa
 vin  in  0 dc {vref} ac 0
 vout out 0 dc 1.2 ac 0
 

@@ -10,15 +10,15 @@
 vvdd  vdd  0 {vdd}
 vvref vref 0 {vref}
 iref  vdd  iref 10u
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 
 * Amplifier in high gain with the reset switch open
 vrst rst_src 0 0
 vbin bin_src 0 0
 rrst rst_src rst 1k
 rbin bin_src bin 1k
-xcsa inm out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
+xcsa inm out out vref rst bin vbn vbnc vbp vdd 0 csa
 
 * Unity feedback with a level shift
 * The shift sets the output to the level in millivolts held by vlevel, with

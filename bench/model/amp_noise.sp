@@ -13,9 +13,9 @@
 * point, whose corner with 0.2 pF is 8 kHz, where the CDS weighting is
 * about 0.01.
 vprobe bus in 0
-xcsa  in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xcsa  in out out vref rst bin vbn vbnc vbp vdd 0 csa
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
 xwhold outr outs 0 holdwires
 xbuf  outr outs vr vs vbp vdd 0 buf

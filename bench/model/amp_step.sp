@@ -11,9 +11,9 @@
 xcbus_far  col 0 cparasitic c={2p/cap_cpara}
 xrbus      col in 0 rppd w=1u l=5.5u
 xcbus_near in 0 cparasitic c={2p/cap_cpara}
-xcsa  in out out vref rst bin vbn vbnc vbp vbpc vdd 0 csa
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xcsa  in out out vref rst bin vbn vbnc vbp vdd 0 csa
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
 xwhold outr outs 0 holdwires
 xbuf  outr outs vr vs vbp vdd 0 buf

@@ -10,8 +10,8 @@
 * Supply and bias
 vvdd  vdd  0 {vdd}
 iref  vdd  iref 10u
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 
 * Both held levels from one source
 * The gates sit on the hold stage with both switches open, as at the ADC

@@ -11,8 +11,8 @@
 vvdd  vdd  0 {vdd}
 vvref vref 0 {vref}
 iref  vdd  iref 10u
-xbias iref vbn vbnc vbp vbpc vdd 0 bias
-xwbias vbn vbnc vbp vbpc vdd 0 biaswires
+xbias iref vbn vbnc vbp vdd 0 bias
+xwbias vbn vbnc vbp vdd 0 biaswires
 
 * Amplifier output stand-in
 * Row k of 5 us holds its reset-side level up to 1.75 us and its
