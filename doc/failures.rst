@@ -513,3 +513,76 @@ pair's gate strap. The strap now extends to x = -8.0 um.
 With the summing node's bench DC path at 10 Gohm, about 5 pA of junction
 leakage left the output 54 mV from vref in ``psrr``. The deck uses 2 Gohm,
 whose corner with the feedback is 400 Hz, well below 10 kHz.
+
+7.10 Bias noise rose with the larger input pair
+-----------------------------------------------
+
+With the input pair at 300u/1u, the bias cell's share of the amplifier
+noise went from 103 to 179 e- at ss_hot on the schematic. Flicker noise of
+the 2u/1u vbn mirror devices reaches the summing node as common-mode
+current through the tail node and the folding nodes. 1.3 pF on vbn and vbp
+did nothing, because those nodes sit at 19 to 25 kohm and the poles were at
+MHz. The vbn family is now drawn at L = 4 um (diode 8u/4u, tail 165u/4u),
+which gives about 100 e-.
+
+7.11 Folding branch current cut too far
+---------------------------------------
+
+With the folding branches at 9 uA, settling at ss_hot went from 1.45 to
+1.66 us and pm_reset fell to 58.9 degrees on the schematic, because the
+cascode cuts off during the step and the folding pole drops. The branches
+are kept at 20 to 22 uA.
+
+7.12 Long current sources short of their mirror ratio
+-----------------------------------------------------
+
+The PMOS sources at L = 2 um carried about 8% less current per W/L than the
+L = 1 um vbp diode predicts. They are drawn 114 um wide instead of 108 um.
+
+7.13 Reset-loop phase margin of the first redrawn core
+------------------------------------------------------
+
+The first layout of the resized OTA gave pm_reset 60.7 degrees at ff_cold,
+the folding pole against a 23 MHz reset crossover. The folding nodes moved
+to the inner stripes, the PMOS cascodes and their replica went to
+L = 0.5 um, and a second load capacitor was added, which gave at least
+64.6 degrees. With the cascodes later moved into wells on their own sources
+(7.15) it is 62.4 degrees at ff_cold.
+
+7.14 Load capacitor too close to the input pad
+----------------------------------------------
+
+The load capacitor's TopMetal1 sat 0.6 um from the in exit pad, against
+1.64 um (TM1.b). The capacitor moved 1.2 um to the right.
+
+7.15 Folding nodes following the supply
+---------------------------------------
+
+vbpc was made from vdd and the PMOS cascodes' n-wells sat on vdd, so the
+folding nodes followed a supply step one to one. About 88 fF of gate-drain
+and wiring capacitance of the 300 um input pair carried that onto the
+summing node, 20 to 22 mV at the amplifier output for a 50 mV step, 1.67 to
+1.85% of full scale. This is a charge path, so the noise gain does not
+multiply it, and the OTA's own offset-type rejection was only 0.06 mV of it.
+vbpc is now vref less the drop of an rhigh resistor that carries 2 uA from
+an NMOS sink on vbn inside the core, and each cascode sits in an n-well on
+its own source, so the folding nodes stay at 2.31 to 2.37 V at every locked
+corner. The step is 0.65 to 0.76 mV at the amplifier output, 0.056 to
+0.072% of full scale.
+
+7.16 rhigh missing from LVS
+---------------------------
+
+Magic writes the rhigh resistor without its nSD and EXTBlock layers, so LVS
+of ``csa`` found no resistor. ``layout/resmarks.py`` adds both layers with
+KLayout after Magic writes ``csa.gds``, in its own Makefile rule. The
+resistor's contact bar is drawn without the metal1 bar, which had too
+little enclosure (CntB.h1).
+
+7.17 Open stripes of a short sink
+---------------------------------
+
+On the 1.6 um vbpc sink, the generator's metal2 stops 0.1 um below the
+stripe top, where the strap extension starts. That gave M2.b notches and
+left the sink's drain and source open in LVS. A metal2 joint is drawn on
+each stripe.
