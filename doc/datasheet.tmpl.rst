@@ -45,7 +45,7 @@ supply: the photodiodes, the column bus and the ADC input.
    channel ..................................................|.............
                                                              v
                               vref, rst, bin --> +------------------------+
-                    vbn, vbnc, vbp, vbpc         | csa                    |
+                    vbn, vbnc, vbp               | csa                    |
       iref --> +------+------------------------->| OTA, reset switch,     |
                | bias |                          | feedback bank          |
                +------+                          +------------------------+
@@ -89,12 +89,13 @@ its subcircuit. The table lists the leaf cells.
    * - ``pixsel``
      - One sg13_hv_nmos address switch, body on vss
    * - ``csa``
-     - Folded-cascode OTA, reset switch, feedback bank of 0.2 pF fixed and
-       0.6 pF T-switched, clock and range drivers
+     - Folded-cascode OTA with its PMOS cascode bias taken from vref, reset
+       switch, feedback bank of 0.2 pF fixed and 0.6 pF T-switched, clock
+       and range drivers
    * - ``bias``
-     - Cascode mirror from the bench current, with the cascode gate biases
+     - Cascode mirror from the bench current, with the NMOS cascode gate bias
    * - ``cds``
-     - Two 1 pF MIM hold capacitors behind transmission gates, with their
+     - Two 2 pF MIM hold capacitors behind transmission gates, with their
        clock inverters
    * - ``buf``
      - Two PMOS source followers with their n-wells on their sources, and
@@ -271,30 +272,38 @@ The picture shows, from the left, the cells in the order of the table.
    :width: 100%
 
 In the core the OTA is a stack of four rows with the input pair at the top,
-next to the switches and the feedback bank. Each matched device is split
-into two units placed ABBA with dummies at the row ends. The feedback bank is
-a 4 x 4 array of 0.2 pF units with the high-gain unit and the three binning
-units in the centre and dummies around them.
+next to the switches and the feedback bank. Matched devices are split into
+units placed ABBA with dummies at the row ends. The PMOS row holds three
+n-wells, one on vdd for the current sources and one for each cascode on its
+own folding node. vbpc is made in the core from vref, less the drop of an
+rhigh resistor that carries 2 uA from an NMOS sink on vbn, so that the
+folding nodes do not follow the supply. The load capacitor lies over the
+OTA rows with its bottom plate on vss as a shield, and a second one stands
+beside the feedback bank. The feedback bank is a 4 x 4 array of 0.2 pF units
+with the high-gain unit and the three binning units in the centre and
+dummies around them.
 
-In ``cds`` each hold is its own block of about 0.25 pF units, 2 x 2 for
-1 pF, inside a ring of dummy units with both plates on vss. A vss shield of
+In ``cds`` each hold is its own block of about 0.25 pF units, eight for
+2 pF, inside a ring of dummy units with both plates on vss. A vss shield of
 TopMetal1 and TopMetal2 stands between the two blocks, and outr and outs
-leave from the core columns beside it and never cross. The unit count
-follows the hold size in the schematic. The two sample switches and their
-clock inverters are mirrored about the shield's axis, with the clocks and the
-input below the switch row and the held levels rising above it.
+rise to the top edge of the cell, one on each side of the shield, where the
+followers join them, and never cross. The unit count follows the hold size
+in the schematic. The two sample switches and their clock inverters are
+mirrored about the shield's axis, with the clocks and the input below the
+switch row.
 
-In ``buf`` each follower is split into two units placed ABBA, each in an
+In ``buf`` each follower is split into two units placed ABBA, the signal
+units in the outer wells and the reset units in the centre, each in an
 n-well on its own source, with end dummies, and the two loads likewise in
-one n-well on vdd above them. The follower units carry their gate bar on one
-side only, so that inr runs below the row and ins above it, with a vss guard
-between them.
+one n-well on vdd above them. inr and ins leave at the bottom edge with a
+vss riser between them. Where ins crosses the centre well it runs on
+metal5 over a vss plate of metal3.
 
 In ``bias`` each mirror's reference and output devices share a row with end
-dummies. The vbnc and vbpc generators are replicas of the OTA's NMOS and
-PMOS cascodes with the cascodes' lengths, finger widths and orientation.
-``pixsel`` is one address switch with its p-tap, drawn as the column's unit
-cell, with col, row and vss running through so that stacked cells join.
+dummies. The vbnc generator is a replica of the OTA's NMOS cascode, whose
+finger width the script reads from the core's netlist. ``pixsel`` is one
+address switch with its p-tap, drawn as the column's unit cell, with col,
+row and vss running through so that stacked cells join.
 
 
 8 Power

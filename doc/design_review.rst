@@ -14,10 +14,12 @@ working concrete cases through it at the worst corners with real loads.
 Findings R1 to R13 came from that review, and a second reading of the plan
 added R14. A review of the benches and measurement code after the corners
 were first run added R15 to R19, and the noise margin added R20. The review
-of the extension and of the built specification added R21 to R32, of which
-the drawn channel answers R23, R25, R26 and R28 to R32. R21, R22 and R27
-(the noise floor and supply rejection) and R24 (the third range) belong to
-later work and are not in this table yet. Each
+of the extension and of the built specification added R21 to R32, and the
+review of the drawn channel R33 to R40. The drawn channel answers R23, R25,
+R26 and R28 to R32, and the work on the noise floor and supply rejection
+answers R21, R22, R27, R33 (for ``cds`` and ``buf``) and R36 to R38. R24,
+R34, R35, R39 and R40 (the third range and the redrawn core) belong to later
+work and are not in this table yet. Each
 finding below gives its failing case, its severity, the fix now in the
 design, and the bench or test that covers it in CI with its result. The
 results are those of the runs named in section 3.
@@ -239,6 +241,46 @@ The table lists each finding with the run that covers it.
        terms are 686 e- (amplifier and bus), 122 e- (followers), 128 e-
        (hold), 90 e- (ADC) and 175 e- for each photodiode sample. Row
        settle_hg: 0.91 to 1.13 us.
+   * - R21
+     - The noise estimate counted the photodiode twice, once at reset and
+       once at the signal sample, although its kT/C is frozen once a read,
+       when the row switch opens, and its noise while the switch is on is
+       inside the .noise run. Every term at the amplifier output was
+       referred through 0.2 pF, where the feedback at cap bcs is about
+       0.182 pF, so those terms read about 10% high there.
+     - Minor
+     - The photodiode is counted once, as kT/C of its capacitance measured
+       at the reference level, and every term is referred through the
+       feedback capacitance that the noise bench measures at its corner.
+     - Row noise_hg at every corner. On the design of the CI run of commit
+       3573eab the figure was 624.0, 753.5, 621.2 and 605.3 e- rms at tt,
+       ss_hot, ss_cold and ff_cold, and the corrected estimate on the same
+       design (single runs on the tree of commit d1cec96) reads 606.0,
+       673.1, 555.1 and 540.2 e-. In @RUN@ it reads @NOISE@ e-.
+   * - R22
+     - The amplifier line of the budget held the bench's 1 kohm vref source
+       and the bus resistor beside the OTA's own devices, and no figure
+       split it, so no lever could be aimed.
+     - Serious
+     - The noise bench keeps every device's spectrum at the amplifier
+       output and prints the CDS-weighted term of each group (OTA, bias,
+       bus resistor, vref source, pixels, holds, followers, ADC model,
+       clock sources), flicker and thermal apart, with the vref source on
+       its own line. Before the resize, at ss_hot, the OTA gave 551 e-
+       (301 flicker, 461 thermal), the vref source 232, the bus resistor
+       143 and the bias 94 e-. A flicker bench of the pair device kept the
+       NMOS pair: a PMOS device of the same size and current has its
+       corner at 34 kHz against 165 kHz, but twice the white noise and no
+       headroom for its tail at 3.0 V. The pair went to 300u/1u at 106 uA
+       (gm/Id 14.5), the sources to 114u/2u and the sinks to 90u/1.25u,
+       for a low gm/Id, and the vbn mirror to L = 4 um. The holds went to
+       2 pF and the followers to 300u/1u on 72u/2u loads.
+     - Rows noise_floor (at most 550 e-), settle_margin (at most 1.8 us)
+       and power_budget (at most 1.6 mW) in @RUN@: noise @NOISE@ e-, of
+       which the OTA @OTA@ e- at ss_hot, settling @SETTLE@ us, power
+       @POWER@ mW at tt. The follower term, @FOLLOWER@ e- at ss_hot, stays
+       above its 80 e- line: its band grows with the follower's gm, so more
+       gm does not lower it (failure note 7.2).
    * - R23
      - Holds interleaved in one common-centroid array would couple the held
        reset level to the moving signal level: at 3 fF a dark row after a
@@ -280,6 +322,25 @@ The table lists each finding with the run that covers it.
        to 3.998 on the design, so the row fails. ``signoff/csa.toml`` is
        not rerun on the fault, but the patch changes the schematic and the
        layout alike.
+   * - R27
+     - A 50 mV step on vdd between the reset sample and the signal sample
+       moved the CDS output of a dark row by 7.5 mV at tt and 8.4 mV at
+       ss_hot (0.62 to 0.70% of full scale). Broken apart path by path,
+       4.6 mV came from the folding nodes following vdd through vbpc and
+       1.8 mV through the cascodes' body effect, coupled onto the summing
+       node by the pair's gate-drain capacitance, 0.9 mV from switch gates
+       on vdd beside the summing node and at most 0.3 mV from the holds,
+       while the OTA's own offset-type rejection gave 0.06 mV. After the
+       pair was resized for noise the step grew to 1.67 to 1.85%.
+     - Serious
+     - The reset switch's NMOS half and dummy were removed and every switch
+       gate bar is drawn below the switch row. vbpc is made inside the core
+       from vref less the drop of an rhigh resistor carrying 2 uA, and each
+       PMOS cascode sits in an n-well on its own source, so the folding
+       nodes stay at 2.31 to 2.37 V whatever vdd does.
+     - Row supply_step (at most 0.1% of full scale) at every corner in
+       @RUN@: @STEP@%. The ``psrr`` bench gives the rejection at the CDS
+       output, @PSRR@.
    * - R28
      - The model's dynamic range came from 400 seeded draws, whose rms was
        0.955 of the model's noise figure, so it read 0.4 dB high at ss_hot.
@@ -325,6 +386,64 @@ The table lists each finding with the run that covers it.
        cells read their sizes from the cell's netlist. The README gives
        11.4 fF.
      - LVS of every drawn cell in its own configuration: a match for each of the five cells.
+   * - R33
+     - The pins of ``cds`` and ``buf`` sat inside the cells, so the joins
+       between them would take the risky routes, and ``holdwires`` carried
+       no coupling between the held lines.
+     - Minor
+     - ``cds`` brings outr and outs to its top edge, one on each side of the
+       vss shield, and ``buf`` brings inr and ins to its bottom edge without
+       crossing. ``holdwires`` carries the coupling between the held lines
+       from the extracted cells: none found in ``cds`` (the exits are 47 um
+       apart with the shield between) and 3.6 aF in ``buf``.
+     - Row cds_memory of ``signoff/cds.toml`` on the extracted cell with
+       ``holdwires``: at most @MEMORY@ mV against 0.1 mV, and the planted
+       ``cds_outputs_alongside`` still fails it.
+   * - R36
+     - The core's script drew every OTA device as twice its unit fingers,
+       where the schematic gave another finger count, and the bias
+       replicas matched the drawn core only by hand.
+     - Minor
+     - Every schematic's ng is the drawn finger count, and ``layout/bias.tcl``
+       reads the replica finger widths from the OTA subcircuit of the
+       core's netlist, which the Makefile makes a dependency, so a resized
+       OTA redraws its replicas.
+     - LVS of ``csa`` and ``bias`` in their own configurations in @RUN@: a
+       match for both.
+   * - R37
+     - model_noise compared the estimate with itself: both sides came from
+       one function, two errors cancelled at tt, and the 15% limit had
+       been set to admit the nominal-0.2 pF referral.
+     - Minor
+     - The row compares the model's noise injection (the rms of 4,000 dark
+       rows against the model's own figure) and each term of the model's
+       block-deck estimate against the same term of the channel noise
+       bench, every side with the capacitances measured at its corner. The
+       model's follower deck now floats the follower gates on the hold
+       stage with both switches open, as the channel bench does. The limit
+       is 3%, about three standard errors of the draws' own scatter (1.1%
+       at 4,000 rows), and the row's description says what it compares.
+     - Row model_noise at every corner in @RUN@: @MODELNOISE@%.
+   * - R38
+     - The estimate took a constant 1 pF for each hold, so a halved or a
+       2 pF hold left the hold term at 113.64 e-, and the followers were
+       taken with the signal hold closed, one gate on the amplifier.
+     - Serious
+     - The noise bench measures at its corner the feedback capacitance
+       (from the charge-to-output admittance at 20 kHz), each hold node
+       with both switches open, the photodiode at the reference level and
+       the follower gain, passes them to the estimate and prints them. The
+       followers' run has both holds open. It also showed that the ADC
+       model's kT/C term counted again the follower noise that the ADC
+       capacitors freeze, so the ADC term is now the ADC model's resistors
+       across the inputs in that run.
+     - pytest cases of ``measure.noise``: halving one hold moves the hold
+       term from 113.644 to 139.185 e- at 27 C, halving both to 160.716 e-,
+       and 2 pF holds give 80.358 e-. On the design of the CI run of commit
+       3573eab at ss_hot, the nominal capacitances (with the photodiode
+       once) give 733.4 e- and the measured ones (Cf 182.0 fF, holds 962.1
+       and 958.9 fF, photodiode 154.4 fF) 673.1 e-. With the 2 pF holds the
+       measured holds are @HOLDS@ fF at ss_hot in @RUN@.
 
 3 Results
 =========
