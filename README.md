@@ -26,7 +26,7 @@ noise estimate, the records on the model, the layout and the power.
  Iph || dpantenna -- row0..3 --+-- 2 pF -- 1.5 kohm -- 2 pF --+-- in  csa  out --+-- cds --+-- outr -- buf -- vr --> ADC model
    n-well at vdet              |                              |  vref rst bin    |  shr    +-- outs -- buf -- vs --> ADC model
                                                          vref-+                  +  shs
-                     iref (bench) -> bias -> vbn vbnc vbp vbpc to csa and buf
+                     iref (bench) -> bias -> vbn vbnc vbp to csa and buf
 ```
 
 ## 2 Results
@@ -213,42 +213,52 @@ The five cells add up to 27,720 um2 of bounding boxes.
 ![Layouts of the five cells](doc/layout.png)
 
 The core's OTA is a stack of four rows, from the bottom: NMOS sinks, NMOS
-cascodes, the PMOS sources and cascodes in one n-well, and the input pair
-with its tail. Each matched device is split into two units placed ABBA, with
-a dummy at each end of the row, and each row has its own tap strip. The pair
-sits at the top, so that its summing-node gates face the switches and the
-feedback bank and are two rows away from out. The 4 pF load capacitor stands
-to the right of the stack. The feedback bank is a 4 x 4 array of 0.2 pF
-units. The high-gain unit and the three binning units form the 2 x 2 core,
-and the twelve dummies around them have both plates on vss. The reset switch
-and the bank's T-switches sit below the array in an n-well on vref, with
-their drains and sources rising to the summing-node straps and their gates
-dropping to the clock straps, so that the summing node and the clocks leave
-on opposite sides.
+cascodes with the tail, the PMOS sources and cascodes, and the input pair.
+Matched devices are split into units placed ABBA, with a dummy at each end
+of the row, and each row has its own tap strip. The pair sits at the top,
+so that its summing-node gates face the switches and the feedback bank and
+are two rows away from out. The PMOS row holds three n-wells: one on vdd for
+the current sources and one for each cascode, on its own folding node. The
+cascodes' gate line vbpc is made in the core from vref, less the drop of an
+rhigh resistor (0.5 um by 31 um, about 100 kohm) that carries 2 uA from an
+NMOS sink on vbn, so the folding nodes stay at 2.31 to 2.37 V at every
+locked corner and do not follow a supply step onto the summing node through
+the pair's 88 fF of gate-drain and wiring capacitance. Each column draws
+1.96 uA from vref for it. The 8.4 pF load capacitor lies over the OTA rows
+with its bottom plate on vss as a shield, and a 1.35 pF one stands beside
+the feedback bank. The feedback bank is a 4 x 4 array of 0.2 pF units. The
+high-gain unit and the three binning units form the 2 x 2 core, and the
+twelve dummies around them have both plates on vss. The reset switch (a
+PMOS alone, in an n-well on vref) and the bank's T-switches sit below the
+array, with their drains and sources rising to the summing-node straps and
+their gate bars below the switch row only, so that no gate driven from vdd
+runs beside the summing node.
 
-Extraction of the core gives about 11.4 fF of wiring from in to the nets
-that sit on fb in high gain (the binning plates and fb), which adds to the
-feedback capacitance. The high-gain unit is therefore drawn 11.16 um square
-(0.1886 pF), so that its feedback is 0.2 pF with the wiring, while the three
-binning units stay at 11.49 um.
+Extraction of the core gives about 11 fF of wiring from in to the nets that
+sit on fb in high gain (the binning plates and fb), which adds to the
+feedback capacitance. The high-gain unit is therefore drawn 11.14 um square,
+so that its feedback is 0.2 pF with the wiring, while the three binning
+units stay at 11.49 um.
 
-In `cds` each hold is its own block of about 0.25 pF units inside a ring of
-dummy units with both plates on vss, and a vss shield separates the two
-blocks, because coupling from outs would move the held reset level while
-the signal level swings. outr and outs leave from the core columns beside
-the shield and never cross. The unit count follows the hold size in the
-schematic. The sample switches and their clock inverters are mirrored about
-the shield's axis, with the clocks and the input below the switch row.
+In `cds` each hold is its own block of eight 0.25 pF units (2 pF) inside a
+ring of dummy units with both plates on vss, and a vss shield separates the
+two blocks, because coupling from outs would move the held reset level
+while the signal level swings. outr and outs rise to the top edge of the
+cell, one on each side of the shield, where the followers join them, and
+never cross. The unit count follows the hold size in the schematic. The
+sample switches and their clock inverters are mirrored about the shield's
+axis, with the clocks and the input below the switch row.
 
-In `buf` each follower is split into two units placed ABBA, each in an
-n-well on its own source, with end dummies, and the two loads likewise in
-one n-well on vdd above. The follower units carry their gate bar on one side
-only, so that inr runs below the row and ins above it with a vss guard
-between. In `bias` each mirror's devices share a row between end dummies,
-and the vbnc and vbpc generators are replicas of the OTA's cascodes at their
-finger widths (three 15 um and three 7.5 um fingers). `pixsel` is the
-column's unit cell, with col, row and vss running through so that stacked
-cells join.
+In `buf` each follower (300u/1u) is split into two units placed ABBA, the
+signal units in the outer wells and the reset units in the centre, each in
+an n-well on its own source, with end dummies, and the two loads (72u/2u)
+likewise in one n-well on vdd above. inr and ins leave at the bottom edge
+with a vss riser between them, and where ins crosses the centre well it runs
+on metal5 over a vss plate of metal3. In `bias` each mirror's devices share
+a row between end dummies, and the vbnc generator is a replica of the OTA's
+NMOS cascode whose finger width the script reads from the core's netlist.
+`pixsel` is the column's unit cell, with col, row and vss running through so
+that stacked cells join.
 
 Every bench of `signoff/invicol.toml` simulates the drawn cells that it
 uses from their extraction, with wire capacitance and no wire resistance.
@@ -293,7 +303,7 @@ on four figures, each a row at every corner.
 | model_gain | Conversion gain, relative error, worse range | 1% |
 | model_transfer | Charge transfer of the full-scale row, from the probe charge on the transistors and from the charge that crosses into the amplifier in the model, difference in percentage points, worse range | 0.05 |
 | model_settle | Amplifier output settled to 0.1% of its step on the high-gain full-scale row, read alike from the transistor waveform and the model's output every 5 ns, relative error | 15% |
-| model_noise | rms of 4,000 dark rows of the model against the noise bench's estimate on the transistors, high gain, relative error | 15% |
+| model_noise | The model's noise injection (rms of 4,000 dark rows against its own figure) and each term of the model's block-deck estimate against the same term of the channel noise bench, every side with the capacitances measured at its corner, high gain, worst relative error | 3% |
 
 The bench also prints the ratio of the two conversion gains (range_ratio)
 and the high-gain dynamic range on the model (`dr_hg_db`), the full-scale
