@@ -487,13 +487,7 @@ vwire m4 $col(vss) $y(i,vss) $yring 0.5
 # The first capacitor lies over the OTA rows, its left edge clear of the in exit,
 # with its metal5 bottom plate on vss shielding the rows from out.
 lassign $size(load) lw ll
-set p [sg13g2::cap_cmim_defaults]
-foreach {k v} [list w $lw l $ll wmax 0 lmax 0 doports 0] { dict set p $k $v }
-box 0 0 0 0
-magic::gencell sg13g2::cap_cmim scratch {*}$p
-set load [instance list celldef scratch]
-select cell scratch
-delete
+set load [capcell $lw $ll]
 set xl [expr {$cx(2) + 2.3 + $lw / 2.0 + 0.6}]
 set yl [expr {$ll / 2.0 + 0.6}]
 getcell $load child 0 0 parent [ongrid $xl]um [ongrid $yl]um
