@@ -256,7 +256,7 @@ The table lists each finding with the run that covers it.
        3573eab the figure was 624.0, 753.5, 621.2 and 605.3 e- rms at tt,
        ss_hot, ss_cold and ff_cold, and the corrected estimate on the same
        design (single runs on the tree of commit d1cec96) reads 606.0,
-       673.1, 555.1 and 540.2 e-. In @RUN@ it reads @NOISE@ e-.
+       673.1, 555.1 and 540.2 e-. In the CI run of commit 9e2f4f9 it reads 417.6, 465.3, 379.4 and 369.1 e-.
    * - R22
      - The amplifier line of the budget held the bench's 1 kohm vref source
        and the bus resistor beside the OTA's own devices, and no figure
@@ -276,9 +276,9 @@ The table lists each finding with the run that covers it.
        for a low gm/Id, and the vbn mirror to L = 4 um. The holds went to
        2 pF and the followers to 300u/1u on 72u/2u loads.
      - Rows noise_floor (at most 550 e-), settle_margin (at most 1.8 us)
-       and power_budget (at most 1.6 mW) in @RUN@: noise @NOISE@ e-, of
-       which the OTA @OTA@ e- at ss_hot, settling @SETTLE@ us, power
-       @POWER@ mW at tt. The follower term, @FOLLOWER@ e- at ss_hot, stays
+       and power_budget (at most 1.6 mW) in the CI run of commit 9e2f4f9: noise 417.6, 465.3, 379.4 and 369.1 e-, of
+       which the OTA 324.3 e- at ss_hot, settling 1.29 to 1.65 us, power
+       1.455 mW at tt. The follower term, 98.2 e- at ss_hot, stays
        above its 80 e- line: its band grows with the follower's gm, so more
        gm does not lower it (failure note 7.2).
    * - R23
@@ -339,8 +339,8 @@ The table lists each finding with the run that covers it.
        PMOS cascode sits in an n-well on its own source, so the folding
        nodes stay at 2.31 to 2.37 V whatever vdd does.
      - Row supply_step (at most 0.1% of full scale) at every corner in
-       @RUN@: @STEP@%. The ``psrr`` bench gives the rejection at the CDS
-       output, @PSRR@.
+       the CI run of commit 9e2f4f9: 0.056 to 0.072%. The ``psrr`` bench gives the rejection at the CDS
+       output, 35.0 to 37.4 dB at 10 kHz and 36.3 to 38.7 dB at 1 MHz over the four corners.
    * - R28
      - The model's dynamic range came from 400 seeded draws, whose rms was
        0.955 of the model's noise figure, so it read 0.4 dB high at ss_hot.
@@ -397,7 +397,7 @@ The table lists each finding with the run that covers it.
        from the extracted cells: none found in ``cds`` (the exits are 47 um
        apart with the shield between) and 3.6 aF in ``buf``.
      - Row cds_memory of ``signoff/cds.toml`` on the extracted cell with
-       ``holdwires``: at most @MEMORY@ mV against 0.1 mV, and the planted
+       ``holdwires``: at most 0.0025 mV against 0.1 mV, and the planted
        ``cds_outputs_alongside`` still fails it.
    * - R36
      - The core's script drew every OTA device as twice its unit fingers,
@@ -408,7 +408,7 @@ The table lists each finding with the run that covers it.
        reads the replica finger widths from the OTA subcircuit of the
        core's netlist, which the Makefile makes a dependency, so a resized
        OTA redraws its replicas.
-     - LVS of ``csa`` and ``bias`` in their own configurations in @RUN@: a
+     - LVS of ``csa`` and ``bias`` in their own configurations in the CI run of commit 9e2f4f9: a
        match for both.
    * - R37
      - model_noise compared the estimate with itself: both sides came from
@@ -423,7 +423,7 @@ The table lists each finding with the run that covers it.
        stage with both switches open, as the channel bench does. The limit
        is 3%, about three standard errors of the draws' own scatter (1.1%
        at 4,000 rows), and the row's description says what it compares.
-     - Row model_noise at every corner in @RUN@: @MODELNOISE@%.
+     - Row model_noise at every corner in the CI run of commit 9e2f4f9: 1.56 to 1.71%.
    * - R38
      - The estimate took a constant 1 pF for each hold, so a halved or a
        2 pF hold left the hold term at 113.64 e-, and the followers were
@@ -443,24 +443,27 @@ The table lists each finding with the run that covers it.
        3573eab at ss_hot, the nominal capacitances (with the photodiode
        once) give 733.4 e- and the measured ones (Cf 182.0 fF, holds 962.1
        and 958.9 fF, photodiode 154.4 fF) 673.1 e-. With the 2 pF holds the
-       measured holds are @HOLDS@ fF at ss_hot in @RUN@.
+       measured holds are 1891.3 and 1893.3 fF at ss_hot in the CI run of commit 9e2f4f9.
 
 3 Results
 =========
 
 The results of R1 to R14 in the table are those of the CI run of commit
 03f6519 and those of R15 to R20 of the CI run of commit 0720e14, the runs
-that closed them, before the core was drawn. The results of R23 to R32 and
-the figures below are those of the latest CI run, of commit 3573eab
-(2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF PASS on all six
-configurations), read from its sign-off reports and its bench logs. Every
-finding of the table holds in that run. In it every bench simulated each leaf cell that it uses from its drawn and
-extracted layout. Every row of the specification is met at every locked
-corner: transfer_hg 99.65 to 99.78%, transfer_bin 99.85 to 99.89%,
-settle_hg 0.91 to 1.14 us, phase margins of at least 74.05 degrees,
-noise_hg 605 to 754 e- rms (an estimate), offset 0.79 mV sigma, power
-1.20 mW and start-up within 9.97 us. The four planted faults of the channel
-and the layout fault of ``cds`` were caught by the run's fault checks. The
-amplifier and bus term of the noise estimate, 684 e- at ss_hot, is still
-above its 560 e- line in the noise budget, and the follower term, 118 e-,
-above its 40 e- line, while the total stays under 800 e- at every corner.
+that closed them, before the core was drawn. The results of R23 and R25 to
+R32 were those of the CI run of commit 3573eab. The results of R21, R22,
+R27, R33 and R36 to R38, and the figures below, are those of the latest CI
+run, of commit 9e2f4f9 (2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF
+PASS on all six configurations), read from its sign-off reports and its
+bench logs. In it every bench simulated each leaf cell that it uses from its
+drawn and extracted layout. Every row of the specification is met at every
+locked corner: transfer_hg 99.76 to 99.80%, transfer_bin 99.89 to 99.90%,
+settle_hg 1.29 to 1.65 us, phase margins of at least 62.38 degrees (the
+reset loop at ff_cold), noise_hg 369 to 465 e- rms (an estimate), offset
+0.61 mV sigma, power 1.455 mW and start-up within 10.0 us. The project's
+rows of this work are met as well: noise_floor, settle_margin,
+power_budget and supply_step (at most 0.072% of full scale). The four
+planted faults of the channel and the layout fault of ``cds`` were caught
+by the run's fault checks. The follower term of the noise estimate, 98 e- at
+ss_hot, is still above its 80 e- line in the noise budget, while the total
+stays under 550 e- at every corner.
