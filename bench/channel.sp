@@ -30,6 +30,7 @@ vrow3 row3_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
 +     19.01u {vrowl} 21.8u {vrowl} 21.81u {vrowh} 24u {vrowh}
 +     24.01u {vrowl})
 rbin  bin_src  bin  1k
+vbin2  bin2  0  0
 rrow0 row0_src row0 1k
 rrow1 row1_src row1 1k
 rrow2 row2_src row2 1k

@@ -15,7 +15,8 @@ vvbp  vbp  0 {vbp}
 * channel
 vrst rst 0 0
 vbin bin 0 0
-xcsa in out out vref rst bin vbn vbnc vbp vdd 0 csa
+vbin2 bin2 0 0
+xcsa in out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 
 * Unity feedback with a level shift
 * The shift holds the output at 400 mV with the summing node near vref. vac

@@ -14,7 +14,8 @@ vvbp  vbp  0 {vbp}
 * Core as a follower at vref, reset switch open, high gain
 vrst rst 0 0
 vbin bin 0 0
-xcsa in out out vref rst bin vbn vbnc vbp vdd 0 csa
+vbin2 bin2 0 0
+xcsa in out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 vfb  out in 0
 
 * Input device alone

@@ -8,6 +8,7 @@
 * bin is high from the start, inside the first reset.
 vbin bin_src 0 {vdd}
 rbin bin_src bin 1k
+vbin2 bin2 0 0
 rrow0 rowon_src row0 1k
 rrow1 rowon_src row1 1k
 rrow2 rowon_src row2 1k

@@ -9,7 +9,7 @@
 * Channel, opened at the OTA output
 * The cells are placed as in the channel, except that out and fb are kept
 * apart for the injection.
-xcsa  in out fb vref rst bin vbn vbnc vbp vdd 0 csa
+xcsa  in out fb vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 xbias iref vbn vbnc vbp vdd 0 bias
 xwbias vbn vbnc vbp vdd 0 biaswires
 xcds  fb shr shs outr outs vdd 0 cds
@@ -47,6 +47,7 @@ vrow2  row2_d 0 dc {rows_on > 1 ? vrowh : vrowl}
 vrow3  row3_d 0 dc {rows_on > 1 ? vrowh : vrowl}
 rrst   rst_d  rst  1k
 rbin   bin_d  bin  1k
+vbin2   bin2  0  0
 rshr   shr_d  shr  1k
 rshs   shs_d  shs  1k
 rrow0  row0_d row0 1k

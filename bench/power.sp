@@ -12,6 +12,7 @@ vrow0 row0_src 0 pwl(0 {vrowh} 0.8u {vrowh} 0.81u {vrowl}
 +     9.01u {vrowl} 11.8u {vrowl} 11.81u {vrowh} 14u {vrowh} 14.01u {vrowl})
 vbin bin_src 0 0
 rbin  bin_src  bin  1k
+vbin2  bin2  0  0
 rrow0 row0_src row0 1k
 rrow1 rowclr_src row1 1k
 rrow2 rowclr_src row2 1k

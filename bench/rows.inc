@@ -8,7 +8,7 @@
 
 * Channel
 vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
+xchan in vref iref rst bin bin2 shr shs vr vs vdd 0 channel
 
 * Row clocks
 * Reset 0 to 1.0 us, reset sample 1.2 to 1.7 us, signal sample from the

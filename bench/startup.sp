@@ -25,7 +25,7 @@ xriref iref_top iref 0 rppd w=1u l={({vdd} - 2.05) / 10u * 1.006u / rsh_rppd}
 
 * Channel
 vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
+xchan in vref iref rst bin bin2 shr shs vr vs vdd 0 channel
 
 * Clocks
 * Reset is held on from the start and follows the ramping supply. The
@@ -34,6 +34,7 @@ rrst vdd rst 1k
 rshr 0 shr 1k
 rshs 0 shs 1k
 rbin 0 bin 1k
+vbin2 bin2 0 0
 vrowoff rowoff_src 0 {vrowl}
 rrow0 rowoff_src row0 1k
 rrow1 rowoff_src row1 1k

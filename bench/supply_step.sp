@@ -27,7 +27,7 @@ iref  vdd iref 10u
 * ============================================================================
 
 vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
+xchan in vref iref rst bin bin2 shr shs vr vs vdd 0 channel
 
 * Clock sources stay at the corner's supply, as a driver on a separate rail
 * would give them. Only the cells' own supply steps.
@@ -44,6 +44,7 @@ rrst    rst_src    rst  1k
 rshr    shr_src    shr  1k
 rshs    shs_src    shs  1k
 rbin    bin_src    bin  1k
+vbin2    bin2    0  0
 rrow0   row0_src   row0 1k
 rrow1   rowclr_src row1 1k
 rrow2   rowclr_src row2 1k

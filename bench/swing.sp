@@ -12,9 +12,10 @@ iref  vdd iref 10u
 * Drawn core with its bias, in high gain with the reset switch open
 vrst  rst 0 0
 vbin  bin 0 0
+vbin2 bin2 0 0
 xbias iref vbn vbnc vbp vdd 0 bias
 xwbias vbn vbnc vbp vdd 0 biaswires
-xcsa  inm out out vref rst bin vbn vbnc vbp vdd 0 csa
+xcsa  inm out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 
 * Unity feedback with a level shift
 * The shift sets the output to the level in millivolts held by vlevel, with

@@ -8,7 +8,7 @@
 
 * Channel
 vprobe bus in 0
-xchan in vref iref rst bin shr shs vr vs vdd 0 channel
+xchan in vref iref rst bin bin2 shr shs vr vs vdd 0 channel
 
 * Probe charge meter
 * The probe current is copied onto 1 pF, so that ngspice integrates it with

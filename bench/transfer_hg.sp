@@ -7,6 +7,7 @@
 * Range and rows
 vbin  bin_src    0 0
 rbin  bin_src    bin  1k
+vbin2  bin2    0  0
 rrow0 rowon_src  row0 1k
 rrow1 rowclr_src row1 1k
 rrow2 rowclr_src row2 1k

@@ -12,7 +12,7 @@
 * that junction leakage of up to 1 nA moves the output by under 0.1 V. Its
 * corner with 0.2 pF is 8 kHz, where the CDS weighting is about 0.01.
 vprobe bus in 0
-xcsa  in out out vref rst bin vbn vbnc vbp vdd 0 csa
+xcsa  in out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 xbias iref vbn vbnc vbp vdd 0 bias
 xwbias vbn vbnc vbp vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
@@ -38,6 +38,7 @@ rrst  rst_src    rst  1k
 rshr  shr_src    shr  1k
 rshs  shs_src    shs  1k
 rbin  bin_src    bin  1k
+vbin2  bin2    0  0
 rrow0 rowon_src  row0 1k
 rrow1 rowoff_src row1 1k
 rrow2 rowoff_src row2 1k

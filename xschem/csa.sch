@@ -11,11 +11,12 @@ C {iopin.sym} -600 -240 0 0 {name=p3 lab=fb}
 C {ipin.sym} -600 -220 0 0 {name=p4 lab=vref}
 C {ipin.sym} -600 -200 0 0 {name=p5 lab=rst}
 C {ipin.sym} -600 -180 0 0 {name=p6 lab=bin}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=vbn}
-C {ipin.sym} -600 -140 0 0 {name=p8 lab=vbnc}
-C {ipin.sym} -600 -120 0 0 {name=p9 lab=vbp}
-C {iopin.sym} -600 -100 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -600 -80 0 0 {name=p11 lab=vss}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=bin2}
+C {ipin.sym} -600 -140 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -600 -120 0 0 {name=p9 lab=vbnc}
+C {ipin.sym} -600 -100 0 0 {name=p10 lab=vbp}
+C {iopin.sym} -600 -80 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -600 -60 0 0 {name=p12 lab=vss}
 C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 -100 0 0 {name=l1 lab=vref}
 C {lab_pin.sym} -100 -80 0 0 {name=l2 lab=in}
@@ -37,8 +38,10 @@ C {lab_pin.sym} 740 -100 0 0 {name=l16 lab=in}
 C {lab_pin.sym} 740 -80 0 0 {name=l17 lab=fb}
 C {lab_pin.sym} 740 -60 0 0 {name=l18 lab=sel}
 C {lab_pin.sym} 740 -40 0 0 {name=l19 lab=selb}
-C {lab_pin.sym} 740 -20 0 0 {name=l20 lab=vref}
-C {lab_pin.sym} 740 0 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 740 -20 0 0 {name=l60 lab=sel1}
+C {lab_pin.sym} 740 0 0 0 {name=l61 lab=sel1b}
+C {lab_pin.sym} 740 20 0 0 {name=l20 lab=vref}
+C {lab_pin.sym} 740 40 0 0 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MN1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l22 lab=rstb}
 C {lab_pin.sym} -20 260 0 0 {name=l23 lab=rst}
@@ -99,3 +102,38 @@ temperature and so does rhigh, which holds the folding
 nodes within 2.31 to 2.37 V over the corners. Noise on
 vbpc reaches in through the pair's gate-drain
 capacitance, but it stays far below the pair's own.} 470 710 0 0 0.2 0.2 {}
+T {Range decode: sel1b = NOR(bin, bin2), so that B1 is in
+for bin or bin2 and B2 for bin alone. Series PMOS twice
+the inverters' width, so that the NOR's rise matches
+theirs. L 0.6 and 0.5 um as each gate sees the full supply.} 50 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MP5 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l62 lab=nor1}
+C {lab_pin.sym} -20 1040 0 0 {name=l63 lab=bin}
+C {lab_pin.sym} 20 1010 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 20 1040 0 0 {name=l65 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MP6 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1070 0 0 {name=l66 lab=sel1b}
+C {lab_pin.sym} 400 1040 0 0 {name=l67 lab=bin2}
+C {lab_pin.sym} 440 1010 0 0 {name=l68 lab=nor1}
+C {lab_pin.sym} 440 1040 0 0 {name=l69 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=MN6 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1010 0 0 {name=l70 lab=sel1b}
+C {lab_pin.sym} 820 1040 0 0 {name=l71 lab=bin}
+C {lab_pin.sym} 860 1070 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 860 1040 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1040 0 0 {name=MN7 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1010 0 0 {name=l74 lab=sel1b}
+C {lab_pin.sym} 1240 1040 0 0 {name=l75 lab=bin2}
+C {lab_pin.sym} 1280 1070 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 1280 1040 0 0 {name=l77 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MN8 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l78 lab=sel1}
+C {lab_pin.sym} -20 1300 0 0 {name=l79 lab=sel1b}
+C {lab_pin.sym} 20 1330 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 20 1300 0 0 {name=l81 lab=vss}
+T {sel1b -> sel1 inverter, as the other range drivers.} 50 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1300 0 0 {name=MP8 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1330 0 0 {name=l82 lab=sel1}
+C {lab_pin.sym} 400 1300 0 0 {name=l83 lab=sel1b}
+C {lab_pin.sym} 440 1270 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 440 1300 0 0 {name=l85 lab=vdd}

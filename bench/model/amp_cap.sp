@@ -21,7 +21,8 @@ vrst rst_src 0 0
 vbin bin_src 0 0
 rrst rst_src rst 1k
 rbin bin_src bin 1k
-xcsa in out out vref rst bin vbn vbnc vbp vdd 0 csa
+vbin2 bin2 0 0
+xcsa in out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 vin  in  0 dc {vref} ac 0
 vout out 0 dc 1.2 ac 0
 

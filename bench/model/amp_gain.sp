@@ -18,7 +18,8 @@ vrst rst_src 0 0
 vbin bin_src 0 0
 rrst rst_src rst 1k
 rbin bin_src bin 1k
-xcsa inm out out vref rst bin vbn vbnc vbp vdd 0 csa
+vbin2 bin2 0 0
+xcsa inm out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 
 * Unity feedback with a level shift
 * The shift sets the output to the level in millivolts held by vlevel, with

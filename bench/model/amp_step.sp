@@ -11,7 +11,7 @@
 xcbus_far  col 0 cparasitic c={2p/cap_cpara}
 xrbus      col in 0 rppd w=1u l=5.5u
 xcbus_near in 0 cparasitic c={2p/cap_cpara}
-xcsa  in out out vref rst bin vbn vbnc vbp vdd 0 csa
+xcsa  in out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 xbias iref vbn vbnc vbp vdd 0 bias
 xwbias vbn vbnc vbp vdd 0 biaswires
 xcds  out shr shs outr outs vdd 0 cds
@@ -30,6 +30,7 @@ rrst rst_src rst 1k
 rshr shr_src shr 1k
 rshs shs_src shs 1k
 rbin bin_src bin 1k
+vbin2 bin2 0 0
 
 * Full-scale charge into the far end of the bus in 20 ns, as a pixel gives it
 iq col 0 pwl(0 0 1.8u 0 1.81u -12u 1.82u -12u 1.83u 0

@@ -13,6 +13,7 @@
 * the clearing row and twelve rows of 5 us.
 .include rows_stimulus.inc
 rbin  bin_src  bin  1k
+vbin2  bin2  0  0
 rrow0 row0_src row0 1k
 rrow1 row1_src row1 1k
 rrow2 row2_src row2 1k
