@@ -27,17 +27,24 @@ SCALES      = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 HIGH_GAIN = ["transfer_hg", "transfer_hg_stretch", "settle_hg", "inl_hg", "pm_hg",
              "model.gain_hg_tr_uv_e", "model.gain_hg_model_uv_e", "model.noise_hg_e",
              "dr_hg_stretch"]
-BINNING   = ["transfer_bin", "transfer_bin_stretch", "inl_bin", "pm_bin",
+MIDDLE    = ["transfer_mid", "transfer_mid_stretch", "settle_mid", "inl_mid", "pm_mid",
+             "channel_mid_tt", "channel_mid", "range_ratio_mid",
+             "model.gain_mid_tr_uv_e", "model.gain_mid_model_uv_e", "model.noise_mid_e"]
+BINNING   = ["transfer_bin", "transfer_bin_stretch", "settle_bin", "inl_bin", "pm_bin",
              "model.gain_bin_tr_uv_e", "model.gain_bin_model_uv_e", "model.noise_bin_e"]
 AREA      = ".area_um2"
+RANGES    = [("hg", "High gain"), ("mid", "Middle range"), ("bin", "Binning")]
 
 # Bench figures with no row of their own
 PRINTED = {
     "model.gain_hg_tr_uv_e":     ("Conversion gain on transistors, high gain", "uV/e-"),
     "model.gain_hg_model_uv_e":  ("Conversion gain of the model, high gain", "uV/e-"),
+    "model.gain_mid_tr_uv_e":    ("Conversion gain on transistors, middle range", "uV/e-"),
+    "model.gain_mid_model_uv_e": ("Conversion gain of the model, middle range", "uV/e-"),
     "model.gain_bin_tr_uv_e":    ("Conversion gain on transistors, binning", "uV/e-"),
     "model.gain_bin_model_uv_e": ("Conversion gain of the model, binning", "uV/e-"),
     "model.noise_hg_e":          ("Noise estimate of the model bench, high gain", "e- rms"),
+    "model.noise_mid_e":         ("Noise estimate of the model bench, middle range", "e- rms"),
     "model.noise_bin_e":         ("Noise estimate of the model bench, binning", "e- rms"),
 }
 
@@ -76,6 +83,8 @@ CHANNEL_PINS = {
     "iref": ("input",  "Bias current into the bias mirror"),
     "rst":  ("input",  "Reset, high closes the feedback reset switch"),
     "bin":  ("input",  "Range, high selects binning. Change it only while rst is high"),
+    "bin2": ("input",  "Range, high with bin low selects the middle range. Change it only "
+                       "while rst is high"),
     "shr":  ("input",  "Reset sample, high tracks"),
     "shs":  ("input",  "Signal sample, high tracks"),
     "vr":   ("output", "Reset level, buffered"),
@@ -266,7 +275,7 @@ def pin_table(pins, functions):
     """Pins in netlist order, numbered groups such as pd0 to pd3 on one line."""
     groups = []
     for pin in pins:
-        base = re.sub(r"\d+$", "", pin)
+        base = pin if pin in functions else re.sub(r"\d+$", "", pin)
         if base not in functions:
             raise DatasheetError(f"pin {pin} has no description")
         if groups and groups[-1][0] == base and base != pin:
@@ -355,7 +364,8 @@ def timing(rows_deck, row_deck):
     phases = [
         ("Reset", "``rst`` high", reset),
         ("Reset sample", "``shr`` high", sample_reset),
-        ("Transfer, from the address edge", "``row`` high, four rows in binning", address),
+        ("Transfer, from the address edge",
+         "``row`` high, two rows in the middle range and four in binning", address),
         ("Signal sample", "``shs`` high", sample_signal),
         ("ADC conversion", "both outputs held",
          (sample_signal[1], sample_reset[0] + period)),
@@ -408,7 +418,7 @@ def figure_source(run, figure):
         blocks = (run.sources.get(bench) or NOT_HELD).replace("model and transistors, ", "")
         if name.endswith("_err_pct"):
             return "model against transistors"
-        if "_model_" in name or name.startswith("dr_") or name == "range_ratio":
+        if "_model_" in name or name.startswith(("dr_", "range_ratio")):
             return "real-number model"
         if name.startswith("noise_"):
             return f"block benches, {blocks}"
@@ -463,7 +473,7 @@ def placed_line(run, entry):
 
 def characteristics(run):
     placed = set()
-    for entry in HIGH_GAIN + BINNING:
+    for entry in HIGH_GAIN + MIDDLE + BINNING:
         if "." in entry:
             placed |= {row["name"] for row in run.rows if row["figure"] == entry}
         else:
@@ -472,7 +482,7 @@ def characteristics(run):
     header = ["Parameter", "Limit", "Unit", *CORNERS, "Status", "Netlist"]
     widths = [26, 9, 6, 7, 7, 7, 7, 15, 16]
     tables = {}
-    for key, entries in (("high_gain", HIGH_GAIN), ("binning", BINNING)):
+    for key, entries in (("high_gain", HIGH_GAIN), ("middle", MIDDLE), ("binning", BINNING)):
         tables[key] = list_table(header, [placed_line(run, entry) for entry in entries], widths)
     common = [row_line(run, row) for row in run.rows if row["name"] not in placed]
     tables["common"] = list_table(header, common, widths)
@@ -543,11 +553,23 @@ def noise(run):
     header = ["Source (e- rms)"] + [f"{corner} {part}" for corner in NOISE_BREAKDOWN_CORNERS
                                     for part in ("flicker", "thermal", "total")]
 
+    ranges = []
+    for corner in CORNERS:
+        found = run.printed("model", corner)
+        if found is None:
+            ranges.append([corner, *["not measured"] * len(RANGES)])
+            continue
+        ranges.append([corner, *(table.number(single_figure(found, f"noise_{key}_e", "model",
+                                                            corner))
+                                 for key, _ in RANGES)])
+
     worst = max(CORNERS, key=lambda corner: columns[corner]["qn_e"])
     return {"noise": list_table(["Term (e- rms)", *CORNERS], body, [44, 14, 14, 14, 14]),
             "noise_measured": list_table(["Quantity", "Unit", *CORNERS], measured,
                                          [40, 6, 12, 12, 12, 12]),
             "noise_groups": list_table(header, groups, [34, 9, 9, 9, 9, 9, 9]),
+            "noise_ranges": list_table(["Corner (e- rms)", *[title for _, title in RANGES]],
+                                       ranges, [25, 25, 25, 25]),
             "noise_worst_corner": worst,
             "noise_worst_e": table.number(columns[worst]["qn_e"]),
             "noise_source": in_words(figure_source(run, f"{NOISE_BENCH}.qn_e"))}
@@ -660,7 +682,6 @@ RECORD_FIGURES = {
         ("window_points",     "Rows inside the window", ""),
     ],
 }
-RANGES = [("hg", "High gain"), ("bin", "Binning")]
 
 # Figures that lie past full scale, where the model's gain law is extrapolated
 # and no transistor run checks it, are given to two digits only.
@@ -673,10 +694,10 @@ def two_digits(value):
 
 
 def read_record(folder, name):
-    """A record's run, its figures in both ranges, and its plot one folder up.
+    """A record's run, its figures in every range, and its plot one folder up.
 
     The file holds {"run": {"commit", "dirty", "date", "corner", ...},
-    "ranges": {"hg": {NAME: number, ...}, "bin": {...}}}, as model/ptc.py
+    "ranges": {"hg": {NAME: number, ...}, "mid": {...}, "bin": {...}}}, as model/ptc.py
     and model/linearity64.py write it.
     """
     path = folder / f"{name}.json"
@@ -738,8 +759,8 @@ def record_method(name, data):
                     f"variance turns down. That level lies past full scale, where the model's "
                     f"gain law is extrapolated beyond the block benches that it was fitted "
                     f"on and no transistor run checks it, so the full well is an "
-                    f"extrapolation and is given to two digits. In binning the electrons are "
-                    f"summed over the four pixels.")
+                    f"extrapolation and is given to two digits. In the middle range and in "
+                    f"binning the electrons are summed over the two and the four pixels.")
         low, high = hg["window_v"]
         return (f"Each range was read in {len(hg['rows'])} rows of equally spaced charge "
                 f"from dark to full scale, with the model's noise set to zero. The INL is "
@@ -758,11 +779,11 @@ def record_block(folder, name, output):
     text = paragraph(f"The {RECORDS[name]} record was made by ``make {name}`` on commit "
                      f"{run['commit'].strip()} {tree}, on {run['date'].strip()}, with the "
                      f"real-number model fitted by the model bench at "
-                     f"{run['corner'].strip()}. The table gives its figures in both ranges.")
+                     f"{run['corner'].strip()}. The table gives its figures in every range.")
     text += "\n\n" + paragraph(record_method(name, data))
     picture = os.path.relpath(plot, output.parent)
     return "\n\n".join([text, list_table(["Figure", *[title for _, title in RANGES], "Unit"],
-                                          body, [46, 18, 18, 18]),
+                                          body, [40, 15, 15, 15, 15]),
                          f".. image:: {picture}\n   :width: 80%"])
 
 

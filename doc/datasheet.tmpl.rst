@@ -22,12 +22,44 @@ capacitors, and two PMOS source followers drive the pseudo-differential input
 of the ADC. The signal is the difference of the two outputs. At full scale at
 least 99% of the charge on the bus reaches the feedback capacitor.
 
-The ``bin`` pin selects the range. In high gain one row is read into 0.2 pF,
-for 0.24 pC full scale. In binning four rows are read at once into 0.8 pF,
-for 0.96 pC. Both ranges give a 1.2 V output step at full scale. The 0.6 pF
-of the binning range is T-switched. In high gain its inner plate is opened
-from the summing node and shorted to the output, so it holds no charge and
-adds no input capacitance.
+The ``bin`` and ``bin2`` pins select one of three ranges, as the table
+below gives. Every range gives a 1.2 V output step at full scale. With
+``bin2`` low, ``bin`` alone selects high gain or binning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - ``bin``
+     - ``bin2``
+     - Range
+     - Feedback
+     - Rows read together
+     - Full scale
+   * - 0
+     - 0
+     - High gain
+     - 0.2 pF
+     - 1
+     - 0.24 pC
+   * - 0
+     - 1
+     - Middle range
+     - 0.4 pF
+     - 2
+     - 0.48 pC
+   * - 1
+     - 0 or 1
+     - Binning
+     - 0.8 pF
+     - 4
+     - 0.96 pC
+
+The 0.6 pF beyond the high-gain capacitor is two T-switched banks, B1 of
+0.2 pF, in when ``bin`` or ``bin2`` is high, and B2 of 0.4 pF, in when
+``bin`` is high. A bank that is out has its inner plates opened from the
+summing node and shorted to the output, so it holds no charge and adds no
+input capacitance.
 
 The block diagram below shows the channel with the parts that the testbenches
 supply: the photodiodes, the column bus and the ADC input.
@@ -44,7 +76,7 @@ supply: the photodiodes, the column bus and the ADC input.
                                                              | in
    channel ..................................................|.............
                                                              v
-                              vref, rst, bin --> +------------------------+
+                        vref, rst, bin, bin2 --> +------------------------+
                     vbn, vbnc, vbp               | csa                    |
       iref --> +------+------------------------->| OTA, reset switch,     |
                | bias |                          | feedback bank          |
@@ -90,8 +122,8 @@ its subcircuit. The table lists the leaf cells.
      - One sg13_hv_nmos address switch, body on vss
    * - ``csa``
      - Folded-cascode OTA with its PMOS cascode bias taken from vref, reset
-       switch, feedback bank of 0.2 pF fixed and 0.6 pF T-switched, clock
-       and range drivers
+       switch, feedback bank of 0.2 pF fixed and two T-switched banks of
+       0.2 and 0.4 pF, clock drivers and range decode
    * - ``bias``
      - Cascode mirror from the bench current, with the NMOS cascode gate bias
    * - ``cds``
@@ -116,8 +148,8 @@ The signal sample tracks from the address edge, so its hold capacitor is
 part of the settling load, and it closes {{sample_after_edge_us}} us after
 that edge. The row line opens only after the signal is held, so its turn-off
 charge is never sampled. That charge stays on the pixel until its next read.
-``bin`` may change only while ``rst`` is high, when both plates of the
-binning capacitor sit at vref. The amplifier reset does not reach the
+``bin`` and ``bin2`` may change only while ``rst`` is high, when both
+plates of every bank sit at vref. The amplifier reset does not reach the
 pixels, so after power-up every row must be read once while ``rst`` is high.
 
 The settling row of section 4 comes from a bench that keeps row, reset and
@@ -165,7 +197,16 @@ The table gives the rows of the high-gain range (``bin`` low, 0.2 pF).
 
 {{high_gain}}
 
-4.3 Binning
+4.3 Middle range
+----------------
+
+The table gives the rows of the middle range (``bin`` low and ``bin2``
+high, 0.4 pF, two rows at once). These rows are the project's own, with the
+limits of the other two ranges.
+
+{{middle}}
+
+4.4 Binning
 -----------
 
 The table gives the rows of the binning range (``bin`` high, 0.8 pF, four
@@ -173,11 +214,11 @@ rows at once).
 
 {{binning}}
 
-4.4 Common
+4.5 Common
 ----------
 
-The table gives the rows that hold for the channel as a whole or for both
-ranges. The offset is the sigma of the fixed-seed mismatch samples at tt.
+The table gives the rows that hold for the channel as a whole or for every
+range. The offset is the sigma of the fixed-seed mismatch samples at tt.
 
 {{common}}
 
@@ -212,7 +253,7 @@ run ({{run}}), which simulated {{noise_source}}.
 {{noise}}
 
 The largest total, {{noise_worst_e}} e- rms at {{noise_worst_corner}}, is the
-noise row of section 4.4.
+noise row of section 4.5.
 
 The amplifier-output term is split by device below, at tt and ss_hot, with
 flicker noise apart from thermal noise. Shot noise of the junctions and
@@ -224,15 +265,19 @@ follower term of the table above.
 {{noise_groups}}
 
 The model bench makes the same estimate from its own block benches, with the
-capacitances that it measures at each corner, and sections 4.2 and 4.3 give
-it for both ranges. The model draws that figure once a row. Row model_noise
-holds the rms of 4,000 dark rows of the model against the model's own
-figure, and each term of the model's estimate against the same term of the
-noise bench. Both are estimates made by one function, so the row checks the
-model's noise injection and the agreement of the two decks, not the
-estimate itself. The dynamic range of the model is its full-scale step over
-its noise figure carried to the output, so no sampling error of the draws
-enters it.
+capacitances that it measures at each corner, and the table below gives
+it for every range, with the photodiodes of the rows read together. The
+model draws that figure once a row.
+
+{{noise_ranges}}
+
+Row model_noise holds the rms of 4,000 dark rows of the model against the
+model's own figure, and each term of the model's estimate against the same
+term of the noise bench. Both are estimates made by one function, so the row
+checks the model's noise injection and the agreement of the two decks, not
+the estimate itself. The dynamic range of the model is its full-scale step
+over its noise figure carried to the output, so no sampling error of the
+draws enters it.
 
 6 Records
 =========
@@ -309,7 +354,7 @@ row and vss running through so that stacked cells join.
 8 Power
 =======
 
-The channel draws its power from vdd alone, and the power row of section 4.4
+The channel draws its power from vdd alone, and the power row of section 4.5
 is the supply power averaged over a half-scale row at tt. The 10 uA bench
 current comes from vdd in every testbench, so it is part of the supply
 current. The reference, the row lines and the detector bias are bench

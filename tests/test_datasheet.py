@@ -26,12 +26,17 @@ PTC = {"run": RUN, "seed": 3, "ranges": {
             "conversion_gain_uv_per_e": 0.8, "gain_error_uv_per_e": 0.02,
             "charge_gain_uv_per_e": 0.79, "read_noise_e": 630.0, "full_well_e": 1.5e6,
             "dynamic_range_db": 67.5, "dynamic_range_full_scale_db": 67.0},
+    "mid": {"conversion_gain_uv_per_e": 0.4, "gain_error_uv_per_e": 0.01,
+            "charge_gain_uv_per_e": 0.398, "read_noise_e": 900.0, "full_well_e": 3.0e6,
+            "dynamic_range_db": 70.4, "dynamic_range_full_scale_db": 70.0},
     "bin": {"conversion_gain_uv_per_e": 0.2, "gain_error_uv_per_e": 0.005,
             "charge_gain_uv_per_e": 0.199, "read_noise_e": 1300.0, "full_well_e": 6.0e6,
             "dynamic_range_db": 73.3, "dynamic_range_full_scale_db": 73.0}}}
 LINEARITY = {"run": RUN, "ranges": {
     "hg":  {"rows": [{}] * 64, "window_v": [0.12, 1.08], "inl_pct": 0.021, "worst_residual_mv": 0.25, "slope_v_per_pc": 4.99,
             "offset_v": 0.0001, "window_points": 51},
+    "mid": {"inl_pct": 0.016, "worst_residual_mv": 0.19, "slope_v_per_pc": 2.496,
+            "offset_v": 0.0, "window_points": 50},
     "bin": {"inl_pct": 0.011, "worst_residual_mv": 0.13, "slope_v_per_pc": 1.248,
             "offset_v": -0.0001, "window_points": 50}}}
 
@@ -124,16 +129,17 @@ def test_high_gain_cells(place):
 
 def test_binning_and_common_cells(place):
     text = generate(place)
-    binning = table_rows(text, "4.3 Binning")
+    binning = table_rows(text, "4.4 Binning")
     assert binning["Charge transfer, binning"][3:7] == ["99.9", "99.95", "99.92", "99.93"]
     assert "Charge transfer, high gain" not in binning
-    common = table_rows(text, "4.4 Common")
+    common = table_rows(text, "4.5 Common")
     assert common["Offset sigma"][3:7] == ["0.8", "n/a", "n/a", "n/a"]
     assert common["Power"][3:7] == ["1.155", "n/a", "n/a", "n/a"]
     assert common["Hold droop"][8] == "schematic"
     assert common["Model gain error"][8] == "model against transistors"
     assert "Core area" not in common
     assert "Phase margin, high gain" not in common
+    assert "Charge transfer, middle range" not in common
 
 
 def test_noise_breakdown(place):
@@ -164,10 +170,10 @@ def test_layout_power_and_records(place):
     assert power["Supply current over a half-scale row"][1:] == ["uA", "350", "n/a", "n/a", "n/a"]
     assert power["Supply current in reset after power-up"][2:] == ["350", "330", "320", "380"]
     ptc = table_rows(text, "6.1 Photon transfer\n-------------------")
-    assert ptc["Conversion gain, variance against mean"][1:] == ["0.8", "0.2", "uV/e-"]
-    assert ptc["Full well, extrapolated"][1:] == ["1.5e6", "6.0e6", "e-"]
+    assert ptc["Conversion gain, variance against mean"][1:] == ["0.8", "0.4", "0.2", "uV/e-"]
+    assert ptc["Full well, extrapolated"][1:] == ["1.5e6", "3.0e6", "6.0e6", "e-"]
     linearity = table_rows(text, "6.2 Linearity over 64 rows\n--------------------------")
-    assert linearity["INL over 10 to 90% of the swing"][1:] == ["0.021", "0.011", "% FS"]
+    assert linearity["INL over 10 to 90% of the swing"][1:] == ["0.021", "0.016", "0.011", "% FS"]
     words = " ".join(text.split())
     assert "on commit abc1234 on a clean tree, on 2026-12-23" in words
     assert "swept in 4 levels from dark to 150% of full scale" in words
@@ -201,11 +207,32 @@ def test_model_figures_when_printed(place):
     for corner, value in zip(datasheet.CORNERS, [0.81, 0.83, 0.79, 0.8]):
         folder = place / "report" / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"gain_hg_model_uv_e = {value}\n")
-    rows = table_rows(generate(place), "4.2 High gain\n")
+        (folder / "run.log").write_text(f"gain_hg_model_uv_e = {value}\nnoise_hg_e = 400\n"
+                                        f"noise_mid_e = 560\nnoise_bin_e = 820\n")
+    text = generate(place)
+    rows = table_rows(text, "4.2 High gain\n")
     assert rows["Conversion gain of the model, high gain"][3:8] == [
         "0.81", "0.83", "0.79", "0.8", "measured, printed only"]
     assert rows["Conversion gain on transistors, high gain"][3] == "not measured"
+    ranges = table_rows(text, "the photodiodes of the rows read together.")
+    assert ranges["ss_hot"][1:] == ["400", "560", "820"]
+
+
+def test_noise_of_every_range_not_measured_without_the_model(place):
+    ranges = table_rows(generate(place), "the photodiodes of the rows read together.")
+    assert ranges["tt"][1:] == ["not measured"] * 3
+
+
+def test_middle_range_cells(place):
+    text = generate(place)
+    rows = table_rows(text, "4.3 Middle range\n")
+    assert rows["Charge transfer, middle range"][3:7] == ["99.75", "99.8", "99.7", "99.72"]
+    assert rows["Channel gain, middle range, typical"][3:7] == ["0.99", "n/a", "n/a", "n/a"]
+    assert rows["Range ratio, high gain over middle range"][3] == "not measured"
+    assert "Settling, binning" in table_rows(text, "4.4 Binning\n")
+    pins = table_rows(text, "in its port order.")
+    assert pins["``bin2``"][1] == "input"
+    assert "``bin`` to" not in " ".join(pins)
 
 
 # ============================================================================
@@ -224,7 +251,7 @@ def test_worst_value_in_both_orders(place, reverse):
         reverse_values(place)
     text = generate(place)
     high_gain = table_rows(text, "4.2 High gain")
-    common = table_rows(text, "4.4 Common")
+    common = table_rows(text, "4.5 Common")
     assert high_gain["Charge transfer, high gain"][5] == "99.2"
     assert high_gain["Settling, high gain"][4] == "1.3"
     assert common["Reset pedestal"][6] == "-12"
@@ -256,7 +283,7 @@ def test_missing_record_plot_fails(place, capsys):
     ({"ranges": PTC["ranges"]},                             "no run"),
     ({"run": dict(RUN, dirty="no"), "ranges": PTC["ranges"]}, "whether its tree was clean"),
     ({"run": RUN, "ranges": {}},                             "no figures"),
-    ({"run": RUN, "ranges": {"hg": PTC["ranges"]["hg"],
+    ({"run": RUN, "ranges": {"hg": PTC["ranges"]["hg"], "mid": PTC["ranges"]["mid"],
                              "bin": dict(PTC["ranges"]["bin"], read_noise_e="x")}},
      "figure read_noise_e has no finite value in bin"),
 ])

@@ -53,6 +53,14 @@ name = "transfer_bin"
 deck = "tests/cases/datasheet/channel_deck.sp"
 
 [[bench]]
+name = "transfer_mid"
+deck = "tests/cases/datasheet/channel_deck.sp"
+
+[[bench]]
+name = "linearity_mid"
+deck = "tests/cases/datasheet/channel_deck.sp"
+
+[[bench]]
 name = "linearity_hg"
 deck = "tests/cases/datasheet/channel_deck.sp"
 
@@ -226,3 +234,69 @@ figure  = "csa.area_um2"
 unit    = "um2"
 stretch = true
 about   = "Core area"
+
+[[spec]]
+name   = "transfer_mid"
+figure = "transfer_mid.ct_pct"
+min    = 99.0
+unit   = "%"
+about  = "Charge transfer, middle range"
+
+[[spec]]
+name   = "settle_mid"
+figure = "transfer_mid.t_settle_us"
+max    = 2.0
+unit   = "us"
+about  = "Settling, middle range"
+
+[[spec]]
+name   = "settle_bin"
+figure = "transfer_bin.t_settle_us"
+max    = 2.0
+unit   = "us"
+about  = "Settling, binning"
+
+[[spec]]
+name   = "inl_mid"
+figure = "linearity_mid.inl_pct"
+max    = 0.5
+unit   = "% FS"
+about  = "INL, middle range"
+
+[[spec]]
+name   = "pm_mid"
+figure = "loop.pm_mid_deg"
+min    = 60
+unit   = "deg"
+about  = "Phase margin, middle range"
+
+[[spec]]
+name    = "channel_mid_tt"
+figure  = "channel.gain_ratio_mid"
+min     = 0.90
+max     = 1.05
+corners = ["tt"]
+reason  = "held at the typical corner as well"
+about   = "Channel gain, middle range, typical"
+
+[[spec]]
+name   = "channel_mid"
+figure = "channel.gain_ratio_mid"
+min    = 0.80
+max    = 1.15
+about  = "Channel gain, middle range"
+
+[[spec]]
+name   = "range_ratio_mid"
+figure = "model.range_ratio_mid"
+min    = 1.96
+max    = 2.04
+about  = "Range ratio, high gain over middle range"
+
+[[spec]]
+name    = "transfer_mid_stretch"
+figure  = "transfer_mid.ct_pct"
+min     = 99.5
+unit    = "%"
+stretch = true
+about   = "Charge transfer, middle range (stretch)"
