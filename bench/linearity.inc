@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* linearity.inc  Nine-level linearity record shared by both ranges
+* linearity.inc  Nine-level linearity record shared by the three ranges
 * ----------------------------------------------------------------------------
 
 .include rows.inc

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* loop.sp  Loop gain of the charge amplifier, three configurations
+* loop.sp  Loop gain of the charge amplifier, reset and every range
 * ----------------------------------------------------------------------------
 
 .include fixture.inc
@@ -36,18 +36,19 @@ rparkr outr vref 1g
 rparks outs vref 1g
 
 * Clocks, static in each operating point
-.param rst_on=0 bin_on=0 shs_on=0 rows_on=0 vout_set={vref}
+.param rst_on=0 bin_on=0 bin2_on=0 shs_on=0 rows_on=0 vout_set={vref}
 vrst   rst_d  0 dc {rst_on*vdd}
 vbin   bin_d  0 dc {bin_on*vdd}
+vbin2  bin2_d 0 dc {bin2_on*vdd}
 vshr   shr_d  0 dc 0
 vshs   shs_d  0 dc {shs_on*vdd}
 vrow0  row0_d 0 dc {rows_on > 0 ? vrowh : vrowl}
 vrow1  row1_d 0 dc {rows_on > 1 ? vrowh : vrowl}
-vrow2  row2_d 0 dc {rows_on > 1 ? vrowh : vrowl}
-vrow3  row3_d 0 dc {rows_on > 1 ? vrowh : vrowl}
+vrow2  row2_d 0 dc {rows_on > 2 ? vrowh : vrowl}
+vrow3  row3_d 0 dc {rows_on > 2 ? vrowh : vrowl}
 rrst   rst_d  rst  1k
 rbin   bin_d  bin  1k
-vbin2   bin2  0  0
+rbin2  bin2_d bin2 1k
 rshr   shr_d  shr  1k
 rshs   shs_d  shs  1k
 rrow0  row0_d row0 1k
@@ -58,16 +59,20 @@ rrow3  row3_d row3 1k
 .control
 set num_threads=1
 set pm_hg = 999
+set pm_mid = 999
 set pm_bin = 999
 set hg_ok = 1
+set mid_ok = 1
 set bin_ok = 1
 
 * Operating points
-* 1 reset, 2 and 3 high gain at 1.8 V and 0.40 V, 4 and 5 binning. Every
-* point is re-parsed, so that no operating point starts from the last one.
-foreach k 1 2 3 4 5
+* 1 reset, 2 and 3 high gain at 1.8 V and 0.40 V, 4 and 5 middle range, 6
+* and 7 binning. Every point is re-parsed, so that no operating point starts
+* from the last one.
+foreach k 1 2 3 4 5 6 7
   alterparam rst_on = 0
   alterparam bin_on = 0
+  alterparam bin2_on = 0
   alterparam shs_on = 1
   alterparam rows_on = 1
   alterparam vout_set = 1.8
@@ -84,14 +89,28 @@ foreach k 1 2 3 4 5
     set target = 0.4
     alterparam vout_set = 0.4
   end
-  if $k > 3
+  if $k = 4
+    set name = mid_1800
+    alterparam bin2_on = 1
+    alterparam rows_on = 2
+  end
+  if $k = 5
+    set name = mid_400
+    set target = 0.4
+    alterparam bin2_on = 1
+    alterparam rows_on = 2
+    alterparam vout_set = 0.4
+  end
+  if $k = 6
     set name = bin_1800
     alterparam bin_on = 1
     alterparam rows_on = 4
   end
-  if $k = 5
+  if $k = 7
     set name = bin_400
     set target = 0.4
+    alterparam bin_on = 1
+    alterparam rows_on = 4
     alterparam vout_set = 0.4
   end
   reset
@@ -188,13 +207,24 @@ foreach k 1 2 3 4 5
       if pm < $pm_hg
         set pm_hg = "$&pm"
       end
-    else
+    end
+  end
+  if $k > 3
+    if $k < 6
       if $valid = 0
-        set bin_ok = 0
+        set mid_ok = 0
       end
-      if pm < $pm_bin
-        set pm_bin = "$&pm"
+      if pm < $pm_mid
+        set pm_mid = "$&pm"
       end
+    end
+  end
+  if $k > 5
+    if $valid = 0
+      set bin_ok = 0
+    end
+    if pm < $pm_bin
+      set pm_bin = "$&pm"
     end
   end
 end
@@ -202,6 +232,9 @@ end
 * Worst of each range, left out when any of its points failed
 if $hg_ok = 1
   echo "pm_hg_deg = $pm_hg"
+end
+if $mid_ok = 1
+  echo "pm_mid_deg = $pm_mid"
 end
 if $bin_ok = 1
   echo "pm_bin_deg = $pm_bin"

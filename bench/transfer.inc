@@ -52,8 +52,8 @@ rshs    shs_src  shs  1k
 
 * Photocurrent
 * 0.24 pC into pixel 0 through vsense0 while its row is off, before the
-* reset of the full-scale row. In binning the deck copies it into the other
-* pixels.
+* reset of the full-scale row. In the middle range and in binning the deck
+* copies it into the other pixels that it reads.
 iph0    vdet ph0 pwl(0 0 30.5u 0 30.51u 0.8u 30.8u 0.8u 30.81u 0)
 vsense0 ph0 pd0 0
 

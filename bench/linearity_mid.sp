@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+* linearity_mid.sp  Integral nonlinearity, middle range
+* ----------------------------------------------------------------------------
+
+.include linearity.inc
+
+* Range and rows
+* bin2 is high from the start, inside the first reset.
+vbin  bin_src  0 0
+rbin  bin_src  bin  1k
+vbin2 bin2_src 0 {vdd}
+rbin2 bin2_src bin2 1k
+rrow0 rowon_src  row0 1k
+rrow1 rowon_src  row1 1k
+rrow2 rowclr_src row2 1k
+rrow3 rowclr_src row3 1k
+
+* Photocurrent
+* Pixel 1 takes the charge of pixel 0, so each row is twice it.
+fph1 vdet ph1 vsense0 1
+iph2 vdet ph2 0
+iph3 vdet ph3 0
+
+.end
