@@ -130,7 +130,7 @@ plots: venv
 # ============================================================================
 
 CROSSINGS      := crossings/invicol.toml
-CROSS_BENCHES  := transfer_hg loop swing channel hold startup power offset
+CROSS_BENCHES  := transfer_hg transfer_mid loop swing channel hold startup power offset
 CROSS_JOBS     := 4
 CROSS_CORNERS   = $(shell sed -n 's/^ *{name = "\([a-z0-9_]*\)".*/\1/p' $(CROSSINGS))
 CROSS_RUNS      = $(foreach corner,$(CROSS_CORNERS),$(CROSS_BENCHES:%=build/crossings/$(corner)/%.rc))

@@ -18,10 +18,12 @@ GENERATED = {"crossings": "doc/crossings.rst", "mismatch": "doc/mismatch.rst"}
 REASONS = {
     "transfer_hg": "``transfer_hg`` moves full-scale charge through pixsel, csa, cds and buf "
                    "and times its settling",
-    "loop":        "``loop`` gives the phase margin of the csa in both ranges and in reset",
+    "transfer_mid": "``transfer_mid`` moves the middle range's full-scale charge through two "
+                    "address switches and the B1 bank",
+    "loop":        "``loop`` gives the phase margin of the csa in every range and in reset",
     "swing":       "``swing`` gives the open-loop gain of the OTA down to the bottom of the swing",
-    "channel":     "``channel`` covers the binning bank, the reset pedestal and the gain of "
-                   "the whole channel",
+    "channel":     "``channel`` covers both banks and the range decode, the reset pedestal "
+                   "and the gain of the whole channel in every range",
     "hold":        "``hold`` gives the pedestals and droop of cds and buf",
     "startup":     "``startup`` shows that the bias block and the channel come up",
     "power":       "``power`` gives the supply power",
@@ -280,7 +282,7 @@ def crossings(args):
                       + ", ".join(REASONS[bench] for bench in benches[:-1])
                       + f", and {REASONS[benches[-1]]}. Charge transfer in binning and "
                       "linearity are left to the CI corners, since ``channel`` already runs "
-                      "the binning bank."), ""]
+                      "both banks in every range."), ""]
 
     points = {(corner["process"], corner["vdd"], corner["temp"]) for corner in corners}
     out += [heading("2 Corners", "="), "",
