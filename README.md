@@ -9,14 +9,18 @@ correlated double sampling stage holds the reset and signal levels, and two
 PMOS source followers drive the pseudo-differential ADC input. The main
 figure is 99% charge transfer from the 4 pF bus.
 
-The BIN pin selects the range. High gain reads one row into 0.2 pF (0.24 pC
-full scale). Binning reads four rows at once into 0.8 pF (0.96 pC). Both give
-a 1.2 V step at full scale. The 0.6 pF binning capacitor is T-switched: in
-high gain its inner plate is opened from the summing node and shorted to the
-output, so it carries no charge and adds no input capacitance.
+The BIN and BIN2 pins select the range. High gain reads one row into 0.2 pF
+(0.24 pC full scale). The middle range (BIN2 high, BIN low) reads two rows at
+once into 0.4 pF (0.48 pC), and binning (BIN high) four rows into 0.8 pF
+(0.96 pC). Every range gives a 1.2 V step at full scale, and with BIN2 low
+BIN alone selects the specification's two ranges. The 0.6 pF beyond the
+high-gain capacitor is two T-switched banks, B1 of 0.2 pF (in for BIN or
+BIN2) and B2 of 0.4 pF (in for BIN). A bank that is out has its inner plates
+opened from the summing node and shorted to the output, so it carries no
+charge and adds no input capacitance.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
-timing and electrical characteristics of both ranges over the corners, the
+timing and electrical characteristics of every range over the corners, the
 noise estimate, the records on the model, the layout and the power.
 
 ## 1 Block diagram
@@ -24,7 +28,7 @@ noise estimate, the records on the model, the layout and the power.
 ```
  pixels (bench)      column: 4 x pixsel     bus (bench)           channel
  Iph || dpantenna -- row0..3 --+-- 2 pF -- 1.5 kohm -- 2 pF --+-- in  csa  out --+-- cds --+-- outr -- buf -- vr --> ADC model
-   n-well at vdet              |                              |  vref rst bin    |  shr    +-- outs -- buf -- vs --> ADC model
+   n-well at vdet              |                              |  rst bin bin2    |  shr    +-- outs -- buf -- vs --> ADC model
                                                          vref-+                  +  shs
                      iref (bench) -> bias -> vbn vbnc vbp to csa and buf
 ```
@@ -131,6 +135,7 @@ The channel subcircuit (`netlist/channel.spice`) has the pins below.
 | iref | input | 10 uA bench current into the bias mirror |
 | rst | input | Reset, high closes the feedback reset switch |
 | bin | input | Range, high selects binning (0.8 pF); change only while rst is high |
+| bin2 | input | Range, high with bin low selects the middle range (0.4 pF); change only while rst is high |
 | shr | input | Reset sample, high tracks |
 | shs | input | Signal sample, high tracks |
 | vr | output | Reset level, buffered |
