@@ -177,7 +177,7 @@ clean:
 RECORD_CORNER ?= tt
 PARAMS        := build/model/$(RECORD_CORNER)/params.json
 
-# Both ranges are simulated at once, so the sweep holds two Icarus runs.
+# The three ranges are simulated at once, so the sweep holds three Icarus runs.
 ptc: venv
 	$(MAKE) --no-print-directory model-params CORNER=$(RECORD_CORNER)
 	$(PYTHON) -m model.ptc --params $(PARAMS) --corner $(RECORD_CORNER) \

@@ -16,13 +16,14 @@ ROW_US      = 5.0
 READ_US     = 4.9
 ADDRESS_US  = 1.8
 SAMPLED_US  = 3.8
-CHANNEL_US  = 65.0
+CHANNEL_US  = 95.0
 LEVELS      = [0.25, 0.5, 0.75, 1.0]
 METER_F     = 1e-12
 BAND        = 0.001
 NOISE_ROWS  = 4000
 NOISE_SEED  = 7
 NOISE_TERMS = ["amp", "follower", "hold", "adc", "pd"]
+RANGES      = simulate.RANGES
 
 
 # ============================================================================
@@ -30,18 +31,40 @@ NOISE_TERMS = ["amp", "follower", "hold", "adc", "pd"]
 # ============================================================================
 
 def comparison_rows():
-    """Two dark rows then four signal rows in each range; the second dark row is the reference."""
-    high = simulate.FULL_SCALE[0]
-    binning = simulate.FULL_SCALE[1] / 4
-    rows = [(1, 0, [0.0] * 4)] * 2
-    rows += [(1, 0, [level * high, 0.0, 0.0, 0.0]) for level in LEVELS]
-    rows += [(15, 1, [0.0] * 4)] * 2
-    rows += [(15, 1, [level * binning] * 4) for level in LEVELS]
+    """Two dark rows then four signal rows in each range; the second dark row is the reference.
+
+    The ranges follow in the order high gain, middle, binning, and each pixel
+    that a range reads carries an equal share of the row's charge.
+    """
+    rows = []
+    for code in RANGES.values():
+        share = simulate.FULL_SCALE[code] / simulate.PIXELS[code]
+        rows += simulate.single_rows([0.0, 0.0], code)
+        rows += simulate.single_rows([level * share for level in LEVELS], code)
     return rows
 
 
+def pin_points(rows, bit):
+    """PWL points of the range pin that is bit `bit` of the range code
+
+    The pin changes 0.2 us into the reset of the first row that needs the new
+    level, so that it moves only while rst is high.
+    """
+    def level(code):
+        return "{vdd}" if code >> bit & 1 else "0"
+
+    state = level(rows[0][1])
+    points = [f"0 {state}"]
+    for number, (_, code, _) in enumerate(rows, start=1):
+        if level(code) != state:
+            start = number * ROW_US
+            points += [f"{start + 0.2:.2f}u {state}", f"{start + 0.21:.2f}u {level(code)}"]
+            state = level(code)
+    return points
+
+
 def stimulus(rows):
-    """Row lines, range and photocurrents for bench/model/channel_rows.sp.
+    """Row lines, range pins and photocurrents for bench/model/channel_rows.sp.
 
     Row k starts at 5k us after the clearing row 0. A pixel's charge is put on
     it from 0.8 to 0.5 us before its row starts, while its switch is off.
@@ -59,15 +82,8 @@ def stimulus(rows):
                            f"{start + 4.0:.2f}u {{vrowh}}", f"{start + 4.01:.2f}u {{vrowl}}"]
         lines.append(f"vrow{pixel} row{pixel}_src 0 pwl({' '.join(points)})")
 
-    level = rows[0][1]
-    points = [f"0 {'{vdd}' if level else 0}"]
-    for number, (_, binning, _) in enumerate(rows, start=1):
-        if binning != level:
-            start = number * ROW_US
-            old, new = ("{vdd}" if level else "0"), ("{vdd}" if binning else "0")
-            points += [f"{start + 0.2:.2f}u {old}", f"{start + 0.21:.2f}u {new}"]
-            level = binning
-    lines.append(f"vbin bin_src 0 pwl({' '.join(points)})")
+    for pin, bit in [("bin", 0), ("bin2", 1)]:
+        lines.append(f"v{pin} {pin}_src 0 pwl({' '.join(pin_points(rows, bit))})")
 
     for pixel in range(4):
         points = ["0 0"]
@@ -98,14 +114,21 @@ def read_rows(path, count):
     return np.interp(times, time, output), (time, amplifier, meter)
 
 
+def range_rows(rows, code):
+    """Indices of one range's dark rows and of its signal rows"""
+    numbers = [index for index, row in enumerate(rows) if row[1] == code]
+    dark = [index for index in numbers if sum(rows[index][2]) == 0]
+    signal = [index for index in numbers if sum(rows[index][2]) > 0]
+    return dark, signal
+
+
 def full_scale_rows(rows):
     """Index of each range's full-scale row and of its dark reference row"""
     found = {}
-    for binning, name in [(0, "hg"), (1, "bin")]:
-        numbers = [index for index, row in enumerate(rows) if row[1] == binning]
-        dark = [index for index in numbers if sum(rows[index][2]) == 0]
-        full = [index for index in numbers
-                if np.isclose(sum(rows[index][2]), simulate.FULL_SCALE[binning], rtol=1e-9, atol=0)]
+    for name, code in RANGES.items():
+        dark, signal = range_rows(rows, code)
+        full = [index for index in signal
+                if np.isclose(sum(rows[index][2]), simulate.FULL_SCALE[code], rtol=1e-9, atol=0)]
         if len(dark) < 2 or len(full) != 1:
             raise InputError(f"the {name} rows need two dark rows and one full-scale row")
         found[name] = (full[0], dark[1])
@@ -131,8 +154,8 @@ def model_transfer(rows, moved):
             for name, (full, dark) in full_scale_rows(rows).items()}
 
 
-def high_gain_settling(time, output, edge):
-    """Settling of the amplifier output to 0.1% of its step, in s
+def row_settling(time, output, edge):
+    """Settling of the amplifier output to 0.1% of its step after an address edge, in s
 
     The band is centred on the level 5 ns before the signal sample ends, so
     that the transistors and the model are read alike.
@@ -142,20 +165,43 @@ def high_gain_settling(time, output, edge):
     return settle
 
 
+def range_settling(rows, trace, waves):
+    """Settling of each range's full-scale row on the model and on the transistors, in s
+
+    The model's rows have no clearing row before them, so its trace is moved
+    one row later to line up with the transistor run.
+    """
+    numbers, trace_time, trace_output = trace
+    time, amplifier, _ = waves
+    result = {}
+    for name, (full, _) in full_scale_rows(rows).items():
+        edge = row_start(full) + ADDRESS_US * 1e-6
+        mine = numbers == full
+        if mine.sum() < 10:
+            raise InputError(f"the model's trace holds no {name} full-scale row")
+        model = row_settling(trace_time[mine] + ROW_US * 1e-6, trace_output[mine], edge)
+        result[name] = (model, row_settling(time, amplifier, edge))
+    return result
+
+
 def relative_error_pct(model, transistors, what):
     if not transistors > 0:
         raise InputError(f"transistor {what} {transistors:.4g} is not positive")
     return 100.0 * abs(model / transistors - 1.0)
 
 
+def settling_errors(settle):
+    """Relative error of the model's settling against the transistors' in each range, in %"""
+    return {name: relative_error_pct(model, transistors, f"settling in {name}")
+            for name, (model, transistors) in settle.items()}
+
+
 def range_gains(rows, output):
     """Conversion gain of each range from its signal rows less its second dark row"""
     output = np.asarray(output, dtype=float)
     gains = {}
-    for binning, name in [(0, "hg"), (1, "bin")]:
-        numbers = [index for index, row in enumerate(rows) if row[1] == binning]
-        dark = [index for index in numbers if sum(rows[index][2]) == 0]
-        signal = [index for index in numbers if sum(rows[index][2]) > 0]
+    for name, code in RANGES.items():
+        dark, signal = range_rows(rows, code)
         if len(dark) < 2 or not signal:
             raise InputError(f"the {name} rows need two dark rows and a signal row")
         charge = np.array([sum(rows[index][2]) for index in signal])
@@ -186,13 +232,15 @@ def block_parameters(folder):
     vref = environment_number("SIGNOFF_VREF")
     temp = environment_number("SIGNOFF_TEMP")
 
-    capacitance = decks.run_deck("amp_cap", folder, expect=["cf_hg", "cin_hg", "cf_bin", "cin_bin"])
-    bus = decks.run_deck("bus", folder, expect=["q_row", "c_bus", "c_one", "c_four", "pd_share"])
+    capacitance = decks.run_deck("amp_cap", folder, expect=[f"{kind}_{name}" for name in RANGES
+                                                           for kind in ("cf", "cin")])
+    bus = decks.run_deck("bus", folder,
+                         expect=["q_row", "c_bus", "c_one", "c_two", "c_four", "pd_share"])
     gain = decks.run_deck("amp_gain", folder)
     hold = decks.run_deck("hold", folder, expect=["c_hold"])
     decks.run_deck("followers", folder, files=["followers_dc.txt", "followers_noise.raw"])
     decks.run_deck("amp_step", folder, files=["step.txt"])
-    decks.run_deck("amp_noise", folder, files=["noise_hg.txt", "noise_bin.txt"])
+    decks.run_deck("amp_noise", folder, files=[f"noise_{name}.txt" for name in RANGES])
 
     # Amplifier
     levels = sorted(int(name[5:]) for name in gain if name.startswith("gain_"))
@@ -202,7 +250,8 @@ def block_parameters(folder):
                              [gain[f"gain_{level}"] for level in levels])
     time, (output,) = read_wrdata(folder / "step.txt", 1)
     step_hg = fitting.fit_step(time, output, 1.8e-6, 5.9e-6)
-    step_bin = fitting.fit_step(time, output, 7.8e-6, 11.0e-6)
+    step_mid = fitting.fit_step(time, output, 7.8e-6, 11.9e-6)
+    step_bin = fitting.fit_step(time, output, 13.8e-6, 17.0e-6)
     reset_level = float(np.interp(1.69e-6, time, output))
 
     # Hold stage
@@ -225,8 +274,10 @@ def block_parameters(folder):
     parameters = {
         "VREF":          vref,
         "CF_HG":         capacitance["cf_hg"],
+        "CF_MID":        capacitance["cf_mid"],
         "CF_BIN":        capacitance["cf_bin"],
         "C_IN_HG":       capacitance["cin_hg"],
+        "C_IN_MID":      capacitance["cin_mid"],
         "C_IN_BIN":      capacitance["cin_bin"],
         "C_BUS":         bus["c_bus"],
         "C_PD":          c_pd,
@@ -240,6 +291,7 @@ def block_parameters(folder):
         "V_OUT_MIN":     curve["V_OUT_MIN"],
         "V_OUT_MAX":     curve["V_OUT_MAX"],
         "TAU_NS_HG":     step_hg["tau_ns"],
+        "TAU_NS_MID":    step_mid["tau_ns"],
         "TAU_NS_BIN":    step_bin["tau_ns"],
         "SLEW_V_US":     step_hg["slew_v_us"],
         "V_RESET_PED":   reset_level - vref,
@@ -255,18 +307,19 @@ def block_parameters(folder):
     # Noise estimate
     followers_noise, adc_noise = follower_spectra(folder / "followers_noise.raw")
     terms = {}
-    for name, c_feedback, pixels in [("hg", parameters["CF_HG"], 1),
-                                     ("bin", parameters["CF_BIN"], 4)]:
+    for name, code in RANGES.items():
         frequency, (density,) = read_wrdata(folder / f"noise_{name}.txt", 1)
         terms[name] = fitting.noise_electrons(
-            (frequency, density), followers_noise, adc_noise, temp, c_feedback,
-            (hold["c_hold"], hold["c_hold"]), pixels * c_pd, parameters["FOL_GAIN"])
-    parameters["NOISE_E_HG"] = terms["hg"]["qn_e"]
-    parameters["NOISE_E_BIN"] = terms["bin"]["qn_e"]
+            (frequency, density), followers_noise, adc_noise, temp,
+            parameters[f"CF_{name.upper()}"], (hold["c_hold"], hold["c_hold"]),
+            simulate.PIXELS[code] * c_pd, parameters["FOL_GAIN"])
+        parameters[f"NOISE_E_{name.upper()}"] = terms[name]["qn_e"]
 
     extra = {
         "gain_fit_rms_pct": curve["gain_fit_rms_pct"],
+        "c_pd_two_ff":      1e15 * (bus["c_two"] - bus["c_bus"]) / 2,
         "c_pd_four_ff":     1e15 * (bus["c_four"] - bus["c_bus"]) / 4,
+        "slew_mid_v_us":    step_mid["slew_v_us"],
         "slew_bin_v_us":    step_bin["slew_v_us"],
         "c_hold_ff":        1e15 * hold["c_hold"],
         **{f"{key}_{name}": value for name in terms for key, value in terms[name].items()},
@@ -297,7 +350,7 @@ def body():
                                            noise.read_capacitances(folder / "capacitances.txt"))
 
     # Model on the same rows, noise left out as the transistor transient has none
-    quiet = dict(parameters, NOISE_E_HG=0.0, NOISE_E_BIN=0.0)
+    quiet = simulate.without_noise(parameters)
     result = simulate.run_model(quiet, rows, seed=NOISE_SEED, workdir=folder, trace=True)
     model = result["vr"] - result["vs"]
 
@@ -311,16 +364,9 @@ def body():
     ct_transistor = transistor_transfer(rows, waves)
     transfer_errors = {name: abs(ct_model[name] - ct_transistor[name]) for name in ct_model}
 
-    # Settling of the high-gain full-scale row
-    full, dark = full_scale_rows(rows)["hg"]
-    edge = row_start(full) + ADDRESS_US * 1e-6
-    numbers, trace_time, trace_output = result["trace"]
-    mine = numbers == full
-    if mine.sum() < 10:
-        raise InputError("the model's trace holds no high-gain full-scale row")
-    settle_model = high_gain_settling(trace_time[mine] + ROW_US * 1e-6, trace_output[mine], edge)
-    time, amplifier, _ = waves
-    settle_transistor = high_gain_settling(time, amplifier, edge)
+    # Settling of each range's full-scale row
+    settle = range_settling(rows, result["trace"], waves)
+    settle_errors = settling_errors(settle)
 
     # Noise: the model's draws against its own estimate, and the model's
     # block decks against the channel noise deck term by term, high gain
@@ -335,22 +381,20 @@ def body():
                                                 channel_noise[f"qn_{term}_e"], f"noise {term}")
 
     # Dynamic range from the model's noise figure
+    full, dark = full_scale_rows(rows)["hg"]
     step = model[full] - model[dark]
     dr_db = fitting.dynamic_range_from_noise_db(step, parameters["NOISE_E_HG"], gains_model["hg"])
 
-    dark_index = [index for index, row in enumerate(rows) if sum(row[2]) == 0]
     figures = {
         "gain_err_pct":        worst,
-        "gain_err_hg_pct":     errors["hg"],
-        "gain_err_bin_pct":    errors["bin"],
+        **{f"gain_err_{name}_pct": errors[name] for name in RANGES},
         "transfer_err_pct":    max(transfer_errors.values()),
-        "ct_hg_model_pct":     ct_model["hg"],
-        "ct_hg_tr_pct":        ct_transistor["hg"],
-        "ct_bin_model_pct":    ct_model["bin"],
-        "ct_bin_tr_pct":       ct_transistor["bin"],
-        "settle_err_pct":      relative_error_pct(settle_model, settle_transistor, "settling"),
-        "settle_model_us":     1e6 * settle_model,
-        "settle_tr_us":        1e6 * settle_transistor,
+        **{f"ct_{name}_{side}_pct": values[name] for name in RANGES
+           for side, values in [("model", ct_model), ("tr", ct_transistor)]},
+        "settle_err_pct":      max(settle_errors.values()),
+        **{f"settle_err_{name}_pct": settle_errors[name] for name in RANGES},
+        **{f"settle_{name}_{side}_us": 1e6 * settle[name][index] for name in RANGES
+           for index, side in enumerate(["model", "tr"])},
         "noise_err_pct":       max(noise_errors.values()),
         **{f"noise_err_{name}_pct": value for name, value in noise_errors.items()},
         "noise_model_e":       noise_model_e,
@@ -359,21 +403,18 @@ def body():
         "noise_tr_cf_ff":      channel_noise["cf_ff"],
         "noise_tr_c_hold_ff":  channel_noise["c_hold_r_ff"],
         "noise_tr_c_pd_ff":    channel_noise["c_pd_ff"],
-        "gain_hg_model_uv_e":  gains_model["hg"],
-        "gain_hg_tr_uv_e":     gains_transistor["hg"],
-        "gain_bin_model_uv_e": gains_model["bin"],
-        "gain_bin_tr_uv_e":    gains_transistor["bin"],
+        **{f"gain_{name}_{side}_uv_e": values[name] for name in RANGES
+           for side, values in [("model", gains_model), ("tr", gains_transistor)]},
         "range_ratio":         gains_model["hg"] / gains_model["bin"],
+        "range_ratio_mid":     gains_model["hg"] / gains_model["mid"],
         "dr_hg_db":            dr_db,
         "noise_hg_model_mv":   1e3 * sigma,
-        "noise_hg_e":          parameters["NOISE_E_HG"],
-        "noise_bin_e":         parameters["NOISE_E_BIN"],
-        "dark_hg_model_mv":    1e3 * model[dark_index[1]],
-        "dark_hg_tr_mv":       1e3 * transistor[dark_index[1]],
-        "cf_hg_ff":            1e15 * parameters["CF_HG"],
-        "cf_bin_ff":           1e15 * parameters["CF_BIN"],
+        **{f"noise_{name}_e": parameters[f"NOISE_E_{name.upper()}"] for name in RANGES},
+        "dark_hg_model_mv":    1e3 * model[dark],
+        "dark_hg_tr_mv":       1e3 * transistor[dark],
+        **{f"cf_{name}_ff": 1e15 * parameters[f"CF_{name.upper()}"] for name in RANGES},
         "a_peak_db":           20 * np.log10(parameters["A_PEAK"]),
-        "tau_hg_ns":           parameters["TAU_NS_HG"],
+        **{f"tau_{name}_ns": parameters[f"TAU_NS_{name.upper()}"] for name in RANGES},
         "slew_v_us":           parameters["SLEW_V_US"],
         "fol_gain":            parameters["FOL_GAIN"],
         **extra,

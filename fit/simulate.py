@@ -16,15 +16,26 @@ ROOT       = Path(__file__).resolve().parent.parent
 MODEL      = ROOT / "model" / "invicol_channel.sv"
 TESTBENCH  = ROOT / "model" / "invicol_rows_tb.sv"
 ELECTRON   = 1.602176634e-19
-FULL_SCALE = {0: 0.24e-12, 1: 0.96e-12}
+
+# Ranges
+# A row's range code is the pin pair bin2 bin read as a number, so that 0 and
+# 1 keep their meaning from before the middle range.
+HIGH_GAIN  = 0
+BINNING    = 1
+MIDDLE     = 2
+RANGES     = {"hg": HIGH_GAIN, "mid": MIDDLE, "bin": BINNING}
+PIXELS     = {HIGH_GAIN: 1, MIDDLE: 2, BINNING: 4}
+MASKS      = {HIGH_GAIN: 0b0001, MIDDLE: 0b0011, BINNING: 0b1111}
+FULL_SCALE = {HIGH_GAIN: 0.24e-12, MIDDLE: 0.48e-12, BINNING: 0.96e-12}
 
 # Every parameter of the model, none left at its default
 PARAMETERS = [
-    "VREF", "CF_HG", "CF_BIN", "C_IN_HG", "C_IN_BIN", "C_BUS", "C_PD",
+    "VREF", "CF_HG", "CF_MID", "CF_BIN", "C_IN_HG", "C_IN_MID", "C_IN_BIN", "C_BUS", "C_PD",
     "A_PEAK", "V_PEAK", "V_SPAN", "V_KNEE_LOW", "W_KNEE_LOW", "V_KNEE_HIGH", "W_KNEE_HIGH",
-    "V_OUT_MIN", "V_OUT_MAX", "TAU_NS_HG", "TAU_NS_BIN", "SLEW_V_US", "V_RESET_PED", "Q_ROW",
-    "PD_SHARE", "HOLD_GAIN_R", "HOLD_OFFSET_R", "HOLD_GAIN_S", "HOLD_OFFSET_S",
-    "FOL_SHIFT", "FOL_GAIN", "FOL_CURV", "NOISE_E_HG", "NOISE_E_BIN",
+    "V_OUT_MIN", "V_OUT_MAX", "TAU_NS_HG", "TAU_NS_MID", "TAU_NS_BIN", "SLEW_V_US",
+    "V_RESET_PED", "Q_ROW", "PD_SHARE", "HOLD_GAIN_R", "HOLD_OFFSET_R", "HOLD_GAIN_S",
+    "HOLD_OFFSET_S", "FOL_SHIFT", "FOL_GAIN", "FOL_CURV", "NOISE_E_HG", "NOISE_E_MID",
+    "NOISE_E_BIN",
 ]
 
 
@@ -57,11 +68,11 @@ def check_parameters(parameters):
         value = parameters[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise InputError(f"model parameter {name} = {value!r} is not a finite number")
-    for name in ["CF_HG", "CF_BIN", "C_BUS", "C_PD", "A_PEAK", "V_SPAN", "W_KNEE_LOW", "W_KNEE_HIGH",
-                 "TAU_NS_HG", "TAU_NS_BIN", "SLEW_V_US", "FOL_GAIN"]:
+    for name in ["CF_HG", "CF_MID", "CF_BIN", "C_BUS", "C_PD", "A_PEAK", "V_SPAN", "W_KNEE_LOW",
+                 "W_KNEE_HIGH", "TAU_NS_HG", "TAU_NS_MID", "TAU_NS_BIN", "SLEW_V_US", "FOL_GAIN"]:
         if parameters[name] <= 0:
             raise InputError(f"model parameter {name} = {parameters[name]:g} must be positive")
-    for name in ["C_IN_HG", "C_IN_BIN", "NOISE_E_HG", "NOISE_E_BIN"]:
+    for name in ["C_IN_HG", "C_IN_MID", "C_IN_BIN", "NOISE_E_HG", "NOISE_E_MID", "NOISE_E_BIN"]:
         if parameters[name] < 0:
             raise InputError(f"model parameter {name} = {parameters[name]:g} must not be negative")
     if not 0.0 <= parameters["PD_SHARE"] < 0.1:
@@ -69,6 +80,11 @@ def check_parameters(parameters):
                          "0 to 0.1")
     if parameters["V_OUT_MIN"] >= parameters["V_OUT_MAX"]:
         raise InputError("model parameter V_OUT_MIN must lie below V_OUT_MAX")
+
+
+def without_noise(parameters):
+    """The parameters with the read noise of every range set to zero"""
+    return dict(parameters, **{f"NOISE_E_{name.upper()}": 0.0 for name in RANGES})
 
 
 def parameter_lines(parameters, seed):
@@ -82,31 +98,35 @@ def parameter_lines(parameters, seed):
 # ============================================================================
 
 def row_lines(rows):
-    """Lines of the row file: mask of addressed rows, range, four charges in C."""
+    """Lines of the row file: mask of addressed rows, range code, four charges in C."""
     lines = []
-    for number, (mask, binning, charges) in enumerate(rows):
+    for number, (mask, code, charges) in enumerate(rows):
         charges = list(charges)
         if len(charges) != 4:
             raise InputError(f"row {number}: {len(charges)} charges, 4 needed")
         if not 1 <= mask <= 15:
             raise InputError(f"row {number}: mask {mask} addresses no row")
-        if binning not in (0, 1):
-            raise InputError(f"row {number}: range {binning} is neither 0 nor 1")
-        if binning and mask != 15:
+        if code not in FULL_SCALE:
+            raise InputError(f"row {number}: range {code} is none of 0 (high gain), "
+                             "1 (binning) and 2 (middle)")
+        if code == BINNING and mask != MASKS[BINNING]:
             raise InputError(f"row {number}: binning reads all four rows")
+        if code == MIDDLE and mask != MASKS[MIDDLE]:
+            raise InputError(f"row {number}: the middle range reads rows 0 and 1")
         if not all(np.isfinite(charges)):
             raise InputError(f"row {number}: charge is not finite")
-        lines.append(f"{mask:x} {binning} " + " ".join(f"{value:.9e}" for value in charges))
+        lines.append(f"{mask:x} {code} " + " ".join(f"{value:.9e}" for value in charges))
     if not lines:
         raise InputError("no rows to simulate")
     return "\n".join(lines) + "\n"
 
 
-def single_rows(charges, binning):
-    """Rows of one pixel in high gain, or of four equal pixels in binning."""
-    if binning:
-        return [(15, 1, [charge] * 4) for charge in charges]
-    return [(1, 0, [charge, 0.0, 0.0, 0.0]) for charge in charges]
+def single_rows(charges, code):
+    """Rows with an equal charge on each pixel that the range reads."""
+    if code not in FULL_SCALE:
+        raise InputError(f"range {code} is none of 0 (high gain), 1 (binning) and 2 (middle)")
+    pixels = PIXELS[code]
+    return [(MASKS[code], code, [charge] * pixels + [0.0] * (4 - pixels)) for charge in charges]
 
 
 # ============================================================================

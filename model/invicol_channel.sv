@@ -8,8 +8,10 @@ module invicol_channel #(
     // Summing node, feedback and bus
     parameter real    VREF          = 1.8,       // V
     parameter real    CF_HG         = 0.2e-12,   // F
+    parameter real    CF_MID        = 0.4e-12,   // F
     parameter real    CF_BIN        = 0.8e-12,   // F
     parameter real    C_IN_HG       = 0.3e-12,   // F, amplifier input
+    parameter real    C_IN_MID      = 0.3e-12,   // F
     parameter real    C_IN_BIN      = 0.3e-12,   // F
     parameter real    C_BUS         = 4.0e-12,   // F, rows off
     parameter real    C_PD          = 0.15e-12,  // F, each addressed photodiode
@@ -27,6 +29,7 @@ module invicol_channel #(
 
     // Settling
     parameter real    TAU_NS_HG     = 150.0,
+    parameter real    TAU_NS_MID    = 120.0,
     parameter real    TAU_NS_BIN    = 100.0,
     parameter real    SLEW_V_US     = 10.0,
 
@@ -53,6 +56,7 @@ module invicol_channel #(
     // drawn once a row. ngspice has no periodic noise analysis, so this is an
     // estimate and not a simulated noise.
     parameter real    NOISE_E_HG    = 0.0,
+    parameter real    NOISE_E_MID   = 0.0,
     parameter real    NOISE_E_BIN   = 0.0,
     parameter integer SEED          = 1
 ) (
@@ -63,6 +67,7 @@ module invicol_channel #(
     input  logic [3:0] row,
     input  logic rst,
     input  logic bin,
+    input  logic bin2,        // middle range while bin is low
     input  logic shr,
     input  logic shs,
     input  logic probe,       // a rising edge updates out, for a trace
@@ -81,6 +86,20 @@ module invicol_channel #(
     real    held_r;
     real    held_s;
     integer seed_state;
+
+    // ========================================================================
+    // Range
+    // ========================================================================
+
+    // bin alone selects binning, bin2 the middle range when bin is low
+    function automatic real range_value(input real high_gain, input real middle,
+                                        input real binning);
+        range_value = bin ? binning : (bin2 ? middle : high_gain);
+    endfunction
+
+    function automatic real tau_ns();
+        tau_ns = range_value(TAU_NS_HG, TAU_NS_MID, TAU_NS_BIN);
+    endfunction
 
     // ========================================================================
     // Amplifier
@@ -145,8 +164,7 @@ module invicol_channel #(
     endfunction
 
     function automatic real output_now();
-        output_now = rst ? VREF : settled(out_start, out_final, bin ? TAU_NS_BIN : TAU_NS_HG,
-                                          $realtime - t_step);
+        output_now = rst ? VREF : settled(out_start, out_final, tau_ns(), $realtime - t_step);
     endfunction
 
     // ========================================================================
@@ -207,10 +225,10 @@ module invicol_channel #(
             addressed = row[0] + row[1] + row[2] + row[3];
             q         = (1.0 - PD_SHARE) * ((row[0] ? q0 : 0.0) + (row[1] ? q1 : 0.0)
                                          + (row[2] ? q2 : 0.0) + (row[3] ? q3 : 0.0));
-            cf        = bin ? CF_BIN : CF_HG;
-            noise_e   = bin ? NOISE_E_BIN : NOISE_E_HG;
+            cf        = range_value(CF_HG, CF_MID, CF_BIN);
+            noise_e   = range_value(NOISE_E_HG, NOISE_E_MID, NOISE_E_BIN);
             q         = q + addressed * Q_ROW + noise_e * ELECTRON * normal();
-            c_node    = (bin ? C_IN_BIN : C_IN_HG) + C_BUS + addressed * C_PD;
+            c_node    = range_value(C_IN_HG, C_IN_MID, C_IN_BIN) + C_BUS + addressed * C_PD;
             out_start = output_now();
             out_final = clip(out_start - output_fall(out_start, q, cf, c_node));
             t_step    = $realtime;

@@ -19,19 +19,19 @@ module invicol_rows_tb;
 
     real        q0, q1, q2, q3;
     logic [3:0] row;
-    logic       rst, bin, shr, shs, probe;
+    logic       rst, bin, bin2, shr, shs, probe;
     real        out, moved, vr, vs;
 
     string  rows_file, out_file, trace_file;
     integer rows_fd, out_fd, trace_fd, fields, count;
-    integer mask, range_bin;
+    integer mask, range_code;
     real    charge [4];
 
     invicol_channel #(
 `include "params.svh"
     ) dut (
         .q0(q0), .q1(q1), .q2(q2), .q3(q3), .row(row), .rst(rst), .bin(bin),
-        .shr(shr), .shs(shs), .probe(probe), .out(out), .moved(moved), .vr(vr), .vs(vs)
+        .bin2(bin2), .shr(shr), .shs(shs), .probe(probe), .out(out), .moved(moved), .vr(vr), .vs(vs)
     );
 
     initial begin
@@ -54,27 +54,34 @@ module invicol_rows_tb;
         row = 4'b0;
         rst = 1'b1;
         bin = 1'b0;
+        bin2 = 1'b0;
         shr = 1'b0;
         shs = 1'b0;
         probe = 1'b0;
         count = 0;
 
-        // One line a row: mask of addressed rows (hex), range, four charges in C
+        // One line a row: mask of addressed rows (hex), range as the pins
+        // bin2 and bin (0 high gain, 1 binning, 2 middle), four charges in C
         while (!$feof(rows_fd)) begin
-            fields = $fscanf(rows_fd, "%h %d %e %e %e %e\n", mask, range_bin,
+            fields = $fscanf(rows_fd, "%h %d %e %e %e %e\n", mask, range_code,
                              charge[0], charge[1], charge[2], charge[3]);
             if (fields == -1) break;
             if (fields != 6) $fatal(1, "%s row %0d: %0d fields, 6 needed", rows_file, count, fields);
-            if (range_bin == 1 && mask != 'hf)
+            if (range_code < 0 || range_code > 2)
+                $fatal(1, "%s row %0d: no range %0d", rows_file, count, range_code);
+            if (range_code == 1 && mask != 'hf)
                 $fatal(1, "%s row %0d: binning reads all four rows", rows_file, count);
+            if (range_code == 2 && mask != 'h3)
+                $fatal(1, "%s row %0d: the middle range reads rows 0 and 1", rows_file, count);
 
             // Reset, range and charges
-            rst = 1'b1;
-            bin = range_bin[0];
-            q0  = charge[0];
-            q1  = charge[1];
-            q2  = charge[2];
-            q3  = charge[3];
+            rst  = 1'b1;
+            bin  = range_code[0];
+            bin2 = range_code[1];
+            q0   = charge[0];
+            q1   = charge[1];
+            q2   = charge[2];
+            q3   = charge[3];
             #(RESET_END_NS) rst = 1'b0;
             #(SHR_START_NS - RESET_END_NS) shr = 1'b1;
             #(SHR_END_NS - SHR_START_NS) shr = 1'b0;

@@ -10,12 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from fit.simulate import FULL_SCALE, PARAMETERS, run_rows, single_rows
+from fit.simulate import FULL_SCALE, PARAMETERS, PIXELS, run_rows, single_rows, without_noise
 from measure import inl
-from model.ptc import RANGES, range_code, record_arguments, run_label, write_record
+from model.ptc import range_code, record_arguments, run_label, write_record
 from measure.rows import InputError, report, run, strictly_rising
 
-SWING          = 1.2      # V, full-scale step of either range
+SWING          = 1.2      # V, full-scale step of every range
 WINDOW         = (0.10, 0.90)
 POINTS         = 64
 MINIMUM_POINTS = 3
@@ -26,8 +26,9 @@ SUMMARY = ["inl_pct", "worst_row", "worst_step_v", "worst_residual_mv", "slope_v
 
 METHOD = (
     "Each range is read on the real-number model in {points} rows of equally spaced charge "
-    "from dark to full scale, in binning a quarter of it on each of the four pixels. "
-    "NOISE_E_HG and NOISE_E_BIN are set to zero for this record, and every other parameter "
+    "from dark to full scale, shared equally by the pixels read together (one in high gain, "
+    "two in the middle range, four in binning). NOISE_E_HG, NOISE_E_MID and NOISE_E_BIN "
+    "are set to zero for this record, and every other parameter "
     "is taken from the parameter file. The step is vr - vs less the dark row's. The best "
     "line is the least-squares fit of step against charge over the rows whose step lies "
     "from {low:.0%} to {high:.0%} of the {swing} V swing, and the INL is the largest residual "
@@ -100,16 +101,12 @@ def measure(charge, signal, swing=SWING):
 # Record on the model
 # ============================================================================
 
-def silent(parameters):
-    return dict(parameters, NOISE_E_HG=0.0, NOISE_E_BIN=0.0)
-
-
 def record_rows(parameters, range_name, points=POINTS):
     """Charges and CDS signals of a noiseless record from dark to full scale."""
-    binning = range_code(range_name)
-    charge = np.linspace(0.0, FULL_SCALE[binning], points)
-    rows = single_rows(charge / 4 if binning else charge, binning)
-    vr, vs = run_rows(silent(parameters), rows, seed=SEED)
+    code = range_code(range_name)
+    charge = np.linspace(0.0, FULL_SCALE[code], points)
+    rows = single_rows(charge / PIXELS[code], code)
+    vr, vs = run_rows(without_noise(parameters), rows, seed=SEED)
     return charge, vr - vs
 
 
@@ -131,7 +128,7 @@ def range_record(parameters, range_name):
 
 def plot(record, output):
     figure, axis = plt.subplots(figsize=(6, 3.8))
-    for (name, data), colour in zip(record["ranges"].items(), ["C0", "C1"]):
+    for (name, data), colour in zip(record["ranges"].items(), ["C0", "C2", "C1"]):
         step = np.array([row["step_v"] for row in data["rows"]])
         residual = np.array([row["residual_mv"] for row in data["rows"]])
         inside = np.array([row["inside"] for row in data["rows"]])
@@ -154,15 +151,16 @@ def plot(record, output):
 def body(argv):
     parser = argparse.ArgumentParser(
         prog="model.linearity64",
-        description="64-row linearity record of both ranges on the model.")
+        description="64-row linearity record of the three ranges on the model.")
     args, parameters, stamp = record_arguments(parser, argv)
+    noiseless = without_noise(parameters)
 
     record = {
         "generator":         "model/linearity64.py (make linearity64)",
         "run":               stamp,
         "method":            METHOD.format(points=POINTS, low=WINDOW[0], high=WINDOW[1],
                                            swing=SWING),
-        "parameter_values":  {name: silent(parameters)[name] for name in PARAMETERS},
+        "parameter_values":  {name: noiseless[name] for name in PARAMETERS},
         "ranges":            {},
     }
     for name in args.ranges:

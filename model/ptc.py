@@ -15,12 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from fit.simulate import ELECTRON, FULL_SCALE, PARAMETERS, load_parameters, run_rows
+from fit.simulate import (ELECTRON, FULL_SCALE, MASKS, PARAMETERS, PIXELS, RANGES,
+                          load_parameters, run_rows)
 from measure.rows import InputError, report, run, strictly_rising
 
 ROOT           = Path(__file__).resolve().parent.parent
-RANGES         = {"hg": 0, "bin": 1}
-PIXELS         = {0: 1, 1: 4}
 MINIMUM_LEVELS = 4
 MINIMUM_ROWS   = 10
 FIT_TOP        = 0.7      # of the full-well mean
@@ -92,7 +91,8 @@ def record_arguments(parser, argv):
     parser.add_argument("--corner", required=True, help="corner the parameters were fitted at")
     parser.add_argument("--record", required=True, help="JSON record to write")
     parser.add_argument("--plot", required=True, help="PNG plot to write")
-    parser.add_argument("--ranges", nargs="+", default=list(RANGES), help="hg, bin or both")
+    parser.add_argument("--ranges", nargs="+", default=list(RANGES),
+                        help="any of hg, mid and bin")
     args = parser.parse_args(argv)
 
     for name in args.ranges:
@@ -229,10 +229,10 @@ def sweep(parameters, range_name, levels_e, rows_per_level, seed=SEED):
     """Injected electrons and CDS signal of every row, level by level.
 
     Each pixel's electron count is drawn from a Poisson law with numpy. The
-    model draws its own read noise from its SEED, here seed plus the range.
+    model draws its own read noise from its SEED, here seed plus the range code.
     """
-    binning = range_code(range_name)
-    pixels = PIXELS[binning]
+    code = range_code(range_name)
+    pixels = PIXELS[code]
     levels_e = np.asarray(levels_e, dtype=float)
     if levels_e.size == 0 or not np.all(np.isfinite(levels_e)) or np.any(levels_e < 0):
         raise InputError("exposures must be finite and not negative")
@@ -243,20 +243,17 @@ def sweep(parameters, range_name, levels_e, rows_per_level, seed=SEED):
     counts = generator.poisson(np.repeat(levels_e / pixels, rows_per_level)[:, None],
                                size=(levels_e.size * rows_per_level, pixels))
     charges = counts * ELECTRON
-    if binning:
-        rows = [(15, 1, list(charge)) for charge in charges]
-    else:
-        rows = [(1, 0, [charge[0], 0.0, 0.0, 0.0]) for charge in charges]
+    rows = [(MASKS[code], code, list(charge) + [0.0] * (4 - pixels)) for charge in charges]
 
-    vr, vs = run_rows(parameters, rows, seed=seed + binning)
+    vr, vs = run_rows(parameters, rows, seed=seed + code)
     injected = counts.sum(axis=1).reshape(levels_e.size, rows_per_level)
     signal = (vr - vs).reshape(levels_e.size, rows_per_level)
     return injected, signal
 
 
 def range_record(parameters, range_name, rows_per_level, seed):
-    binning = range_code(range_name)
-    full_scale_e = FULL_SCALE[binning] / ELECTRON
+    code = range_code(range_name)
+    full_scale_e = FULL_SCALE[code] / ELECTRON
     levels_e = exposures(full_scale_e)
     injected, signal = sweep(parameters, range_name, levels_e, rows_per_level, seed)
     injected_mean = injected.mean(axis=1)
@@ -285,7 +282,7 @@ def range_record(parameters, range_name, rows_per_level, seed):
         "fit_levels":                   [int(fit[0]), int(fit[-1])],
         "fit_mean_v":                   [float(figures["mean_v"][fit[0]]),
                                          float(figures["mean_v"][fit[-1]])],
-        "model_seed":                   seed + binning,
+        "model_seed":                   seed + code,
         "levels":                       table,
     }
 
@@ -297,8 +294,9 @@ def range_record(parameters, range_name, rows_per_level, seed):
 METHOD = (
     "Each range is swept on the real-number model from dark to {highest:.0%} of full scale, "
     "{log_levels} levels log-spaced from {lowest:.0%} to 100% and {over_levels} linear ones "
-    "beyond full scale to find the full-well knee, {rows} rows a level. In binning every "
-    "figure in electrons is the sum over the four pixels. Each pixel's electron "
+    "beyond full scale to find the full-well knee, {rows} rows a level. In the middle range "
+    "and in binning every figure in electrons is the sum over the two or four pixels read "
+    "together. Each pixel's electron "
     "count is a Poisson draw from numpy with the seed below, and the model draws its read "
     "noise from model_seed. The mean signal is vr - vs less the dark mean. The conversion "
     "gain is the slope of the variance less the dark variance against the mean, through the "
@@ -327,7 +325,7 @@ def plot(record, output):
     ranges = list(record["ranges"].items())
     floors = [data["levels"][0]["variance_v2"] * 1e6 for _, data in ranges]
     bottom = min(floors) / 10
-    for (name, data), colour in zip(ranges, ["C0", "C1"]):
+    for (name, data), colour in zip(ranges, ["C0", "C2", "C1"]):
         mean = np.array([level["mean_v"] for level in data["levels"]]) * 1e3
         variance = np.array([level["variance_v2"] for level in data["levels"]]) * 1e6
         first, last = data["fit_levels"]
@@ -366,7 +364,7 @@ def plot(record, output):
 
 def body(argv):
     parser = argparse.ArgumentParser(
-        prog="model.ptc", description="Photon-transfer record of both ranges on the model.")
+        prog="model.ptc", description="Photon-transfer record of the three ranges on the model.")
     args, parameters, stamp = record_arguments(parser, argv)
 
     record = {
@@ -380,8 +378,8 @@ def body(argv):
         "parameter_values":  {name: parameters[name] for name in PARAMETERS},
         "ranges":            {},
     }
-    # Both ranges at once, one Icarus run each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Every range at once, one Icarus run each
+    with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
         runs = [pool.submit(range_record, parameters, name, ROWS_PER_LEVEL, SEED)
                 for name in args.ranges]
         for name, data in zip(args.ranges, runs):

@@ -8,10 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fit import bench, decks, fitting
+from fit import bench, decks, fitting, simulate
 from measure.rows import InputError
 
 ELECTRON = 1.602176634e-19
+
+# Feedback of each range code
+FEEDBACK = {simulate.HIGH_GAIN: 0.2e-12, simulate.MIDDLE: 0.4e-12, simulate.BINNING: 0.8e-12}
 
 # Open-loop gain curve with the shape of the drawn amplifier at typical
 CURVE = {"a_peak": 13900.0, "v_peak": 1.39, "v_span": 1.26, "v_low": 0.38,
@@ -221,33 +224,76 @@ def test_stimulus_charges_equal_rows():
     for pixel in range(4):
         line = next(text for text in lines if text.startswith(f"iph{pixel} "))
         expected = sum(row[2][pixel] for row in rows if row[0] >> pixel & 1)
-        assert pwl_charge(line) == pytest.approx(expected, rel=1e-6)
+        assert pwl_charge(line) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_comparison_rows_cover_every_range():
+    rows = bench.comparison_rows()
+    assert [code for _, code, _ in rows] == [0] * 6 + [2] * 6 + [1] * 6
+    assert [mask for mask, _, _ in rows] == [1] * 6 + [3] * 6 + [15] * 6
+    for first, code in [(0, 0), (6, 2), (12, 1)]:
+        total = [sum(charges) for _, _, charges in rows[first:first + 6]]
+        full = simulate.FULL_SCALE[code]
+        assert total == pytest.approx([0.0, 0.0, 0.25 * full, 0.5 * full, 0.75 * full, full])
+    # The middle range's charge is shared by pixels 0 and 1 alone
+    assert rows[11][2] == pytest.approx([0.24e-12, 0.24e-12, 0.0, 0.0], abs=0)
+
+
+def pwl_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"{name} "))
 
 
 def test_stimulus_rows_and_range():
     rows = bench.comparison_rows()
     text = bench.stimulus(rows)
-    row0 = next(line for line in text.splitlines() if line.startswith("vrow0 "))
-    row3 = next(line for line in text.splitlines() if line.startswith("vrow3 "))
-    assert row0.count("{vrowh}") == 2 + 2 * len(rows)
-    assert row3.count("{vrowh}") == 2 + 2 * sum(1 for row in rows if row[1])
-    assert "vbin bin_src 0 pwl(0 0 35.20u 0 35.21u {vdd})" in text
+    for pixel, reads in enumerate([18, 12, 6, 6]):
+        assert pwl_line(text, f"vrow{pixel}").count("{vrowh}") == 2 + 2 * reads
+    assert pwl_line(text, "vbin") == "vbin bin_src 0 pwl(0 0 65.20u 0 65.21u {vdd})"
+    assert pwl_line(text, "vbin2") == ("vbin2 bin2_src 0 pwl(0 0 35.20u 0 35.21u {vdd} "
+                                       "65.20u {vdd} 65.21u 0)")
 
 
-def test_stimulus_too_many_rows_fails():
-    with pytest.raises(InputError, match="do not fit"):
-        bench.stimulus(bench.comparison_rows() * 2)
+def test_range_pins_change_inside_the_reset():
+    # Row k of the deck resets from 5k to 5k + 1 us.
+    rows = bench.comparison_rows()
+    text = bench.stimulus(rows)
+    for name in ["vbin", "vbin2"]:
+        values = pwl_line(text, name).split("(")[1].rstrip(")").split()
+        times = [float(value.rstrip("u")) for value in values[2::2]]
+        assert times
+        assert all(0.0 < time % bench.ROW_US < 1.0 for time in times)
+
+
+def test_range_pins_read_back_as_the_row_codes():
+    rows = [(1, 0, [0.0] * 4), (3, 2, [0.0] * 4), (15, 1, [0.0] * 4), (1, 0, [0.0] * 4),
+            (15, 1, [0.0] * 4)]
+    for bit in (0, 1):
+        points = [point.split() for point in bench.pin_points(rows, bit)]
+        times = [float(time.rstrip("u")) for time, _ in points]
+        levels = [level for _, level in points]
+
+        def level_at(time):
+            return levels[np.searchsorted(times, time, side="right") - 1]
+
+        # Half a microsecond into each row's reset the pin holds its row's level.
+        for number, (_, code, _) in enumerate(rows, start=1):
+            assert level_at(number * bench.ROW_US + 0.5) == ("{vdd}" if code >> bit & 1 else "0")
 
 
 def test_range_gains_known():
     rows = bench.comparison_rows()
-    output = []
-    for _, binning, charges in rows:
-        feedback = 0.8e-12 if binning else 0.2e-12
-        output.append(0.012 + sum(charges) / feedback)
+    output = [0.012 + sum(charges) / FEEDBACK[code] for _, code, charges in rows]
     gains = bench.range_gains(rows, output)
+    assert list(gains) == ["hg", "mid", "bin"]
     assert gains["hg"] == pytest.approx(ELECTRON / 0.2e-12 * 1e6, rel=1e-9)
+    assert gains["mid"] == pytest.approx(ELECTRON / 0.4e-12 * 1e6, rel=1e-9)
     assert gains["bin"] == pytest.approx(ELECTRON / 0.8e-12 * 1e6, rel=1e-9)
+
+
+def test_range_gains_without_a_middle_range_fail():
+    rows = [row for row in bench.comparison_rows() if row[1] != simulate.MIDDLE]
+    with pytest.raises(InputError, match="mid rows need two dark rows"):
+        bench.range_gains(rows, np.zeros(len(rows)))
 
 
 def rows_file(path, count, levels, amplifier=None, meter=None):
@@ -288,22 +334,21 @@ def test_range_gains_use_the_second_dark_row():
     # change, so only the second is the reference.
     rows = bench.comparison_rows()
     output = []
-    darks = {0: 0, 1: 0}
-    for _, binning, charges in rows:
-        feedback = 0.8e-12 if binning else 0.2e-12
+    darks = {code: 0 for code in FEEDBACK}
+    for _, code, charges in rows:
         offset = 0.012
         if sum(charges) == 0:
-            offset = 0.050 if darks[binning] == 0 else 0.012
-            darks[binning] += 1
-        output.append(offset + sum(charges) / feedback)
+            offset = 0.050 if darks[code] == 0 else 0.012
+            darks[code] += 1
+        output.append(offset + sum(charges) / FEEDBACK[code])
     gains = bench.range_gains(rows, output)
-    assert gains["hg"] == pytest.approx(ELECTRON / 0.2e-12 * 1e6, rel=1e-9)
-    assert gains["bin"] == pytest.approx(ELECTRON / 0.8e-12 * 1e6, rel=1e-9)
+    for name, code in simulate.RANGES.items():
+        assert gains[name] == pytest.approx(ELECTRON / FEEDBACK[code] * 1e6, rel=1e-9)
 
 
 def test_full_scale_rows_known():
     found = bench.full_scale_rows(bench.comparison_rows())
-    assert found == {"hg": (5, 1), "bin": (11, 7)}
+    assert found == {"hg": (5, 1), "mid": (11, 7), "bin": (17, 13)}
 
 
 def test_transistor_transfer_known(tmp_path):
@@ -324,15 +369,25 @@ def test_transistor_transfer_known(tmp_path):
     rows_file(path, len(rows), np.zeros(len(rows)), meter=meter)
     _, waves = bench.read_rows(path, len(rows))
     result = bench.transistor_transfer(rows, waves)
-    assert result["hg"] == pytest.approx(99.5, abs=1e-6)
-    assert result["bin"] == pytest.approx(99.5, abs=1e-6)
+    assert result == {name: pytest.approx(99.5, abs=1e-6) for name in ["hg", "mid", "bin"]}
 
 
 def test_model_transfer_known():
     rows = bench.comparison_rows()
     moved = np.array([1e-15 + 0.99 * sum(charges) for _, _, charges in rows])
     result = bench.model_transfer(rows, moved)
-    assert result == {"hg": pytest.approx(99.0), "bin": pytest.approx(99.0)}
+    assert result == {"hg": pytest.approx(99.0), "mid": pytest.approx(99.0),
+                      "bin": pytest.approx(99.0)}
+
+
+def test_model_transfer_of_each_range_from_its_own_rows():
+    # Only the middle range loses 1%, so only its figure moves.
+    rows = bench.comparison_rows()
+    moved = np.array([(0.99 if code == simulate.MIDDLE else 0.998) * sum(charges)
+                      for _, code, charges in rows])
+    result = bench.model_transfer(rows, moved)
+    assert result == {"hg": pytest.approx(99.8), "mid": pytest.approx(99.0),
+                      "bin": pytest.approx(99.8)}
 
 
 def test_model_transfer_swapped_rows_fail():
@@ -342,14 +397,74 @@ def test_model_transfer_swapped_rows_fail():
         bench.model_transfer(rows, moved)
 
 
+def falling_step(time, edge, tau_ns, step=1.2):
+    """Exponential fall from 1.8 V by `step` after the edge, with time constant tau_ns"""
+    elapsed = np.clip(time - edge, 0.0, None)
+    return 1.8 - step * (1.0 - np.exp(-elapsed / (tau_ns * 1e-9)))
+
+
 @pytest.mark.parametrize("tau_ns", [100.0, 200.0])
-def test_high_gain_settling_known(tau_ns):
+def test_row_settling_known(tau_ns):
     # An exponential fall of 1.2 V reaches 0.1% of its step after tau ln 1000
     edge = 31.8e-6
     time = np.arange(30e-6, 34e-6, 1e-9)
-    output = 1.8 - 1.2 * (1.0 - np.exp(-np.clip(time - edge, 0.0, None) / (tau_ns * 1e-9)))
-    settle = bench.high_gain_settling(time, output, edge)
+    settle = bench.row_settling(time, falling_step(time, edge, tau_ns), edge)
     assert settle == pytest.approx(tau_ns * 1e-9 * math.log(1000.0), rel=0.01)
+
+
+def settling_case(rows, model_tau, transistor_tau):
+    """Model trace and transistor waves with a time constant per range name"""
+    full = bench.full_scale_rows(rows)
+    time = np.arange(0.0, (len(rows) + 1) * 5e-6, 5e-9)
+    amplifier = np.full_like(time, 1.8)
+    numbers, trace_time, trace_output = [], [], []
+    for name, (index, _) in full.items():
+        edge = bench.row_start(index) + 1.8e-6
+        inside = (time >= edge - 1.8e-6) & (time < edge + 3.2e-6)
+        amplifier[inside] = falling_step(time[inside], edge, transistor_tau[name])
+
+        # The model's row k starts 5 us earlier, with no clearing row
+        own = np.arange(edge - 5e-9, edge + 2.0e-6 + 1e-12, 5e-9) - 5e-6
+        numbers += [index] * own.size
+        trace_time += list(own)
+        trace_output += list(falling_step(own, edge - 5e-6, model_tau[name]))
+    trace = (np.array(numbers), np.array(trace_time), np.array(trace_output))
+    return trace, (time, amplifier, np.zeros_like(time))
+
+
+def test_range_settling_known():
+    rows = bench.comparison_rows()
+    model_tau = {"hg": 190.0, "mid": 100.0, "bin": 50.0}
+    transistor_tau = {"hg": 200.0, "mid": 110.0, "bin": 60.0}
+    trace, waves = settling_case(rows, model_tau, transistor_tau)
+    settle = bench.range_settling(rows, trace, waves)
+    assert list(settle) == ["hg", "mid", "bin"]
+    for name, (model, transistors) in settle.items():
+        assert model == pytest.approx(model_tau[name] * 1e-9 * math.log(1000.0), rel=0.01)
+        assert transistors == pytest.approx(transistor_tau[name] * 1e-9 * math.log(1000.0),
+                                            rel=0.01)
+    errors = bench.settling_errors(settle)
+    assert errors["mid"] == pytest.approx(100 * 10 / 110, rel=0.02)
+    assert max(errors, key=errors.get) == "bin"
+
+
+def test_binning_time_constant_three_times_too_large_is_seen():
+    rows = bench.comparison_rows()
+    tau = {"hg": 190.0, "mid": 100.0, "bin": 55.0}
+    trace, waves = settling_case(rows, dict(tau, bin=3 * 55.0), tau)
+    errors = bench.settling_errors(bench.range_settling(rows, trace, waves))
+    assert errors["bin"] == pytest.approx(200.0, rel=0.02)
+    assert errors["hg"] == pytest.approx(0.0, abs=1.0)
+    assert errors["mid"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_range_settling_without_a_model_row_fails():
+    rows = bench.comparison_rows()
+    tau = {"hg": 190.0, "mid": 100.0, "bin": 55.0}
+    (numbers, trace_time, trace_output), waves = settling_case(rows, tau, tau)
+    kept = numbers != 11
+    with pytest.raises(InputError, match="no mid full-scale row"):
+        bench.range_settling(rows, (numbers[kept], trace_time[kept], trace_output[kept]), waves)
 
 
 def test_relative_error_known_and_ordered():
@@ -365,7 +480,8 @@ def test_relative_error_known_and_ordered():
 
 def test_figures_parsed():
     figures = decks.parse_figures("cf_hg = 1.81365E-13\nnote: x\nq_row = 2.1e-15\n")
-    assert figures == {"cf_hg": pytest.approx(1.81365e-13), "q_row": pytest.approx(2.1e-15)}
+    assert figures == {"cf_hg": pytest.approx(1.81365e-13, abs=0),
+                       "q_row": pytest.approx(2.1e-15, abs=0)}
 
 
 @pytest.mark.parametrize("line", ["cf_hg = 1.2e-13x", "cf_hg = nan", "cf_hg = inf"])
@@ -384,7 +500,7 @@ def case_decks(monkeypatch):
 
 def test_deck_runner_known(case_decks, tmp_path):
     figures = decks.run_deck("good_figure", tmp_path, expect=["cf_hg"], files=["good.txt"])
-    assert figures["cf_hg"] == pytest.approx(1.25e-13)
+    assert figures["cf_hg"] == pytest.approx(1.25e-13, abs=0)
 
 
 def test_deck_runner_missing_figure_fails(case_decks, tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fit.simulate import FULL_SCALE, load_parameters
+from fit.simulate import FULL_SCALE, RANGES, load_parameters
 from model import linearity64
 from measure.rows import InputError
 
@@ -134,12 +134,13 @@ def test_command_line_bad_input_fails(tmp_path, arguments, message):
 # Model end to end (needs Icarus Verilog)
 # ============================================================================
 
-@pytest.mark.parametrize("range_name, feedback", [("hg", "CF_HG"), ("bin", "CF_BIN")])
+@pytest.mark.parametrize("range_name, feedback", [("hg", "CF_HG"), ("mid", "CF_MID"),
+                                                   ("bin", "CF_BIN")])
 def test_model_record_end_to_end(range_name, feedback):
     # The case file has read noise on, which the record must switch off:
     # 650 e- would scatter the residuals by about 0.5 mV.
     parameters = load_parameters(CASES / "ptc_params.json")
-    assert parameters["NOISE_E_HG"] > 0 and parameters["NOISE_E_BIN"] > 0
+    assert all(parameters[f"NOISE_E_{name}"] > 0 for name in ["HG", "MID", "BIN"])
     data = linearity64.range_record(parameters, range_name)
 
     ideal = parameters["FOL_GAIN"] / parameters[feedback] * 1e-12
@@ -147,7 +148,7 @@ def test_model_record_end_to_end(range_name, feedback):
     assert data["slope_v_per_pc"] < ideal
     assert len(data["rows"]) == 64
     assert data["rows"][0]["charge_c"] == 0
-    assert data["rows"][-1]["charge_c"] == pytest.approx(FULL_SCALE[int(range_name == "bin")])
+    assert data["rows"][-1]["charge_c"] == pytest.approx(FULL_SCALE[RANGES[range_name]], abs=0)
     assert 45 <= data["window_points"] <= 55
     assert abs(data["worst_residual_mv"]) < 0.01
     json.dumps(data)

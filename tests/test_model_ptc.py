@@ -172,6 +172,11 @@ def test_unknown_range_fails():
         ptc.range_code("hdr")
 
 
+def test_every_range_is_swept_by_default():
+    assert list(ptc.RANGES) == ["hg", "mid", "bin"]
+    assert [ptc.range_code(name) for name in ptc.RANGES] == [0, 2, 1]
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--params", str(CASES / "missing.json")],            "no such file"),
     (["--params", str(CASES / "ptc_params_garbled.json")], "not a parameter file"),
@@ -204,16 +209,36 @@ def test_run_stamp_names_the_commit():
 # Model end to end (needs Icarus Verilog)
 # ============================================================================
 
-def test_model_sweep_end_to_end():
+@pytest.mark.parametrize("range_name, code", [("hg", 0), ("mid", 2)])
+def test_model_sweep_end_to_end(range_name, code):
     parameters = load_parameters(CASES / "ptc_params.json")
-    expected = parameters["FOL_GAIN"] * ELECTRON / parameters["CF_HG"] * 1e6
-    data = ptc.range_record(parameters, "hg", rows_per_level=200, seed=3)
+    suffix = range_name.upper()
+    expected = parameters["FOL_GAIN"] * ELECTRON / parameters[f"CF_{suffix}"] * 1e6
+    data = ptc.range_record(parameters, range_name, rows_per_level=200, seed=3)
 
     assert len(data["levels"]) == 1 + ptc.LOG_LEVELS + ptc.OVER_LEVELS
-    assert data["full_scale_e"] == pytest.approx(FULL_SCALE[0] / ELECTRON)
+    assert data["full_scale_e"] == pytest.approx(FULL_SCALE[code] / ELECTRON)
     assert data["charge_gain_uv_per_e"] == pytest.approx(expected, rel=0.01)
     assert data["conversion_gain_uv_per_e"] == pytest.approx(expected, rel=0.25)
-    assert data["read_noise_e"] == pytest.approx(parameters["NOISE_E_HG"], rel=0.25)
+    assert data["read_noise_e"] == pytest.approx(parameters[f"NOISE_E_{suffix}"], rel=0.25)
     assert data["full_well_found"] is True
-    assert data["model_seed"] == 3
+    assert data["model_seed"] == 3 + code
     json.dumps(data)
+
+
+def test_middle_range_sweep_puts_its_charge_on_two_pixels(monkeypatch):
+    captured = {}
+
+    def rows_seen(parameters, rows, seed):
+        captured["rows"], captured["seed"] = rows, seed
+        return np.zeros(len(rows)), np.zeros(len(rows))
+
+    monkeypatch.setattr(ptc, "run_rows", rows_seen)
+    injected, _ = ptc.sweep({}, "mid", [0.0, 1e5], rows_per_level=10, seed=4)
+    rows = captured["rows"]
+    assert {(mask, code) for mask, code, _ in rows} == {(3, 2)}
+    assert all(charges[2] == charges[3] == 0.0 for _, _, charges in rows)
+    total = np.array([sum(charges) for _, _, charges in rows]) / ELECTRON
+    assert total == pytest.approx(injected.ravel(), abs=1e-6)
+    assert injected[1].mean() == pytest.approx(1e5, rel=0.01)
+    assert captured["seed"] == 6

@@ -19,9 +19,10 @@ xwbias vbn vbnc vbp vdd 0 biaswires
 * so each reads the charge that the other end moves.
 vrst rst_src 0 0
 vbin bin_src 0 0
+vbin2 bin2_src 0 0
 rrst rst_src rst 1k
 rbin bin_src bin 1k
-vbin2 bin2 0 0
+rbin2 bin2_src bin2 1k
 xcsa in out out vref rst bin bin2 vbn vbnc vbp vdd 0 csa
 vin  in  0 dc {vref} ac 0
 vout out 0 dc 1.2 ac 0
@@ -48,7 +49,25 @@ ac lin 1 100k 100k
 let cin = abs(imag(i(vin))) / (2 * pi * 100e3) - $cf
 echo "cin_hg = $&cin"
 
-* Binning
+* Middle range
+alter vbin2 dc = $supply
+* Feedback: output driven, charge into the held summing node
+alter vout acmag = 1
+alter vin acmag = 0
+ac lin 1 100k 100k
+let cf = abs(imag(i(vin))) / (2 * pi * 100e3)
+set cf = "$&cf"
+echo "cf_mid = $cf"
+
+* Summing node driven, output held
+alter vout acmag = 0
+alter vin acmag = 1
+ac lin 1 100k 100k
+let cin = abs(imag(i(vin))) / (2 * pi * 100e3) - $cf
+echo "cin_mid = $&cin"
+
+* Binning, with bin2 low as the specification's ranges have it
+alter vbin2 dc = 0
 alter vbin dc = $supply
 * Feedback: output driven, charge into the held summing node
 alter vout acmag = 1

@@ -28,6 +28,7 @@ vrst rst_src 0 0
 vshr shr_src 0 0
 vshs shs_src 0 {vdd}
 vbin bin_src 0 0
+vbin2 bin2_src 0 0
 vrow0 row0_src 0 {vrowh}
 vrow1 row1_src 0 {vrowl}
 vrow2 row2_src 0 {vrowl}
@@ -36,7 +37,7 @@ rrst  rst_src  rst  1k
 rshr  shr_src  shr  1k
 rshs  shs_src  shs  1k
 rbin  bin_src  bin  1k
-vbin2  bin2  0  0
+rbin2 bin2_src bin2 1k
 rrow0 row0_src row0 1k
 rrow1 row1_src row1 1k
 rrow2 row2_src row2 1k
@@ -70,9 +71,22 @@ else
   wrdata noise_hg.txt onoise_spectrum
 end
 
-* Binning, four rows addressed
-alter vbin dc = $supply
+* Middle range, rows 0 and 1 addressed
+alter vbin2 dc = $supply
 alter vrow1 dc = $row_high
+op
+let out_error = abs(v(out) - v(vref))
+if out_error gt 0.1
+  echo "out_away_mid = 1"
+else
+  noise v(out) iph0 dec 20 10 1g
+  setplot previous
+  wrdata noise_mid.txt onoise_spectrum
+end
+
+* Binning, four rows addressed and bin2 low
+alter vbin2 dc = 0
+alter vbin dc = $supply
 alter vrow2 dc = $row_high
 alter vrow3 dc = $row_high
 op

@@ -52,7 +52,7 @@ echo "pd_share = $&pd_share"
 let level = v(row0_src)[0]
 set row_high = "$&level"
 
-* Bus alone, then with one and with four pixels addressed
+* Bus alone, then with one, two and four pixels addressed
 op
 alter vsum acmag = 1
 ac lin 1 100k 100k
@@ -65,6 +65,10 @@ let c_one = abs(imag(i(vsum))) / (2 * pi * 100e3)
 echo "c_one = $&c_one"
 
 alter vrow1 dc = $row_high
+ac lin 1 100k 100k
+let c_two = abs(imag(i(vsum))) / (2 * pi * 100e3)
+echo "c_two = $&c_two"
+
 alter vrow2 dc = $row_high
 alter vrow3 dc = $row_high
 ac lin 1 100k 100k
