@@ -586,3 +586,46 @@ On the 1.6 um vbpc sink, the generator's metal2 stops 0.1 um below the
 stripe top, where the strap extension starts. That gave M2.b notches and
 left the sink's drain and source open in LVS. A metal2 joint is drawn on
 each stripe.
+
+8 The middle range and the redrawn core
+=======================================
+
+The entries below were seen while the binning capacitor was split, the
+middle range got its benches and the model its third range. They come from
+single benches (``signoff sim``), first with the core simulated from its
+schematic and then with every cell extracted.
+
+8.1 Channel gain rows high on the schematic core
+------------------------------------------------
+
+The high-gain unit is sized for the wiring of the drawn core, from ``in`` to
+the nets that sit on fb in high gain, which the schematic lacks. With the
+core simulated from its schematic the high-gain feedback was about 188 fF
+at tt, so channel_tt read 1.060 and channel 1.174 to 1.177 at the three
+extreme corners, and channel_mid, which holds the same unit, 1.14 against
+1.15. range_ratio read 4.18 and range_ratio_mid 2.06. The schematic runs
+only showed that the benches and their row lines were right. Every channel
+and ratio row is judged on the drawn and retrimmed core.
+
+8.2 Step deck without the photodiodes in the feedback factor
+------------------------------------------------------------
+
+``bench/model/amp_step.sp`` stepped the amplifier on the bus alone. In a
+transfer the photodiodes that are read (about 0.157 pF each) also load the
+summing node, which lowers the feedback factor and slows the settling tail.
+Once model_settle compared every range, the model settled early by 3% in
+high gain, 9% in the middle range and 14.1% in binning at ff_cold, against
+a 15% limit. The deck now addresses, from its reset on, the rows that each
+range reads (one, two or four), and the worst error fell to 8.3% at
+ff_cold on the schematic core.
+
+8.3 Charge tests that passed anything
+-------------------------------------
+
+``pytest.approx`` has a default absolute tolerance of 1e-12, larger than
+any charge in the channel, so the first cases of the model's crossed
+charge passed with its sign flipped or with a wrong capacitance, and older
+cases of stimulus charges and deck capacitances were as loose. Every
+comparison of charges and capacitances now gives ``abs=0``, and the four
+deliberate breaks of the crossed-charge line tried on a scratch copy (sign,
+capacitance, photodiode count, loss) each fail a case.
