@@ -56,11 +56,13 @@ proc pin {name layer x y} {
 # One generator cell for each size, placed by its centre. The gate gets a
 # poly contact bar on metal1 at both ends, or on one side only (top or
 # bottom), so that a gate line on the other side passes with nothing of this
-# gate beside it. No labels.
-proc devcell {kind w l nf {side both}} {
+# gate beside it. Stripes of a bare terminal (drain, source or both) are
+# drawn in metal1 alone, without the generator's metal2. No labels.
+proc devcell {kind w l nf {side both} {bare {}}} {
     global cells
     set key "$kind $w $l $nf"
     if {$side ne "both"} { append key " $side" }
+    if {$bare ne ""} { append key " bare $bare" }
     if {![info exists cells($key)]} {
         set p [sg13g2::${kind}_defaults]
         foreach {k v} [list w $w l $l nf $nf conn_gates 1 viagate 0 doports 0] {
@@ -70,6 +72,8 @@ proc devcell {kind w l nf {side both}} {
             dict set p topc [expr {$side eq "top"}]
             dict set p botc [expr {$side eq "bottom"}]
         }
+        if {$bare in {drain both}} { dict set p viadrn 0 }
+        if {$bare in {source both}} { dict set p viasrc 0 }
         box 0 0 0 0
         magic::gencell sg13g2::$kind scratch {*}$p
         set cells($key) [instance list celldef scratch]
@@ -79,24 +83,29 @@ proc devcell {kind w l nf {side both}} {
     return $cells($key)
 }
 
-# A unit is {kind w l nf drain source gate ?side?}; gate "dummy" shorts every
-# terminal of the unit together in metal1 and has bars at both ends. Units
-# are packed left to right from x with their centres on y. Stripe and gate
-# positions are kept per row and net for the straps.
+# A unit is {kind w l nf drain source gate ?side? ?bare?}; gate "dummy"
+# shorts every terminal of the unit together in metal1 and has bars at both
+# ends. Units are packed left to right from x with their centres on y.
+# Stripe and gate positions are kept per row and net for the straps, and
+# bare stripes once more apart.
 proc row {name x y gap units} {
-    global stripes gates
+    global stripes gates barestripes
     foreach unit $units {
-        lassign $unit kind w l nf drain source gate side
+        lassign $unit kind w l nf drain source gate side bare
         if {$side eq "" || $gate eq "dummy"} { set side both }
         set pitch [expr {$l + 0.38}]
         set half [expr {$nf * $pitch / 2.0 + 0.15}]
         set xc [expr {$x + $half}]
-        getcell [devcell $kind $w $l $nf $side] child 0 0 parent [ongrid $xc]um [ongrid $y]um
+        getcell [devcell $kind $w $l $nf $side $bare] child 0 0 parent [ongrid $xc]um [ongrid $y]um
         set top [expr {$y + $w / 2.0 - 0.03}]
         set bottom [expr {$y - $w / 2.0 + 0.03}]
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
-            lappend stripes($name,$net) [list [expr {$xc - $nf * $pitch / 2.0 + $k * $pitch}] $bottom $top]
+            set stripe [list [expr {$xc - $nf * $pitch / 2.0 + $k * $pitch}] $bottom $top]
+            lappend stripes($name,$net) $stripe
+            if {$bare in [list both [expr {$k % 2 ? "source" : "drain"}]]} {
+                lappend barestripes($name,$net) $stripe
+            }
         }
         if {$gate eq "dummy"} {
             rect m1 [expr {$xc - $half}] [expr {$y - $w / 2.0 - 0.3}] \

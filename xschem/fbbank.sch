@@ -18,15 +18,15 @@ range and in binning. B2 (two units) is in when sel is
 high, in binning only. Each bank is T-switched: in
 high gain its inner plates are shorted to fb, so it
 holds no charge and adds no input capacitance.} -600 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=11.14u l=11.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=11.33u l=11.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=fb}
 T {PMOS n-wells on vref, as in the reset switch, so that
 no well junction leaks into the summing node.} 1730 -200 0 0 0.2 0.2 {}
-T {11.14 um square, 0.1879 pF at cap typ. The drawn
-core adds about 12 fF of wiring from in to fb and the
-inner plates, so high-gain feedback totals 0.2 pF.
-Bottom plate on fb.} 50 -70 0 0 0.2 0.2 {}
+T {11.33 um square, 0.1944 pF at cap typ. The drawn
+core adds about 5.5 fF between in and the feedback side
+(switch stripes and the unit's own plate edges), so
+high-gain feedback totals 0.2 pF. Bottom plate on fb.} 50 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C2 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=inner1}
 C {lab_pin.sym} 420 30 0 0 {name=l4 lab=fb}
@@ -52,6 +52,8 @@ C {lab_pin.sym} 440 230 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 400 260 0 0 {name=l14 lab=sel1}
 C {lab_pin.sym} 440 290 0 0 {name=l15 lab=inner1}
 C {lab_pin.sym} 440 260 0 0 {name=l16 lab=vss}
+T {B1 series NMOS half, half of B2's for half
+the capacitance.} 470 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 290 0 0 {name=l17 lab=fb}
 C {lab_pin.sym} 820 260 0 0 {name=l18 lab=sel1}
@@ -64,6 +66,7 @@ C {lab_pin.sym} 1280 230 0 0 {name=l21 lab=fb}
 C {lab_pin.sym} 1240 260 0 0 {name=l22 lab=sel1b}
 C {lab_pin.sym} 1280 290 0 0 {name=l23 lab=inner1}
 C {lab_pin.sym} 1280 260 0 0 {name=l24 lab=vss}
+T {B1 park NMOS half, half of B2's.} 1310 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M5 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l25 lab=in}
 C {lab_pin.sym} -20 520 0 0 {name=l26 lab=selb}
@@ -76,6 +79,9 @@ C {lab_pin.sym} 440 490 0 0 {name=l29 lab=in}
 C {lab_pin.sym} 400 520 0 0 {name=l30 lab=sel}
 C {lab_pin.sym} 440 550 0 0 {name=l31 lab=inner2}
 C {lab_pin.sym} 440 520 0 0 {name=l32 lab=vss}
+T {B2 series NMOS half: its channel charge
+opposes the PMOS's, and with its gate at vdd
+it conducts at vref at every corner.} 470 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 550 0 0 {name=l33 lab=fb}
 C {lab_pin.sym} 820 520 0 0 {name=l34 lab=sel}
@@ -88,3 +94,5 @@ C {lab_pin.sym} 1280 490 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} 1240 520 0 0 {name=l38 lab=selb}
 C {lab_pin.sym} 1280 550 0 0 {name=l39 lab=inner2}
 C {lab_pin.sym} 1280 520 0 0 {name=l40 lab=vss}
+T {B2 park NMOS half: it carries fb near the
+bottom of the swing, where the PMOS turns off.} 1310 570 0 0 0.2 0.2 {}
