@@ -199,8 +199,9 @@ applied to a copy of the project, and requires that its row fails there.
 | Fault | Patch | Row that catches it |
 |---|---|---|
 | Signal-sample switch of the CDS stage weakened to NMOS 0.15u/12u and PMOS 0.3u/12u | `weak_signal_sample.patch` | settle_hg |
-| Summing-node spur drawn 19 um alongside the rstd riser in the core layout (DRC and LVS still pass) | `summing_node_beside_clock.patch` | reset_pedestal |
-| High-gain feedback unit copied from the binning units at 11.49 um square in schematic and layout alike, without its trim for the wiring (DRC and LVS pass) | `hg_unit_at_binning_size.patch` | range_ratio, through the model bench |
+| Summing-node spur drawn down the driver column, 8.5 um alongside the rstd riser and 6 um under the rstd strap, in the core layout (DRC and LVS still pass) | `summing_node_beside_clock.patch` | reset_pedestal |
+| High-gain feedback unit left at 11.14 um square, the former core's trim, in schematic and layout alike (DRC and LVS pass) | `hg_unit_stale_trim.patch` | range_ratio, through the model bench |
+| Range decode's NOR wired to bin on both inputs in schematic and layout alike, so that B1 follows bin alone (DRC and LVS pass) | `b1_on_bin_alone.patch` | transfer_mid |
 | Model's open-loop gain law replaced by a constant gain of 1e12 | `model_gain_law_ideal.patch` | model_transfer |
 | Held outputs outr and outs run side by side for about 36 um in the CDS layout (DRC and LVS still pass), in `signoff/cds.toml` | `cds_outputs_alongside.patch` | cds_memory |
 
@@ -245,18 +246,29 @@ the pair's 88 fF of gate-drain and wiring capacitance. Each column draws
 1.96 uA from vref for it. The 8.4 pF load capacitor lies over the OTA rows
 with its bottom plate on vss as a shield, and a 1.35 pF one stands beside
 the feedback bank. The feedback bank is a 4 x 4 array of 0.2 pF units. The
-high-gain unit and the three binning units form the 2 x 2 core, and the
+high-gain unit, B1 and the two B2 units form the 2 x 2 core, and the
 twelve dummies around them have both plates on vss. The reset switch (a
-PMOS alone, in an n-well on vref) and the bank's T-switches sit below the
-array, with their drains and sources rising to the summing-node straps and
-their gate bars below the switch row only, so that no gate driven from vdd
-runs beside the summing node.
+PMOS alone, in an n-well on vref), the T-switches of both banks and the
+range decode sit left of the pair, below the array. Every in stripe of the
+switch row rises to the in strap above it and every stripe of fb, inner1 and
+inner2 drops to its strap below it, with the gate bars below the row only,
+so that in runs beside no clock and no feedback-side strap. A vss track
+separates the feedback-side straps from the clock straps, and the vref strap
+stops at the switch row's n-well tie, right of every clock. B1 and B2 leave
+the array over its left dummy column and fb under it, so that none of them
+crosses the high-gain unit or in. The high-gain unit leaves straight down
+into one column of in, which runs on to the bottom edge of the cell, where
+the bus joins it, between two vss lines and over a vss strip where vref and
+vdd cross it on metal2. out leaves the second load capacitor on TopMetal1 at
+the top edge, where the CDS stage joins it, with fb on the same edge. The
+cell is 123.5 um wide.
 
-Extraction of the core gives about 11 fF of wiring from in to the nets that
-sit on fb in high gain (the binning plates and fb), which adds to the
-feedback capacitance. The high-gain unit is therefore drawn 11.14 um square,
-so that its feedback is 0.2 pF with the wiring, while the three binning
-units stay at 11.49 um.
+The extraction of the drawn core (`signoff/csa.toml`) gives 5.0 fF between in
+and the nets that sit on fb in high gain (2.4 fF to fb, 1.2 fF to inner1 and
+1.3 fF to inner2), nearly all of it across the channels of the reset and
+series switches and along the high-gain unit's own plate edges. The
+high-gain unit is therefore drawn 11.33 um square, so that its feedback is
+0.2 pF with the wiring, while the binning units stay at 11.49 um.
 
 In `cds` each hold is its own block of eight 0.25 pF units (2 pF) inside a
 ring of dummy units with both plates on vss, and a vss shield separates the
