@@ -43,6 +43,7 @@ set size(norn)     {1      0.6   1}
 set size(norp)     {4      0.5   1}
 set size(unitcap)  {11.49  11.49}
 set size(hgcap)    {11.33  11.33}
+set size(b1cap)    {11.37  11.37}
 
 source layout/draw.tcl
 
@@ -558,12 +559,13 @@ foreach net {rstb rstd sel selb sel1 sel1b} {
 # B2 units above them. The ring of dummies has both plates on vss, so that
 # its edges add no feedback capacitance. The high-gain unit is drawn smaller
 # on the same centre, so that with the wiring left between in and the
-# feedback side its feedback is 0.2 pF. It leaves straight down into the in
+# feedback side its feedback is 0.2 pF, and B1 a little smaller, for the
+# inner1 wiring that only the middle range carries. It leaves straight down into the in
 # column, while B1 and B2 leave over the left dummy column and fb runs under
 # it, so that no feedback-side exit crosses the high-gain unit or in.
 lassign $size(unitcap) cw cl
 set ya 78.5
-foreach {name dims} [list unit $size(unitcap) hg $size(hgcap)] {
+foreach {name dims} [list unit $size(unitcap) hg $size(hgcap) b1 $size(b1cap)] {
     set p [sg13g2::cap_cmim_defaults]
     foreach {k v} [list w [lindex $dims 0] l [lindex $dims 1] doports 0] { dict set p $k $v }
     box 0 0 0 0
@@ -576,7 +578,9 @@ for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set cx($c) [expr {$xa + $c * $pitch}]
         set cy($r) [expr {$ya + $r * $pitch}]
-        set cell [expr {$c == 2 && $r == 1 ? $capcell(hg) : $capcell(unit)}]
+        set cell $capcell(unit)
+        if {$r == 1 && $c == 1} { set cell $capcell(b1) }
+        if {$r == 1 && $c == 2} { set cell $capcell(hg) }
         getcell $cell child 0 0 parent [ongrid $cx($c)]um [ongrid $cy($r)]um
     }
 }

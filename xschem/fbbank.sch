@@ -27,11 +27,14 @@ T {11.33 um square, 0.1944 pF at cap typ. The drawn
 core adds about 5.5 fF between in and the feedback side
 (switch stripes and the unit's own plate edges), so
 high-gain feedback totals 0.2 pF. Bottom plate on fb.} 50 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C2 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C2 model=cap_cmim w=11.37u l=11.37u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l3 lab=inner1}
 C {lab_pin.sym} 420 30 0 0 {name=l4 lab=fb}
-T {B1: one 11.49 um unit, 0.2 pF at cap typ.
-Its bottom plate stays on fb in every range.} 470 -70 0 0 0.2 0.2 {}
+T {B1: one unit, 11.37 um square. About 4 fF of inner1
+wiring to in and fb lands in the middle range alone, so B1
+is drawn 0.12 um under the B2 units, which puts the middle
+range at twice the high-gain feedback and binning at four
+times. Its bottom plate stays on fb in every range.} 470 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C3 model=cap_cmim w=11.49u l=11.49u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l5 lab=inner2}
 C {lab_pin.sym} 840 30 0 0 {name=l6 lab=fb}

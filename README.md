@@ -205,6 +205,7 @@ applied to a copy of the project, and requires that its row fails there.
 |---|---|---|
 | Signal-sample switch of the CDS stage weakened to NMOS 0.15u/12u and PMOS 0.3u/12u | `weak_signal_sample.patch` | settle_hg |
 | Summing-node spur drawn down the driver column, 8.5 um alongside the rstd riser and 6 um under the rstd strap, in the core layout (DRC and LVS still pass) | `summing_node_beside_clock.patch` | reset_pedestal |
+| High-gain feedback unit copied from the binning units at 11.49 um square in schematic and layout alike, without its trim for the wiring (DRC and LVS pass) | `hg_unit_at_binning_size.patch` | hg_trim, through the model bench |
 | High-gain feedback unit left at 11.14 um square, the former core's trim, in schematic and layout alike (DRC and LVS pass) | `hg_unit_stale_trim.patch` | range_ratio, through the model bench |
 | Range decode's NOR wired to bin on both inputs in schematic and layout alike, so that B1 follows bin alone (DRC and LVS pass) | `b1_on_bin_alone.patch` | transfer_mid |
 | Model's open-loop gain law replaced by a constant gain of 1e12 | `model_gain_law_ideal.patch` | model_transfer |
