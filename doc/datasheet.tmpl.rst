@@ -325,8 +325,14 @@ rhigh resistor that carries 2 uA from an NMOS sink on vbn, so that the
 folding nodes do not follow the supply. The load capacitor lies over the
 OTA rows with its bottom plate on vss as a shield, and a second one stands
 beside the feedback bank. The feedback bank is a 4 x 4 array of 0.2 pF units
-with the high-gain unit and the three binning units in the centre and
-dummies around them.
+with the high-gain unit, B1 and the two B2 units in the centre and dummies
+around them. The switches of both banks and the range decode sit below the
+array, with the summing node above the switch row and the feedback-side and
+clock straps below it, a vss track between them. in leaves at the bottom
+edge of the cell, where the bus joins it, and out at the top edge, where the
+CDS stage joins it. The high-gain unit is drawn 11.33 um square and B1
+11.37 um, trimmed for the 5.0 fF of wiring between in and the feedback side
+and the 4 fF that only B1 carries.
 
 In ``cds`` each hold is its own block of about 0.25 pF units, eight for
 2 pF, inside a ring of dummy units with both plates on vss. A vss shield of

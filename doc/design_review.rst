@@ -17,9 +17,9 @@ were first run added R15 to R19, and the noise margin added R20. The review
 of the extension and of the built specification added R21 to R32, and the
 review of the drawn channel R33 to R40. The drawn channel answers R23, R25,
 R26 and R28 to R32, and the work on the noise floor and supply rejection
-answers R21, R22, R27, R33 (for ``cds`` and ``buf``) and R36 to R38. R24,
-R34, R35, R39 and R40 (the third range and the redrawn core) belong to later
-work and are not in this table yet. Each
+answers R21, R22, R27, R33 (for ``cds`` and ``buf``) and R36 to R38. The
+third range and the redrawn core answer R24, R33 (for ``csa``), R34, R35,
+R39 and R40. Each
 finding below gives its failing case, its severity, the fix now in the
 design, and the bench or test that covers it in CI with its result. The
 results are those of the runs named in section 3.
@@ -294,6 +294,29 @@ The table lists each finding with the run that covers it.
      - Row cds_memory of ``signoff/cds.toml``: met at every corner, at most 0.0012 mV at ff_cold against
        0.1 mV on the extracted cell. With the planted fault it reads 8.9
        to 9.9 mV and fails.
+   * - R24
+     - Splitting the binning capacitor undoes the high-gain trim. The
+       high-gain unit was drawn 11.14 um for 11.4 fF of wiring from in to
+       the fb-side nets, and a second inner net, switch pair and exit add
+       coupling that lands on the high-gain feedback alone, with about
+       2.6 fF of margin on range_ratio at ss_cold.
+     - Serious
+     - The core is redrawn. The 2 x 2 core of the feedback array holds the
+       high-gain unit, B1 and the two B2 units inside one dummy ring. B1 and
+       B2 leave over the left dummy column and fb runs under it, so that no
+       feedback-side exit crosses the high-gain unit or in, and the
+       high-gain unit drops straight into the in column. From the new
+       extraction the high-gain unit is retrimmed to 11.33 um and B1, whose
+       inner1 wiring (about 4 fF) lands in the middle range alone, to
+       11.37 um. Row hg_trim holds the high-gain feedback at tt to 0.2 pF
+       within 1%.
+     - Rows range_ratio, range_ratio_mid and hg_trim in the CI run of commit
+       e920958: range_ratio 3.993 to 4.001, range_ratio_mid 1.997 to 1.998
+       over the four corners, hg_trim 199.9 fF. The fault
+       ``hg_unit_stale_trim`` (unit left at 11.14 um) reads 4.093 to 4.102
+       on range_ratio and fails it. The fault ``hg_unit_at_binning_size``
+       (unit at 11.49 um) moves range_ratio by less than its window now
+       that the wiring is 5 fF, and fails hg_trim at 205.4 fF.
    * - R25
      - model_gain could not see charge loss or settling: a gain law of 1e12
        gave 0.069% at tt, better than the fitted model's 0.118%, and three
@@ -321,7 +344,8 @@ The table lists each finding with the run that covers it.
      - Row range_ratio in the fault check: 3.82 to 3.84 with the fault, against 3.976
        to 3.998 on the design, so the row fails. ``signoff/csa.toml`` is
        not rerun on the fault, but the patch changes the schematic and the
-       layout alike.
+       layout alike. In the redrawn core the fault is caught by hg_trim
+       instead (R24).
    * - R27
      - A 50 mV step on vdd between the reset sample and the signal sample
        moved the CDS output of a dark row by 7.5 mV at tt and 8.4 mV at
@@ -396,9 +420,48 @@ The table lists each finding with the run that covers it.
        crossing. ``holdwires`` carries the coupling between the held lines
        from the extracted cells: none found in ``cds`` (the exits are 47 um
        apart with the shield between) and 3.6 aF in ``buf``.
+       The redrawn ``csa`` brings in to its bottom edge, where the bus joins
+       it, and out to its top edge, where the CDS stage joins it; in runs
+       between vss lines, beside no clock.
      - Row cds_memory of ``signoff/cds.toml`` on the extracted cell with
        ``holdwires``: at most 0.0025 mV against 0.1 mV, and the planted
-       ``cds_outputs_alongside`` still fails it.
+       ``cds_outputs_alongside`` still fails it. For ``csa``, LVS and its
+       row csa_gain in ``signoff/csa.toml`` in the CI run of commit e920958
+       (76.58 dB at ss_hot), with the pins on the edges.
+   * - R34
+     - The vref strap ran one track from the reset and range clocks on
+       metal3 (extracted 1.49 fF to rstb, 0.61 to rstd, 0.75 to sel, 0.62
+       to selb) and beside fb (1.11 fF). In an array vref is one net for
+       every column, and a kick between the two samples reaches the output
+       times the noise gain of about 23.
+     - Minor
+     - A vss track separates the feedback-side straps from the six clock
+       straps, and the vref strap stops at the n-well tie of the switch row,
+       right of every clock strap. What is left (1.10 fF to rstb, 0.58 to
+       rstd, 0.49 to sel, 0.52 to selb, 0.60 to sel1, 0.48 to sel1b, 0.54
+       to fb) is through the switches' own n-well on vref under their
+       gates, which the schematic keeps on vref; with that well left out of
+       the extraction every vref-to-clock term is at most 0.09 fF.
+     - Magic extraction of the core before (commit e76eb68) and after
+       (commit e920958), the figures above. Rows reset_pedestal (10.3 to
+       15.2 mV) and supply_step (at most 0.081% at ss_cold) in the CI run of
+       commit e920958. The shared-reference budget is the array's.
+   * - R35
+     - The high-gain feedback held 11.3 fF of metal3 side-wall between in
+       and the fb-side straps, 5.7% of the 0.2 pF, following neither the
+       MIM corner nor any drawn size.
+     - Minor
+     - Every in stripe of the switch row rises to the in strap above the
+       row and every fb, inner1 and inner2 stripe drops to its strap below
+       it, so in runs beside no feedback-side strap. in runs in one column
+       between vss lines to the bottom edge, over a vss strip where vref
+       and vdd cross it on metal2.
+     - Magic extraction of the core: in to fb 5.18 fF and to inner 5.35 fF
+       before (10.53 fF, commit e76eb68), in to fb 2.43, to inner1 1.21 and
+       to inner2 1.33 fF after (4.97 fF, commit e920958), nearly all of it
+       across the channels of the reset and series switches and along the
+       high-gain unit's own plate edges. range_ratio at every corner as in
+       R24.
    * - R36
      - The core's script drew every OTA device as twice its unit fingers,
        where the schematic gave another finger count, and the bias
@@ -444,6 +507,37 @@ The table lists each finding with the run that covers it.
        once) give 733.4 e- and the measured ones (Cf 182.0 fF, holds 962.1
        and 958.9 fF, photodiode 154.4 fF) 673.1 e-. With the 2 pF holds the
        measured holds are 1891.3 and 1893.3 fF at ss_hot in the CI run of commit 9e2f4f9.
+   * - R39
+     - The model's binning settling was never compared: model_settle read
+       only the high-gain row, and the transistors had no binning settling
+       figure, so three times the binning time constant moved no row.
+     - Minor
+     - model_settle takes the worst of the three ranges, each read from its
+       full-scale row alike on the transistor waveform and on the model.
+       ``transfer_bin`` and ``transfer_mid`` print their settling, held by
+       the rows settle_bin and settle_mid. The model's step deck now
+       addresses the rows that each range reads, because without the
+       photodiodes in the feedback factor the model settled up to 14% early
+       in binning (failure note 8.2).
+     - Row model_settle in the CI run of commit e920958: 1.36 to 7.28%
+       (worst range binning, at ff_cold), against 15%. On the schematic
+       core a model with three times the binning time constant read 94.8 to
+       121.6% and failed it. Rows settle_bin 0.57 to 0.66 us and
+       settle_mid 0.80 to 0.97 us.
+   * - R40
+     - The model's crossed-charge output, which model_transfer reads, had
+       no test, and the noise raw-file cases used a synthetic file without
+       the repeated flicker names of a real one.
+     - Minor
+     - pytest cases of known answer for the crossed charge in every range:
+       an ideal amplifier gives q (1 - PD_SHARE), a finite constant gain
+       leaves (Cbus + n Cpd) s / A on the bus and the addressed pixels, and
+       each address edge adds the switch charge of the rows read. Charges
+       are compared with no absolute tolerance (failure note 8.3). The
+       trimmed real raw file is in ``tests/cases``.
+     - pytest in the CI run of commit e920958 (435 cases passed). Four
+       deliberate breaks of the crossed-charge line tried on a scratch copy
+       (sign, capacitance, photodiode count, loss) each failed a case.
 
 3 Results
 =========
@@ -451,19 +545,25 @@ The table lists each finding with the run that covers it.
 The results of R1 to R14 in the table are those of the CI run of commit
 03f6519 and those of R15 to R20 of the CI run of commit 0720e14, the runs
 that closed them, before the core was drawn. The results of R23 and R25 to
-R32 were those of the CI run of commit 3573eab. The results of R21, R22,
-R27, R33 and R36 to R38, and the figures below, are those of the latest CI
-run, of commit 9e2f4f9 (2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF
-PASS on all six configurations), read from its sign-off reports and its
-bench logs. In it every bench simulated each leaf cell that it uses from its
-drawn and extracted layout. Every row of the specification is met at every
-locked corner: transfer_hg 99.76 to 99.80%, transfer_bin 99.89 to 99.90%,
-settle_hg 1.29 to 1.65 us, phase margins of at least 62.38 degrees (the
-reset loop at ff_cold), noise_hg 369 to 465 e- rms (an estimate), offset
-0.61 mV sigma, power 1.455 mW and start-up within 10.0 us. The project's
-rows of this work are met as well: noise_floor, settle_margin,
-power_budget and supply_step (at most 0.072% of full scale). The four
-planted faults of the channel and the layout fault of ``cds`` were caught
-by the run's fault checks. The follower term of the noise estimate, 98 e- at
-ss_hot, is still above its 80 e- line in the noise budget, while the total
-stays under 550 e- at every corner.
+R32 were those of the CI run of commit 3573eab, and those of R21, R22, R27,
+R33 (for ``cds`` and ``buf``) and R36 to R38 of the CI run of commit
+9e2f4f9. The results of R24, R33 (for ``csa``), R34, R35, R39 and R40, and
+the figures below, are those of the latest CI run, of commit e920958
+(2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF PASS on all six
+configurations), read from its sign-off reports and its bench logs, with
+the extraction figures of R34 and R35 from the core's own configuration
+at that commit. In it every bench simulated each leaf cell that it uses
+from its drawn and extracted layout. Every row of the specification is met
+at every locked corner: transfer_hg 99.76 to 99.81%, transfer_bin 99.90%,
+settle_hg 1.29 to 1.65 us, phase margins of at least 62.33 degrees (the
+reset loop at ff_cold), noise_hg 369 to 466 e- rms (an estimate), offset
+0.47 mV sigma, power 1.455 mW and start-up within 10.0 us. The project's
+rows are met as well, the middle range's among them: transfer_mid 99.85 to
+99.87%, settle_mid at most 0.97 us, inl_mid at most 0.013% FS, pm_mid at
+least 89.1 degrees, channel_mid 0.998 at tt and 1.104 to 1.106 at cap bcs,
+and range_ratio_mid 1.997 to 1.998. The six planted faults of the channel
+and the layout fault of ``cds`` were caught by the run's fault checks, the
+range-decode fault ``b1_on_bin_alone`` by transfer_mid at 74.7 to 80.6%.
+The follower term of the noise estimate, 98 e- at ss_hot, is still above
+its 80 e- line in the noise budget, while the total stays under 550 e- at
+every corner.

@@ -629,3 +629,76 @@ cases of stimulus charges and deck capacitances were as loose. Every
 comparison of charges and capacitances now gives ``abs=0``, and the four
 deliberate breaks of the crossed-charge line tried on a scratch copy (sign,
 capacitance, photodiode count, loss) each fail a case.
+
+8.4 Stripes open below bottom-contact switches
+----------------------------------------------
+
+In the redrawn switch row the fb, inner1 and inner2 stripes drop to straps
+below the row. The generator's metal2 starts about 0.1 um above a stripe's
+lower end, so the straps' extensions never met it, and LVS found those nets
+open, with an M2 notch beside. Each extension is now carried 0.3 um into
+the stripe.
+
+8.5 Bare stripes open
+---------------------
+
+Stripes drawn without the generator's metal2 got a single via1 at their
+end, drawn 0.19 um square, which never reached the GDS. The vias are
+0.2 um.
+
+8.6 Driver n-well and tap floating
+----------------------------------
+
+The vdd and vss straps of the clock drivers and range decode stopped short
+of their tap stacks, and LVS found seven PMOS bodies off vdd. The tap
+stacks are now inside the strap ends.
+
+8.7 Supply step raised by the first redraw
+------------------------------------------
+
+The first redraw put the drivers' vdd riser 2 um from the in column, and vdd
+and vref crossed in on metal3, so in to vdd rose from 0.07 to 0.40 fF and
+supply_step from 0.056 to 0.071% at tt. A vss riser now stands between them,
+a vss strip lies under in, and the vdd and vref crossings moved to metal2.
+supply_step reads 0.064% at tt and 0.081% at ss_cold in the CI run of
+e920958. Of the remaining rise, almost all is the new B1 series PMOS, whose
+gate sits at vdd in high gain (0.105 to 0.113% at tt with the core
+simulated from its schematic).
+
+8.8 Feedback-side straps too close
+----------------------------------
+
+The first redraw had the fb, inner1 and inner2 straps 1 um apart and the
+TopMetal2 exits 2.5 um apart, which gave 4.3 fF from fb to inner1 and 2.6 fF
+from inner1 to inner2, inside the middle range's feedback. The straps are
+2 um apart with inner2 in the middle, and the exits are spread (2.94 and
+2.33 fF).
+
+8.9 Middle range high by its own wiring
+---------------------------------------
+
+With B1 drawn as the 11.49 um binning unit, the middle range's feedback was
+2.019 to 2.020 times the high-gain feedback at every corner, because about
+4 fF of inner1 wiring to in and fb is in that range alone. B1 is drawn
+11.37 um square, and range_ratio_mid reads 1.997 to 1.998 and range_ratio
+3.993 to 4.001 in the CI run of e920958.
+
+8.10 Untrimmed high-gain unit no longer fails range_ratio
+---------------------------------------------------------
+
+With the wiring inside the high-gain feedback down to 5 fF, the planted
+fault that copies the 11.49 um binning unit into the high-gain unit moved
+range_ratio only to 3.933 at ss_cold, inside its 3.92 to 4.08 window, so the
+fault was no longer caught. The fault stays. Row hg_trim, which holds the
+high-gain feedback at tt to 0.2 pF within 1%, came with the retrim and
+catches it at 205.4 fF, and a second fault, the unit left at the former
+11.14 um trim, fails range_ratio at 4.09 to 4.10.
+
+8.11 Stale layout fault that still applied
+------------------------------------------
+
+The summing-node spur patch still applied to the redrawn core script, but
+at coordinates that no longer meant anything, so ``git apply --check``
+alone did not show that it had gone stale. The spur is redrawn with its
+position taken from the script's own variables, down the driver column
+beside the rstd riser, and it fails reset_pedestal at 38.0 to 48.6 mV.
