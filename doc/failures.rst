@@ -661,9 +661,9 @@ and vref crossed in on metal3, so in to vdd rose from 0.07 to 0.40 fF and
 supply_step from 0.056 to 0.071% at tt. A vss riser now stands between them,
 a vss strip lies under in, and the vdd and vref crossings moved to metal2.
 supply_step reads 0.064% at tt and 0.081% at ss_cold in the CI run of
-e920958. Of the remaining rise, almost all is the new B1 series PMOS, whose
-gate sits at vdd in high gain (0.105 to 0.113% at tt with the core
-simulated from its schematic).
+e920958. Almost all of the remaining rise is the new B1 series PMOS, whose
+gate sits at vdd in high gain: with the core simulated from its schematic,
+adding that switch alone moved the step at tt from 0.105 to 0.113%.
 
 8.8 Feedback-side straps too close
 ----------------------------------
