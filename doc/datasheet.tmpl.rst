@@ -332,7 +332,8 @@ clock straps below it, a vss track between them. in leaves at the bottom
 edge of the cell, where the bus joins it, and out at the top edge, where the
 CDS stage joins it. The high-gain unit is drawn 11.33 um square and B1
 11.37 um, trimmed for the 5.0 fF of wiring between in and the feedback side
-and the 4 fF that only B1 carries.
+and the 4 fF that only B1 carries, as the extraction of the core at commit
+e920958 gives them.
 
 In ``cds`` each hold is its own block of about 0.25 pF units, eight for
 2 pF, inside a ring of dummy units with both plates on vss. A vss shield of

@@ -282,16 +282,16 @@ vdd cross it on metal2. out leaves the second load capacitor on TopMetal1 at
 the top edge, where the CDS stage joins it, with fb on the same edge. The
 cell is 123.5 um wide.
 
-The extraction of the drawn core (`signoff/csa.toml`) gives 5.0 fF between in
-and the nets that sit on fb in high gain (2.4 fF to fb, 1.2 fF to inner1 and
-1.3 fF to inner2), nearly all of it across the channels of the reset and
-series switches and along the high-gain unit's own plate edges. The
-high-gain unit is therefore drawn 11.33 um square, so that its feedback is
-0.2 pF with the wiring (199.9 fF at tt in the CI run of e920958, row
-hg_trim). About 4 fF of inner1 wiring to in and fb is in the feedback of the
-middle range alone, so B1 is drawn 11.37 um square, and the two B2 units stay
-at 11.49 um. range_ratio then reads 3.993 to 4.001 and range_ratio_mid
-1.997 to 1.998 over the four corners.
+The extraction of the drawn core at commit e920958 (`signoff/csa.toml`)
+gives 5.0 fF between in and the nets that sit on fb in high gain (2.4 fF to
+fb, 1.2 fF to inner1 and 1.3 fF to inner2), nearly all of it across the
+channels of the reset and series switches and along the high-gain unit's own
+plate edges. The high-gain unit is therefore drawn 11.33 um square, so that
+its feedback is 0.2 pF with the wiring (199.9 fF at tt in the CI run of
+e920958, row hg_trim). About 4 fF of inner1 wiring to in and fb is in the
+feedback of the middle range alone, so B1 is drawn 11.37 um square, and the
+two B2 units stay at 11.49 um. range_ratio then reads 3.993 to 4.001 and
+range_ratio_mid 1.997 to 1.998 over the four corners.
 
 In `cds` each hold is its own block of eight 0.25 pF units (2 pF) inside a
 ring of dummy units with both plates on vss, and a vss shield separates the
