@@ -158,7 +158,10 @@ set xvrefres [expr {$xres + 1.2}]
 set xin -2.6
 set xvss [expr {$xin - 1.4}]
 set xvdd [expr {$xin - 2.9}]
-set pitch [expr {[lindex $size(unitcap) 0] + 1.5}]
+# The bank's pitch is a unit, its bottom plate's 0.6 um margin each side and
+# the 0.6 um that metal5 needs beside a line over 10 um wide (M5.f): every
+# bottom plate is 12.7 um wide.
+set pitch [expr {[lindex $size(unitcap) 0] + 2 * 0.6 + 0.6}]
 set xa [expr {$xin - 2 * $pitch}]
 set half [expr {[lindex $size(unitcap) 0] / 2.0}]
 set xsw [expr {$xa - 2.5}]
@@ -554,7 +557,7 @@ foreach net {rstb rstd sel selb sel1 sel1b} {
 # Feedback bank
 # ============================================================================
 
-# 4 x 4 units on a pitch of one unit and 1.5 um. The 2 x 2 core sits on a fb
+# 4 x 4 units on a pitch of one unit and 1.8 um. The 2 x 2 core sits on a fb
 # plate of metal5, with B1 at (1,1), the high-gain unit at (2,1) and the two
 # B2 units above them. The ring of dummies has both plates on vss, so that
 # its edges add no feedback capacitance. The high-gain unit is drawn smaller
