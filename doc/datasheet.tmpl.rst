@@ -284,6 +284,9 @@ draws enters it.
 
 Two records are too long for transistor simulation and run on the
 real-number model, outside CI, as ``make ptc`` and ``make linearity64``.
+Each names the commit it was made on. The design of this datasheet's run
+({{run}}) differs from that commit only in the feedback bank's pitch in the
+core layout, and the records were not run again on it.
 
 6.1 Photon transfer
 -------------------
@@ -326,14 +329,15 @@ folding nodes do not follow the supply. The load capacitor lies over the
 OTA rows with its bottom plate on vss as a shield, and a second one stands
 beside the feedback bank. The feedback bank is a 4 x 4 array of 0.2 pF units
 with the high-gain unit, B1 and the two B2 units in the centre and dummies
-around them. The switches of both banks and the range decode sit below the
-array, with the summing node above the switch row and the feedback-side and
-clock straps below it, a vss track between them. in leaves at the bottom
+around them, on a pitch that leaves 0.6 um between bottom plates (M5.f).
+The switches of both banks and the range decode sit below the array, with
+the summing node above the switch row and the feedback-side and clock
+straps below it, a vss track between them. in leaves at the bottom
 edge of the cell, where the bus joins it, and out at the top edge, where the
 CDS stage joins it. The high-gain unit is drawn 11.33 um square and B1
-11.37 um, trimmed for the 5.0 fF of wiring between in and the feedback side
+11.37 um, trimmed for the wiring between in and the feedback side (4.9 fF)
 and the 4 fF that only B1 carries, as the extraction of the core at commit
-e920958 gives them.
+af5d2df gives them.
 
 In ``cds`` each hold is its own block of about 0.25 pF units, eight for
 2 pF, inside a ring of dummy units with both plates on vss. A vss shield of

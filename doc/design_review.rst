@@ -311,12 +311,12 @@ The table lists each finding with the run that covers it.
        11.37 um. Row hg_trim holds the high-gain feedback at tt to 0.2 pF
        within 1%.
      - Rows range_ratio, range_ratio_mid and hg_trim in the CI run of commit
-       e920958: range_ratio 3.993 to 4.001, range_ratio_mid 1.997 to 1.998
-       over the four corners, hg_trim 199.9 fF. The fault
-       ``hg_unit_stale_trim`` (unit left at 11.14 um) reads 4.093 to 4.102
+       af5d2df: range_ratio 3.997 to 4.005, range_ratio_mid 1.998 to 1.999
+       over the four corners, hg_trim 199.8 fF. The fault
+       ``hg_unit_stale_trim`` (unit left at 11.14 um) reads 4.097 to 4.105
        on range_ratio and fails it. The fault ``hg_unit_at_binning_size``
        (unit at 11.49 um) moves range_ratio by less than its window now
-       that the wiring is 5 fF, and fails hg_trim at 205.4 fF.
+       that the wiring is 5 fF, and fails hg_trim at 205.3 fF.
    * - R25
      - model_gain could not see charge loss or settling: a gain law of 1e12
        gave 0.069% at tt, better than the fitted model's 0.118%, and three
@@ -426,7 +426,7 @@ The table lists each finding with the run that covers it.
      - Row cds_memory of ``signoff/cds.toml`` on the extracted cell with
        ``holdwires``: at most 0.0025 mV against 0.1 mV, and the planted
        ``cds_outputs_alongside`` still fails it. For ``csa``, LVS and its
-       row csa_gain in ``signoff/csa.toml`` in the CI run of commit e920958
+       row csa_gain in ``signoff/csa.toml`` in the CI run of commit af5d2df
        (76.58 dB at ss_hot), with the pins on the edges.
    * - R34
      - The vref strap ran one track from the reset and range clocks on
@@ -438,14 +438,14 @@ The table lists each finding with the run that covers it.
      - A vss track separates the feedback-side straps from the six clock
        straps, and the vref strap stops at the n-well tie of the switch row,
        right of every clock strap. What is left (1.10 fF to rstb, 0.58 to
-       rstd, 0.49 to sel, 0.52 to selb, 0.60 to sel1, 0.48 to sel1b, 0.54
+       rstd, 0.49 to sel, 0.52 to selb, 0.60 to sel1, 0.48 to sel1b, 0.53
        to fb) is through the switches' own n-well on vref under their
        gates, which the schematic keeps on vref; with that well left out of
        the extraction every vref-to-clock term is at most 0.09 fF.
      - Magic extraction of the core before (commit e76eb68) and after
-       (commit e920958), the figures above. Rows reset_pedestal (10.3 to
+       (commit af5d2df), the figures above. Rows reset_pedestal (10.3 to
        15.2 mV) and supply_step (at most 0.081% at ss_cold) in the CI run of
-       commit e920958. The shared-reference budget is the array's.
+       commit af5d2df. The shared-reference budget is the array's.
    * - R35
      - The high-gain feedback held 11.3 fF of metal3 side-wall between in
        and the fb-side straps, 5.7% of the 0.2 pF, following neither the
@@ -457,8 +457,8 @@ The table lists each finding with the run that covers it.
        between vss lines to the bottom edge, over a vss strip where vref
        and vdd cross it on metal2.
      - Magic extraction of the core: in to fb 5.18 fF and to inner 5.35 fF
-       before (10.53 fF, commit e76eb68), in to fb 2.43, to inner1 1.21 and
-       to inner2 1.33 fF after (4.97 fF, commit e920958), nearly all of it
+       before (10.53 fF, commit e76eb68), in to fb 2.50, to inner1 1.12 and
+       to inner2 1.24 fF after (4.86 fF, commit af5d2df), nearly all of it
        across the channels of the reset and series switches and along the
        high-gain unit's own plate edges. range_ratio at every corner as in
        R24.
@@ -519,7 +519,7 @@ The table lists each finding with the run that covers it.
        addresses the rows that each range reads, because without the
        photodiodes in the feedback factor the model settled up to 14% early
        in binning (failure note 8.2).
-     - Row model_settle in the CI run of commit e920958: 1.36 to 7.28%
+     - Row model_settle in the CI run of commit af5d2df: 1.37 to 7.28%
        (worst range binning, at ff_cold), against 15%. On the schematic
        core a model with three times the binning time constant read 94.8 to
        121.6% and failed it. Rows settle_bin 0.57 to 0.66 us and
@@ -535,7 +535,7 @@ The table lists each finding with the run that covers it.
        each address edge adds the switch charge of the rows read. Charges
        are compared with no absolute tolerance (failure note 8.3). The
        trimmed real raw file is in ``tests/cases``.
-     - pytest in the CI run of commit e920958 (435 cases passed). Four
+     - pytest in the CI run of commit af5d2df (435 cases passed). Four
        deliberate breaks of the crossed-charge line tried on a scratch copy
        (sign, capacitance, photodiode count, loss) each failed a case.
 
@@ -548,20 +548,20 @@ that closed them, before the core was drawn. The results of R23 and R25 to
 R32 were those of the CI run of commit 3573eab, and those of R21, R22, R27,
 R33 (for ``cds`` and ``buf``) and R36 to R38 of the CI run of commit
 9e2f4f9. The results of R24, R33 (for ``csa``), R34, R35, R39 and R40, and
-the figures below, are those of the latest CI run, of commit e920958
-(2026-12-23, ``.ci/run`` on a clean clone, SIGNOFF PASS on all six
+the figures below, are those of the latest CI run, of commit af5d2df
+(2026-12-25, ``.ci/run`` on a clean clone, SIGNOFF PASS on all six
 configurations), read from its sign-off reports and its bench logs, with
 the extraction figures of R34 and R35 from the core's own configuration
 at that commit. In it every bench simulated each leaf cell that it uses
 from its drawn and extracted layout. Every row of the specification is met
 at every locked corner: transfer_hg 99.76 to 99.81%, transfer_bin 99.90%,
-settle_hg 1.29 to 1.65 us, phase margins of at least 62.33 degrees (the
+settle_hg 1.29 to 1.65 us, phase margins of at least 62.32 degrees (the
 reset loop at ff_cold), noise_hg 369 to 466 e- rms (an estimate), offset
-0.47 mV sigma, power 1.455 mW and start-up within 10.0 us. The project's
-rows are met as well, the middle range's among them: transfer_mid 99.85 to
-99.87%, settle_mid at most 0.97 us, inl_mid at most 0.013% FS, pm_mid at
-least 89.1 degrees, channel_mid 0.998 at tt and 1.104 to 1.106 at cap bcs,
-and range_ratio_mid 1.997 to 1.998. The six planted faults of the channel
+0.46 mV sigma, power 1.455 mW and start-up within 10.0 us. The project's
+rows are met as well, the middle range's among them: transfer_mid 99.86 to
+99.87%, settle_mid at most 0.97 us, inl_mid at most 0.011% FS, pm_mid at
+least 89.1 degrees, channel_mid 0.998 at tt and 1.104 to 1.105 at cap bcs,
+and range_ratio_mid 1.998 to 1.999. The six planted faults of the channel
 and the layout fault of ``cds`` were caught by the run's fault checks, the
 range-decode fault ``b1_on_bin_alone`` by transfer_mid at 74.7 to 80.6%.
 The follower term of the noise estimate, 98 e- at ss_hot, is still above

@@ -706,16 +706,19 @@ beside the rstd riser, and it fails reset_pedestal at 38.0 to 48.6 mV.
 9 Layout rules that signoff's deck did not show
 ===============================================
 
+The entry below was seen in a KLayout check of the drawn core, not in
+simulation.
+
 9.1 Feedback bank plates 0.3 um apart
 -------------------------------------
 
-The metal5 bottom plates of the feedback bank, each 12.7 um wide, stood
-0.3 um apart on a pitch of a unit and 1.5 um, so the fb plate of the 2 x 2
-core broke rule M5.f (0.6 um beside a line over 10 um wide, over a run of
-more than 10 um) against the dummy ring on all eight of its edges. The
-kit's KLayout deck printed no M5.f marker for them (run_drc.py with the
-main and extra rules, deep and flat mode), and the csa configuration's drc
-passed. The pitch is now a unit and 1.8 um, which
+The metal5 bottom plates of the feedback bank, each 12.7 um wide, stood 0.3
+um apart on a pitch of a unit and 1.5 um, so the fb plate of the 2 x 2 core
+broke rule M5.f (0.6 um beside a line over 10 um wide, over a run of more
+than 10 um) against the dummy ring on all eight of its edges. The kit's
+KLayout deck printed no M5.f marker for them (run_drc.py with the main and
+extra rules in deep mode, and with its metal table in flat mode), and the
+csa configuration's drc passed. The pitch is now a unit and 1.8 um, which
 leaves 0.6 um between plates; a KLayout space check of the wide-line rules
 of every metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the five cells gives no
 marker.
